@@ -1,0 +1,25 @@
+.subckt bank_driver band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank vdd18 vss
+
+* RAIL FILTER
+* The drivers draw only switching charge, so 200k of poly costs no drop. The corner is
+* 40 kHz, which gives 28 dB against 1 MHz ripple on vdd18.
+xfilter vdd18 vbank vss sky130_fd_pr__res_high_po w=0.35 l=204.5   $ 200k
+xreservoir vbank vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8 m=16   $ 20 pF
+cwire_vbank vbank vss 5f   $ wire
+
+* DRIVERS
+* One inverter a bit, so a high band bit puts its varactors at full capacitance and the
+* frequency falls as the code rises.
+xinv0_n drive0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0_p drive0 band0 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1_n drive1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1_p drive1 band1 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv2_n drive2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2_p drive2 band2 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv3_n drive3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3_p drive3 band3 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_drive0 drive0 vss 5f   $ wire
+cwire_drive1 drive1 vss 5f   $ wire
+cwire_drive2 drive2 vss 5f   $ wire
+cwire_drive3 drive3 vss 5f   $ wire
+.ends bank_driver

@@ -1,0 +1,96 @@
+.subckt ldo vreg vbg en start bypass vdd18 vss vnom=1.35
+
+* CONTROL LOGIC
+xinv_byp_p bypass_b bypass vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_byp_n bypass_b bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnand_pa act_b en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_pb act_b bypass_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_na act_b en nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_nb nand_mid bypass_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_act_p act act_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_act_n act act_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv_st_p start_b start vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_st_n start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* REFERENCE FILTER
+* Two RC sections of 8.5 M and 1 pF each put the corner near 6 kHz and give 30 dB against
+* bandgap noise at 100 kHz. Start closes both gates, so the bandgap charges only the 2 pF.
+xr_filt_a vbg filt_a vss sky130_fd_pr__res_high_po w=0.35 l=4580  $ 4.25 M a segment
+xr_filt_b filt_a filt_mid vss sky130_fd_pr__res_high_po w=0.35 l=4580
+xr_filt_c filt_mid filt_c vss sky130_fd_pr__res_high_po w=0.35 l=4580
+xr_filt_d filt_c vref vss sky130_fd_pr__res_high_po w=0.35 l=4580
+xc_filt_mid filt_mid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
+xc_filt vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsw1_n vbg start filt_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, well under 1 mV of charge on 1 pF when it opens
+xsw1_p vbg start_b filt_mid vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_n filt_mid start vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_p filt_mid start_b vref vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_vref vref vss 5f  $ wire
+
+* BIAS
+xmb_ref nb1 vref nb_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.4 uA from vref over 325 k
+xmb_en nb_s act nb_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr_bias nb_r vss vss sky130_fd_pr__res_high_po w=1 l=1000
+xmb_diode nb1 nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so mirrored currents barely move with vdd18
+
+* FAST AMPLIFIER
+* The tail is a resistor to ground rather than a mirror from nb1, because a mirrored tail
+* carries supply ripple that the pair turns into an input error.
+xmf_en cs act tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr_tail tail vss vss sky130_fd_pr__res_high_po w=1 l=90  $ 29 k, 15 uA tail
+xmf_a d1 tap cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmf_b v1 vref cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmf_la d1 d1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmf_lb v1 d1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xr_v1 vdd18 v1 vss sky130_fd_pr__res_high_po w=0.35 l=36  $ 34 k, gain 6 and a v1 pole near 100 MHz
+xoff_v1 v1 act vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_v1 v1 vss 3f  $ wire
+
+* INTEGRATOR
+* Holds the DC error to a few mV by pulling current out of v1. Its zero sits well below
+* the loop crossover at zero load.
+xmi_tail csi nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.1 uA
+* Start adds a much larger tail, so trim can slew to its loaded value
+* within the start wait. The slow tail alone would take 30 us with 5 mA drawn from vreg.
+xmi_boost csi nb1 boost vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the input pair limits it to a few uA
+xmi_bsw boost start_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi_a di vref csi csi sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ well on csi, so vref sees no gate to vdd18
+xmi_b trim tap csi csi sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi_la di di vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi_lb trim di vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc_csi csi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, holds csi against supply ripple
+xc_int trim vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
+xmi_sink v1 trim sink_s vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xr_sink sink_s vss vss sky130_fd_pr__res_high_po w=1 l=25  $ 8 k, up to 30 uA at ff and 1.5 V in
+xoff_trim trim act_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* GATE DRIVER
+xmd_in d2 v1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ short, strong enough at ff and -40 C
+xmd_cas n3 nb1 d2 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ fixes xmd_in drain to vdd18
+xmd_n3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd_sink gate n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8:1
+* The replica of the pass has its drain held near vreg by a cascode biased from cs. It sees the
+* pass's own drain ripple, so the gate moves with vdd18 just enough to cancel the pass's
+* Early effect. A plain diode replica leaves that current in and costs about 6 dB at 1 MHz.
+xmd_rep rep gate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ 1:83 of the pass
+xmd_rcas gate cs rep vdd18 sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmd_bleed gate nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lets the pass turn off below 15 uA at ss and 125 C
+xoff_gate gate act vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_gate gate vss 20f  $ wire
+
+* PASS AND BYPASS
+xm_pass vreg gate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=100 l=0.18 nf=20 m=10 ad=14.5 as=14.5 pd=210 ps=210  $ 1000 um, saturated at 0.29 V across it at ss
+xm_bypass vreg bypass_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 m=4 ad=14.5 as=14.5 pd=210 ps=210  $ 8 ohm, 42 mV at 5 mA
+
+* FEEDBACK
+* vnom sets the tap against a 1.2 V reference, so a testbench can move vreg to its limit.
+xr_top vreg tap vss sky130_fd_pr__res_high_po w=1 l={300*(vnom/1.2-1)}
+xr_bot tap vss vss sky130_fd_pr__res_high_po w=1 l=300  $ 98 k, 12 uA minimum load
+cw_tap tap vss 3f  $ wire
+
+* DECAP
+* MIM is placed over the MOS decap, about 0.22 mm2 for 2.0 nF.
+xc_dec_mos vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2070 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xc_dec_mim vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=216
+
+.ends ldo

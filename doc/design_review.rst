@@ -1,0 +1,133 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn. The table keeps each finding with the case that showed
+it, how serious it is, what was done, and the bench, row or test that covers it. A key in
+``signoff/pending`` holds the findings whose parts are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A 64-cycle frequency count reads a loop railed 1.3% slow as locked, because one count is wider
+       than a band step.
+     - High
+     - Lock is judged on the running difference of reference and feedback counts over 512 cycles.
+     - Logic bench case with the loop railed outside its band (pending key ``logic``).
+   * - O2
+     - Count noise of one in 256 can pick a band 0.70 step from the target, which a band meeting
+       only 25% overlap cannot reach.
+     - High
+     - Every band reaches 0.8 step either side of its 0.9 V frequency.
+     - Row ``band_reach`` on the vco bench.
+   * - O3
+     - At ss the regulator falls into dropout at the trough of the supply ripple.
+     - High
+     - vreg 1.35 V with 4% tolerance, dropout 0.20 V at 6 mA.
+     - Rows ``ldo_psrr`` and ``ldo_dropout`` on the ldo bench, at 1.69 V in with vreg at 1.40 V.
+   * - O4
+     - The tail reference drifts beyond the trim range, so TRIM ends in cal_fail when slow and cold.
+     - High
+     - Weak-inversion beta multiplier and a 4:1 tail DAC, Iu times (10 + code).
+     - Row ``amp_top_margin`` on the vco bench at every corner; crossings are pending (key ``crossings``).
+   * - O5
+     - Each corner was run at its easy reference, so ss at 122 MHz and ff at 128 MHz were never run.
+     - Medium
+     - Every-corner loop rows run at 122 and 128 MHz, and the model at 122, 125 and 128 MHz.
+     - Rows ``lock``, ``start``, ``count`` and ``sign``.
+   * - L1
+     - With a 123.46 MHz reference the search compares two fast bands and misses the right one.
+     - High
+     - Compare the last band kept with the last band rejected, and count band 0 when none was kept.
+     - Logic bench sweep of references from 122 to 128 MHz (pending key ``logic``).
+   * - L2
+     - SETTLE passed after 1 us whatever the pump did, so a cold-start figure could pass without lock.
+     - High
+     - As O1, and the cold-start figure is the later of the flag and the last phase error over 100 ps.
+     - Logic bench case with the pump disabled (pending key ``logic``), row ``cold_start``.
+   * - L3
+     - The top tail code cannot reach the trip at -40 C with Q = 10.
+     - High
+     - As O4.
+     - As O4.
+   * - L4
+     - A divider that gains edges met a count_error limit of "max 0" with a negative figure.
+     - High
+     - count_error is the largest magnitude of count less 32.
+     - ``tests/test_measure.py`` with /31, /33 and empty edge lists; rows ``count_typical`` and ``count``.
+   * - L5
+     - The varactor's process spread makes the Kvco spread larger than the bandwidth window allows.
+     - High
+     - Kvco max/min at most 1.4 over 0.5 to 1.3 V at every corner, and the model at both reference ends.
+     - Row ``kvco_ratio`` on the vco bench; row ``bandwidth`` (pending key ``model``).
+   * - B1
+     - The tank Q is the coil's Q less the varactors' loss, so the top code gives too little amplitude.
+     - High
+     - Tank Q budgeted at 7, start-up gm at least 19 mS a device, tail DAC up to 4.5 mA.
+     - Rows ``startup_gm`` and ``amp_top_margin`` (coil Q forced to 10).
+   * - B2
+     - The 1.8 V dividers move the feedback edge by 0.16 to 0.23 ps/mV, 7.5 ps peak to peak in all.
+     - High
+     - A retime flop on vreg clocked from the CML /2, with matched ref and fb buffers in the PFD.
+     - Row ``fb_sensitivity`` on the divider bench.
+   * - B3
+     - Dropout at ss, with the bandgap on the same rail.
+     - High
+     - As O3, with vbg through an RC low-pass below 20 kHz.
+     - As O3, with the real bandgap in the ldo bench.
+   * - B4
+     - Bank drivers on vdd18 push the frequency by 2.3 to 2.8 MHz/V.
+     - Medium
+     - The bank drivers run from an RC-filtered copy of vdd18.
+     - Row ``push_bank`` on the vco bench.
+   * - B5
+     - With C2 = C1/16 the phase margin at ss is 54.6 degrees.
+     - Medium
+     - C2 = C1/24, and the linear model includes sampling lag and loop delay.
+     - Row ``phase_margin`` (pending key ``model``).
+
+Second review
+-------------
+
+Four more cases were found by reading the plan. Each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reference filter of the regulator (below 20 kHz) starts from 0 V, so vreg is only 0.44 V when
+       the 192-cycle START wait ends and the first search windows count nothing.
+     - High
+     - The ``start`` input of the ldo shorts the filter resistor during START.
+     - ldo bench figure ``vreg_settle_us``; the cold-start model fed with the vreg start-up is pending
+       (key ``model_vreg_startup``).
+   * - R2
+     - One flop sampling div4 with the 2 GHz clock has no safe phase, because the divider delay spreads
+       by about one 2 GHz period over the corners.
+     - High
+     - fb_retime retimes in stages with the 500 MHz, 1 GHz and 2 GHz clocks.
+     - Divider bench stage margins at tt, ss and ff; crossings are pending (key ``crossings``).
+   * - R3
+     - The band is chosen at the top tail code, and TRIM can shift the frequency by 0.2% afterwards,
+       which can put the target outside the control range.
+     - High
+     - After TRIM the logic recounts the chosen band and its neighbour on the side of the error.
+     - Pending key ``logic_recount``.
+   * - R4
+     - A loop railed up to 0.195% off frequency never moves the count difference by 2 in one window,
+       so LOCKED and SETTLE report lock.
+     - High
+     - The count difference is stored when lock is declared and compared against continuously.
+     - Pending key ``logic_railed_case``.

@@ -1,0 +1,16 @@
+# Feedback edge at the phase detector input
+
+The phase detector buffers ref and fb with the same two inverters on vdd18, but the two edges arrive differently. The reference comes from a buffer on its own supply, so its height and slope stay put when vdd18 moves. A feedback edge driven from vdd18 grows with the rail and drives the first buffer stage harder. With a plain level shifter and inverter behind the vreg flop, fb_in less ref_in moved by -104 fs/mV of vdd18 at tt and -73 fs/mV at ff (divider bench, schematic). Of the -104, about -80 came from the phase detector's input stages and only -21 from the level shifter itself.
+
+Slowing the level shifter to add a delay that grows with vdd18 brought the figure to within 20 fs/mV only with a ramp near the top of the vreg swing. It then added about 1.1 ps/mV of vreg sensitivity, and the result swung by 30 fs/mV between corners.
+
+The rising edge of fb is now driven from vreg. A low-threshold PMOS from vreg to fb (n-well on vdd18, because fb ends above vreg) turns on for about three vreg inverter delays after q3 rises. The phase detector's input stage then sees an edge whose height and slope do not follow vdd18, like the reference. A weak PMOS from vdd18 finishes the swing. The pulse gate discharges from vdd18 through an NMOS driven from vreg, which adds a small delay that grows with vdd18.
+
+| Figure (divider bench, schematic) | tt | ss | ff |
+|---|---|---|---|
+| fb_sens_vdd18_fs_mv | 9.15 | 10.22 | 3.4 |
+| fb_sens_vreg_fs_mv | 1434 | 1660 | 1300 |
+
+The balance depends on the phase detector's input buffer and on the reference buffer. If either changes, this figure must be run again. The falling edge of fb is not balanced (about -90 fs/mV at tt), and the phase detector does not use it.
+
+The sensitivity to vreg is large, about 1.4 ps/mV. It comes from the CML divider, the clock converter, the two delay inverters and the flop on vreg, about ten stages at 1.35 V. The regulator's rejection at the ripple frequency has to bring vreg ripple well below 1 mV for the supply_jitter row.
