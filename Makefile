@@ -32,7 +32,7 @@ bench: build
 # CLOSED LOOP AT TT WITH ITS PLOTS
 loop: build
 	signoff sim $(CONFIG) loop --corner tt --at fref=125e6 --out build/signoff/pll.sim.loop
-	$(PYTHON) -m model.plots lock build/signoff/pll.sim.loop/spec/loop/tt doc/lock_tt.png
+	$(PYTHON) -m model.plots lock build/signoff/pll.sim.loop/spec/loop/tt_fref_125000000.0 doc/lock_tt.png
 
 bypass: build
 	signoff sim $(CONFIG) bypass --corner tt --out build/signoff/pll.sim.bypass

@@ -43,8 +43,8 @@ vpreset vpreset vss 0.9
 .ends charge_pump_beh
 
 .subckt loop_filter_beh vctrl vss
-r1 vctrl mid 50k
-c1 mid vss 7p
+r1 vctrl zero 50k
+c1 zero vss 7p
 c2 vctrl vss 0.29p
 .ends loop_filter_beh
 
@@ -60,6 +60,7 @@ bcycles vss cycles i = 1e9*v(freq,vss)*(time > 0 ? 1 : 0)
 bp vco_p vss v = v(ct,vss) + 0.45*sin(2*3.141592653589793*v(cycles,vss))
 bn vco_n vss v = v(ct,vss) - 0.45*sin(2*3.141592653589793*v(cycles,vss))
 rtail ct vss 375
+rbias iref_tail vss 30k
 .ends vco_core_beh
 
 .subckt coil_beh p n ct

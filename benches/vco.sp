@@ -66,6 +66,21 @@ op
 let vdd_now = v(vdd18)
 set vdd_value = "$&vdd_now"
 let const.single[0] = 1000*@m.xcore.xcross_p.msky130_fd_pr__nfet_01v8_lvt[gm]
+let const.single[6] = 1000*i(vsense_ct)
+
+* BOTTOM TRIM CODE
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter vtrim4 dc = 0
+op
+let const.single[7] = 1000*i(vsense_ct)
+alter vtrim0 dc = $vdd_value
+alter vtrim1 dc = $vdd_value
+alter vtrim2 dc = $vdd_value
+alter vtrim3 dc = $vdd_value
+alter vtrim4 dc = $vdd_value
 
 setplot const
 let fmin_band = vector(16)
@@ -248,10 +263,8 @@ alter vband3 dc = $vdd_value
 tran $low_step_value 30n 0 $low_step_value
 meas tran swing_high max v(vco_p) from=26n to=30n
 meas tran swing_low min v(vco_p) from=26n to=30n
-meas tran comparator_out avg v(amp_low) from=26n to=30n
 let amp_top = (swing_high - swing_low)/2
 let const.single[4] = amp_top
-let const.single[5] = comparator_out
 
 let trip_codes = vector(2)
 let trip_codes[0] = floor(41*0.43/amp_top - 10 + 0.5)
@@ -368,7 +381,8 @@ let startup_gm_ms = single[0]
 let amp_top_mv = 1000*single[4]
 let trip_mv = 1000*(trip_amp[0] + (0 - trip_diff[0])*(trip_amp[1] - trip_amp[0])/(trip_diff[1] - trip_diff[0]))
 let amp_top_margin_mv = amp_top_mv - trip_mv
-let amp_low_top_v = single[5]
+let tail_top_ma = single[6]
+let tail_bottom_ma = single[7]
 
 let lock_band = $lock_value
 let trim_table = $trim_value
@@ -391,14 +405,49 @@ let f09_b12_ghz = 1e-9*fmid_band[12]
 let f09_b13_ghz = 1e-9*fmid_band[13]
 let f09_b14_ghz = 1e-9*fmid_band[14]
 let f09_b15_ghz = 1e-9*fmid_band[15]
+let f05_b00_ghz = 1e-9*fmin_band[0]
+let f05_b01_ghz = 1e-9*fmin_band[1]
+let f05_b02_ghz = 1e-9*fmin_band[2]
+let f05_b03_ghz = 1e-9*fmin_band[3]
+let f05_b04_ghz = 1e-9*fmin_band[4]
+let f05_b05_ghz = 1e-9*fmin_band[5]
+let f05_b06_ghz = 1e-9*fmin_band[6]
+let f05_b07_ghz = 1e-9*fmin_band[7]
+let f05_b08_ghz = 1e-9*fmin_band[8]
+let f05_b09_ghz = 1e-9*fmin_band[9]
+let f05_b10_ghz = 1e-9*fmin_band[10]
+let f05_b11_ghz = 1e-9*fmin_band[11]
+let f05_b12_ghz = 1e-9*fmin_band[12]
+let f05_b13_ghz = 1e-9*fmin_band[13]
+let f05_b14_ghz = 1e-9*fmin_band[14]
+let f05_b15_ghz = 1e-9*fmin_band[15]
+let f13_b00_ghz = 1e-9*fmax_band[0]
+let f13_b01_ghz = 1e-9*fmax_band[1]
+let f13_b02_ghz = 1e-9*fmax_band[2]
+let f13_b03_ghz = 1e-9*fmax_band[3]
+let f13_b04_ghz = 1e-9*fmax_band[4]
+let f13_b05_ghz = 1e-9*fmax_band[5]
+let f13_b06_ghz = 1e-9*fmax_band[6]
+let f13_b07_ghz = 1e-9*fmax_band[7]
+let f13_b08_ghz = 1e-9*fmax_band[8]
+let f13_b09_ghz = 1e-9*fmax_band[9]
+let f13_b10_ghz = 1e-9*fmax_band[10]
+let f13_b11_ghz = 1e-9*fmax_band[11]
+let f13_b12_ghz = 1e-9*fmax_band[12]
+let f13_b13_ghz = 1e-9*fmax_band[13]
+let f13_b14_ghz = 1e-9*fmax_band[14]
+let f13_b15_ghz = 1e-9*fmax_band[15]
 
 print f_low_ghz f_high_ghz overlap_pct band_reach_step
 print kvco_05_mhz_v kvco_09_mhz_v kvco_13_mhz_v kvco_ratio
 print push_vreg_mhz_v push_bank_mhz_v startup_gm_ms
-print amp_top_mv trip_mv amp_top_margin_mv amp_low_top_v
+print amp_top_mv trip_mv amp_top_margin_mv tail_top_ma tail_bottom_ma
 print lock_band trim_table vco_ma f_search_shift_mhz
 print f09_b00_ghz f09_b01_ghz f09_b02_ghz f09_b03_ghz f09_b04_ghz f09_b05_ghz f09_b06_ghz f09_b07_ghz
 print f09_b08_ghz f09_b09_ghz f09_b10_ghz f09_b11_ghz f09_b12_ghz f09_b13_ghz f09_b14_ghz f09_b15_ghz
-rusage totcputime
+print f05_b00_ghz f05_b01_ghz f05_b02_ghz f05_b03_ghz f05_b04_ghz f05_b05_ghz f05_b06_ghz f05_b07_ghz
+print f05_b08_ghz f05_b09_ghz f05_b10_ghz f05_b11_ghz f05_b12_ghz f05_b13_ghz f05_b14_ghz f05_b15_ghz
+print f13_b00_ghz f13_b01_ghz f13_b02_ghz f13_b03_ghz f13_b04_ghz f13_b05_ghz f13_b06_ghz f13_b07_ghz
+print f13_b08_ghz f13_b09_ghz f13_b10_ghz f13_b11_ghz f13_b12_ghz f13_b13_ghz f13_b14_ghz f13_b15_ghz
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * RAIL FILTER
 * The drivers draw only switching charge, so 200k of poly costs no drop. The corner is
-* 40 kHz, which gives 28 dB against 1 MHz ripple on vdd18.
+* 36 kHz at tt and 47 kHz with low resistors and caps, which keeps 26 dB at 1 MHz.
 xfilter vdd18 vbank vss sky130_fd_pr__res_high_po w=0.35 l=204.5   $ 200k
 xreservoir vbank vss sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8 m=16   $ 20 pF
 cwire_vbank vbank vss 5f   $ wire

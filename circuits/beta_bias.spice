@@ -8,7 +8,7 @@ xoff_n ngate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 
 * BETA MULTIPLIER
 * 4:1 pair in weak inversion, so the resistor sees n*Vt*ln(4), about 46 mV, and the
-* current rises with temperature as the tank loss does
+* current rises with temperature as the tank loss does.
 xsmall ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9   $ 5 uA at IC near 0.2
 xlarge pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=192 l=1 nf=32 ad=27.8 as=29.6 pd=201 ps=214
 xdegen degen vss vss sky130_fd_pr__res_high_po w=1 l=28.4   $ 9.3k, 5.2 uA at 27 C

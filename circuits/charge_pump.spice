@@ -1,13 +1,13 @@
 .subckt charge_pump up up_b dn dn_b vctrl vbg preset en vdd18 vss
 
 * ENABLE LOGIC
-* the sources run only with en high and preset low
+* The sources run whenever en is high, preset included, and their current goes to the
+* buffer while preset holds vctrl. Switching them on at the release of preset would take
+* about 0.5 us, because the 10 uA masters charge about 6 pF of source gate.
 xl1 pre_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ min size logic
 xl2 pre_b preset vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xl3 off en ln vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xl4 ln pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xl3 off en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xl5 off en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xl6 off pre_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xl7 on off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xl8 on off vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -87,7 +87,10 @@ xio2 dump c1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 ad=0.58 as=0.58 pd=4.5
 xic dump c1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ miller, 0.5 pF
 
 * PRESET SWITCH
-xps1 dump preset vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong enough to slew the 7 pF filter
-xps2 dump pre_b vctrl vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The sources stay on under preset, so the switch must carry up to the full pump current
+* while a long up or dn pulse lasts. At w = 2 it dropped 0.36 V; at 16 the release kick is
+* 28 mV and settles within 40 ns.
+xps1 dump preset vctrl vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 40 mV against the whole pump current
+xps2 dump pre_b vctrl vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 .ends charge_pump

@@ -2,7 +2,7 @@
 + trim0 trim1 trim2 trim3 trim4 iref_tail vss
 
 * CROSS PAIR
-xcross_p vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=36 ad=10.4 as=11 pd=82.4 ps=87   $ gm 20 mS at 2.4 mA, ss and 125 C
+xcross_p vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=36 ad=10.4 as=11 pd=82.4 ps=87   $ gm 20 mS at the top code, ss and 125 C
 xcross_n vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=36 ad=10.4 as=11 pd=82.4 ps=87
 cwire_p vco_p vss 10f   $ wire
 cwire_n vco_n vss 10f   $ wire
@@ -15,29 +15,32 @@ xct_decouple ct vss sky130_fd_pr__cap_mim_m3_1 w=31.43 l=31.43   $ 2 pF for the 
 xfixed vco_p vco_n sky130_fd_pr__cap_mim_m3_1 w=10.67 l=10.67   $ 236 fF across the tank
 
 * TAIL DAC
-* I = Iu*(10 + code) with Iu = 5.9 x the diode current. Every mirror device is 0.5 um
-* long for flicker.
+* I = Iu*(10 + code) with Iu about 120 uA, 5.9 x the diode's width. The top code is kept
+* near 4.9 mA at tt, above the 4.5 mA plan, because start-up gm at ss needs it. Every
+* mirror device is 0.5 um long for flicker.
 xtail_ref tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 18.7 uA
 xtail_fixed tail tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=235 l=0.5 nf=20 ad=34.1 as=37.5 pd=241 ps=265   $ 10 units
-xtail_unit0 tail_drain0 tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=23.5 l=0.5 nf=2 ad=3.41 as=6.81 pd=24.1 ps=48.2   $ 110 uA
+xtail_unit0 tail_drain0 tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=23.5 l=0.5 nf=2 ad=3.41 as=6.81 pd=24.1 ps=48.2   $ 120 uA at a 0.55 V tail
 xtail_unit1 tail_drain1 tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=47 l=0.5 nf=4 ad=6.81 as=10.2 pd=48.2 ps=72.2
 xtail_unit2 tail_drain2 tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=0.5 nf=8 ad=13.6 as=17 pd=96.3 ps=120
 xtail_unit3 tail_drain3 tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=188 l=0.5 nf=16 ad=27.3 as=30.7 pd=193 ps=217
 xtail_unit4 tail_drain4 tail_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=376 l=0.5 nf=32 ad=54.5 as=57.9 pd=385 ps=409
-xtail_switch0 tail trim0 tail_drain0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 25 mV at 110 uA
+xtail_switch0 tail trim0 tail_drain0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 25 mV at 120 uA
 xtail_switch1 tail trim1 tail_drain1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xtail_switch2 tail trim2 tail_drain2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 xtail_switch3 tail trim3 tail_drain3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 xtail_switch4 tail trim4 tail_drain4 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
 
-* VARACTOR BIAS STRING
-* The 20 uA reference comes down through a second diode into the tail diode, so the taps
-* sit one and two gate drops above vss and hardly move with temperature. Every varactor
-* gate is AC coupled and biased from a tap, which keeps the bank and the analog pair off vreg.
+* STRING BLEED
 * The bleed gives tail_gate a DC path before the diodes conduct. Without it the first
 * operating-point iteration lifts the string, and the varactor gates with it, to hundreds
 * of volts, where the kit varactor's cosh overflows.
 xbleed tail_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=512.8   $ 500k, 1.3 uA
+
+* VARACTOR BIAS STRING
+* The 20 uA reference comes down through a second diode into the tail diode, so the taps
+* sit one and two gate drops above vss and hardly move with temperature. Every varactor
+* gate is AC coupled and biased from a tap, which keeps the bank and the analog pair off vreg.
 xstring_diode iref_tail iref_tail tail_gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 15 uA, 0.85 V with body effect
 xstring_top iref_tail bank_raw vss sky130_fd_pr__res_high_po w=0.35 l=57.18   $ 56.6k
 xstring_mid bank_raw analog_raw vss sky130_fd_pr__res_high_po w=0.35 l=75.5   $ 74.4k, bank bias 1.16 V
@@ -50,9 +53,9 @@ xdecouple_bank bias_bank vss sky130_fd_pr__cap_mim_m3_1 w=31.43 l=31.43
 xdecouple_low bias_low vss sky130_fd_pr__cap_mim_m3_1 w=31.43 l=31.43
 
 * ANALOG VARACTORS
-* Two pairs with their wells on vctrl and gates biased 0.85 V apart, so the sum of their
-* C-V slopes stays within 1.2:1 from 0.5 to 1.3 V. Coupling caps are 6x the varactor to
-* keep most of the swing on the gate, which widens each pair's slope.
+* Two pairs with their wells on vctrl and gates biased at 0.74 and 1.48 V, so the sum of
+* their C-V slopes stays within about 1.2:1 from 0.5 to 1.3 V. Coupling caps are 6x the
+* varactor to keep most of the swing on the gate, which widens each pair's slope.
 xanalog_low_cp vco_p analog_low_p sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81   $ 800 fF
 xanalog_low_cn vco_n analog_low_n sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81
 xanalog_low_vp analog_low_p vctrl vss sky130_fd_pr__cap_var_hvt w=1 l=0.25 vm=58   $ 135 fF in transition

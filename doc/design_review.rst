@@ -110,21 +110,28 @@ Four more cases were found by reading the plan. Each was checked against the des
      - The reference filter of the regulator (below 20 kHz) starts from 0 V, so vreg is only 0.44 V when
        the 192-cycle START wait ends and the first search windows count nothing.
      - High
-     - The ``start`` input of the ldo shorts the filter resistor during START.
-     - ldo bench figure ``vreg_settle_us``; the cold-start model fed with the vreg start-up is pending
-       (key ``model_vreg_startup``).
+     - The ``start`` input of the ldo closes switches across both filter resistors during START.
+     - ldo bench figure ``vreg_settle_us`` (1.97, 2.63 and 1.40 us from en at tt, ss and ff, against
+       the 3.07 us wait); the cold-start model fed with the vreg start-up is pending (key
+       ``model_vreg_startup``).
    * - R2
      - One flop sampling div4 with the 2 GHz clock has no safe phase, because the divider delay spreads
        by about one 2 GHz period over the corners.
      - High
-     - fb_retime retimes in stages with the 500 MHz, 1 GHz and 2 GHz clocks.
-     - Divider bench stage margins at tt, ss and ff; crossings are pending (key ``crossings``).
+     - fb_retime retimes in three stages: on the falling edge of the 500 MHz clock, the rising edge of
+       the 1 GHz clock, then the 2 GHz clock of the CML /2 on vreg.
+     - Divider bench figures ``setup1_ps`` to ``hold3_ps`` at tt, ss and ff (smallest window 97 ps,
+       hold of stage 3 at ff); crossings are pending (key ``crossings``).
    * - R3
-     - The band is chosen at the top tail code, and TRIM can shift the frequency by 0.2% afterwards,
-       which can put the target outside the control range.
+     - The band is chosen at the top tail code, and TRIM then lowers the amplitude. The vco bench
+       shows the frequency falls about 280 MHz per volt of amplitude, so the chosen band moves up
+       by 46 to 95 MHz (1.0 to 2.1 steps) at tt, ss and ff, more than the case supposed.
      - High
-     - After TRIM the logic recounts the chosen band and its neighbour on the side of the error.
-     - Pending key ``logic_recount``.
+     - Trim on a middle band before the search, search at that code, trim again on the chosen
+       band, then recount it and its neighbour towards the target and keep the nearer. The loop
+       script's calibration runs this sequence.
+     - vco bench figure ``f_search_shift_mhz``; the logic's own sequence is pending (key
+       ``logic_recount``).
    * - R4
      - A loop railed up to 0.195% off frequency never moves the count difference by 2 in one window,
        so LOCKED and SETTLE report lock.

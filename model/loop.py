@@ -32,11 +32,11 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # TIMING OF A RUN
 T_RESET = 20e-9          # oscillator start and amplitude settling before the dividers run
-REF_CYCLES_OPEN = 4      # reference cycles with the pump held, to place the phase step
 TARGET_ERROR = 700e-12   # initial phase error aimed at; the row asks for 500 ps or more
 MAX_STEP = 5e-12         # 50 steps an oscillator cycle
-TRIM_CODE = 31
+T_OSC = 12e-9            # each calibration run of the oscillator
 SETTLE_CYCLES = 120      # reference cycles of the closed run
+SIGN_CYCLES = 5          # reference cycles over which the pump's first correction is read
 
 
 class Corner:
@@ -108,49 +108,118 @@ def run_ngspice(deck_path, log_path):
     if result.returncode != 0:
         raise SystemExit(f"loop: ngspice failed on {deck_path.name}, see {log_path}")
     log = Path(log_path).read_text(errors="replace")
-    # Range warnings of model equations during the operating point print as "Error:" and are
-    # recovered, so only an aborted analysis counts here; a missing raw file fails later.
-    if re.search(r"simulation\(s\) aborted|timestep too small|singular matrix", log, re.I):
+    # Range warnings of model equations and singular steps of gmin stepping are recovered,
+    # so only an aborted analysis counts here; a missing raw file fails later.
+    if re.search(r"simulation\(s\) aborted|timestep too small", log, re.I):
         raise SystemExit(f"loop: ngspice reported an error in {deck_path.name}, see {log_path}")
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
-# BAND CHOICE
-def measure_bands(corner, names, vreg_bypass):
-    """Oscillator frequency of every band at vctrl 0.9 V, and at 0.8 and 1.0 V in the chosen band."""
-    path = corner.dir / "bands.sp"
-    body = [preamble(corner, "* band choice: oscillator with its loads at fixed vctrl", names)]
-    body += [swap(line, names) for line in [
-        "vsupply vdd18 0 dc {vdd}",
-        "vcontrol vctrl 0 dc 0.9",
-        "xbandgap vbg vdd18 vdd18 0 bandgap",
-        "xbias iref_tail vdd18 vdd18 0 beta_bias",
-        f"xldo vreg vbg vdd18 0 bypass vdd18 0 ldo",
-        level("bypass", vreg_bypass, corner.vdd),
-        "xcoil vco_p vco_n vreg coil",
-        "xcore vco_p vco_n vreg vctrl drive0 drive1 drive2 drive3 trim0 trim1 trim2 trim3 trim4 iref_tail 0 vco_core",
-        "xbank band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank vdd18 0 bank_driver",
-        "xpeak vco_p vco_n vpeak vthresh vreg 0 peak_detector",
-        "xdiv2 vco_p vco_n i_p i_n q_p q_n vreg 0 cml_div2",
-        "xbuffer vco_p vco_n out_p out_n vdd18 0 cml_buffer",
-        "xretimer out_p out_n vdd18 0 retimer_load",
-        "ikick 0 vco_p pulse(0 1m 0 10p 10p 50p 1)",
-    ]]
-    body += [level(f"band{bit}", 0, corner.vdd) for bit in range(4)]
-    body += [level(f"trim{bit}", (TRIM_CODE >> bit) & 1, corner.vdd) for bit in range(5)]
-    control = [".control", "set filetype=binary"]
-    for code in range(16):
-        for bit in range(4):
-            control.append(f"alter vband{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}")
-        control += [f"tran 5p 12n 0 {MAX_STEP}", f"write band{code}.raw v(vco_p) v(vco_n)", "destroy all"]
-    control += [".endc", ".end"]
-    path.write_text("\n".join(body + control) + "\n")
-    cpu = run_ngspice(path, corner.dir / "bands.log")
-    freqs = []
-    for code in range(16):
-        data = raw.read(corner.dir / f"band{code}.raw")
-        freqs.append(oscillator_frequency(data, 6e-9))
-    return np.array(freqs), cpu
+# CALIBRATION
+# The loop starts from the band and trim that the calibration would choose at this corner:
+# trim on a middle band, search the bands at that code, trim again on the chosen band, then
+# recount it and its neighbour on the side of the error. Trim is the lowest code whose amplitude
+# stays above the detector's trip, read from vpeak and vthresh, because the comparator needs
+# far longer than one short run to decide near the trip.
+class Oscillator:
+    def __init__(self, corner, names, vreg_bypass):
+        self.corner = corner
+        self.names = names
+        self.bypass = vreg_bypass
+        self.runs = 0
+        self.cpu = 0.0
+
+    def deck_body(self):
+        corner = self.corner
+        body = [preamble(corner, "* oscillator with its loads at fixed band, trim and vctrl", self.names)]
+        body += [swap(line, self.names) for line in [
+            "vsupply vdd18 0 dc {vdd}",
+            "vcontrol vctrl_source 0 dc 0.9",
+            "rcontrol vctrl_source vctrl 1meg",
+            "xfilter vctrl 0 loop_filter",
+            "xbandgap vbg vdd18 vdd18 0 bandgap",
+            "xbias iref_tail vdd18 vdd18 0 beta_bias",
+            "xldo vreg vbg vdd18 0 bypass vdd18 0 ldo",
+            "xcoil vco_p vco_n vreg coil",
+            "xcore vco_p vco_n vreg vctrl drive0 drive1 drive2 drive3 trim0 trim1 trim2 trim3 trim4 iref_tail 0 vco_core",
+            "xbank band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank vdd18 0 bank_driver",
+            "xpeak vco_p vco_n vpeak vthresh vreg 0 peak_detector",
+            "xdiv2 vco_p vco_n i_p i_n q_p q_n vreg 0 cml_div2",
+            "xbuffer vco_p vco_n out_p out_n vdd18 0 cml_buffer",
+            "xretimer out_p out_n vdd18 0 retimer_load",
+            "ikick 0 vco_p pulse(0 1m 0 10p 10p 50p 1)",
+        ]]
+        body.append(level("bypass", self.bypass, corner.vdd))
+        body += [level(f"band{bit}", 0, corner.vdd) for bit in range(4)]
+        body += [level(f"trim{bit}", 0, corner.vdd) for bit in range(5)]
+        return body
+
+    def run(self, points):
+        """Frequency and detector margin (vpeak - vthresh) at each (band, trim, vctrl)."""
+        vdd = self.corner.vdd
+        tag = f"osc{self.runs}"
+        self.runs += 1
+        control = [".control", "set filetype=binary"]
+        for index, (band, trim, vctrl) in enumerate(points):
+            control += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+            control += [f"alter vtrim{bit} dc = {vdd if (trim >> bit) & 1 else 0}" for bit in range(5)]
+            control += [f"alter vcontrol dc = {vctrl}", f"tran 5p {T_OSC} 0 {MAX_STEP}",
+                        f"write {tag}_{index}.raw v(vco_p) v(vco_n) v(vpeak) v(vthresh)", "destroy all"]
+        control += [".endc", ".end"]
+        deck = self.corner.dir / f"{tag}.sp"
+        deck.write_text("\n".join(self.deck_body() + control) + "\n")
+        self.cpu += run_ngspice(deck, self.corner.dir / f"{tag}.log")
+        results = []
+        for index in range(len(points)):
+            data = raw.read(self.corner.dir / f"{tag}_{index}.raw")
+            keep = data["time"] >= T_OSC / 2
+            margin = float(np.mean(data["v(vpeak)"][keep] - data["v(vthresh)"][keep]))
+            results.append((oscillator_frequency(data, T_OSC / 2), margin))
+        return results
+
+    def trim(self, band):
+        """Lowest code whose amplitude stays above the trip; the top code if none is."""
+        low, high = 0, 31
+        while low < high:
+            middle = (low + high) // 2
+            (_, margin), = self.run([(band, middle, 0.9)])
+            if margin > 0:
+                high = middle
+            else:
+                low = middle + 1
+        return low
+
+
+def calibrate(corner, names, vreg_bypass):
+    oscillator = Oscillator(corner, names, vreg_bypass)
+    target = N_DIV * corner.fref
+    trim = oscillator.trim(8)
+    table = oscillator.run([(band, trim, 0.9) for band in range(16)])
+    freqs = np.array([f for f, _ in table])
+    if not np.all(np.diff(freqs) < 0):
+        raise SystemExit(f"loop: band frequencies do not fall with the code: {freqs / 1e9}")
+    band = int(np.argmin(np.abs(freqs - target)))
+    trim = oscillator.trim(band)
+
+    # recount after the trim: the nearer of the band and its neighbour towards the target
+    (f_band, _), = oscillator.run([(band, trim, 0.9)])
+    neighbour = band + 1 if f_band > target else band - 1
+    if 0 <= neighbour <= 15:
+        (f_neighbour, _), = oscillator.run([(neighbour, trim, 0.9)])
+        if abs(f_neighbour - target) < abs(f_band - target):
+            band, f_band = neighbour, f_neighbour
+
+    (f_low, _), (f_high, _) = oscillator.run([(band, trim, 0.8), (band, trim, 1.0)])
+    if f_high == f_low:
+        raise SystemExit("loop: the oscillator does not respond to vctrl")
+    kvco = (f_high - f_low) / 0.2
+    for code, (f, margin) in enumerate(table):
+        print(f"f09_b{code:02d}_ghz = {f / 1e9:.5f}")
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"f_band_ghz = {f_band / 1e9:.5f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    return band, trim, (1 if kvco > 0 else -1), oscillator.cpu
 
 
 def oscillator_frequency(data, t_from):
@@ -161,28 +230,8 @@ def oscillator_frequency(data, t_from):
     return measure.frequency(edges)[0]
 
 
-def kvco_sign(corner, names, band, vreg_bypass):
-    path = corner.dir / "kvco.sp"
-    text = (corner.dir / "bands.sp").read_text()
-    head, _ = text.split(".control")
-    control = [".control", "set filetype=binary"]
-    for bit in range(4):
-        control.append(f"alter vband{bit} dc = {corner.vdd if (band >> bit) & 1 else 0}")
-    for index, vctrl in enumerate((0.8, 1.0)):
-        control += [f"alter vcontrol dc = {vctrl}", f"tran 5p 12n 0 {MAX_STEP}",
-                    f"write kvco{index}.raw v(vco_p) v(vco_n)", "destroy all"]
-    control += [".endc", ".end"]
-    path.write_text(head + "\n".join(control) + "\n")
-    cpu = run_ngspice(path, corner.dir / "kvco.log")
-    low = oscillator_frequency(raw.read(corner.dir / "kvco0.raw"), 6e-9)
-    high = oscillator_frequency(raw.read(corner.dir / "kvco1.raw"), 6e-9)
-    if high == low:
-        raise SystemExit("loop: the oscillator does not respond to vctrl")
-    return (1 if high > low else -1), (high - low) / 0.2, cpu
-
-
 # CLOSED LOOP
-def loop_deck(corner, names, band, ref_delay, t_release, t_stop, vreg_bypass, path):
+def loop_deck(corner, names, band, trim, ref_delay, t_release, t_stop, vreg_bypass, path):
     tref = corner.tref
     high = corner.vdd
     body = [preamble(corner, "* closed loop on transistors", names)]
@@ -198,19 +247,19 @@ def loop_deck(corner, names, band, ref_delay, t_release, t_stop, vreg_bypass, pa
         level("start", 0, high),
         level("bypass", vreg_bypass, high),
         f"vpreset preset 0 pwl(0 {high} {t_release} {high} {t_release + 100e-12} 0)",
-        f"vpump_en pump_en 0 pwl(0 0 {t_release} 0 {t_release + 100e-12} {high})",
+        level("pump_en", 1, high),
         f"vrst_b rst_b 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {high})",
         "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
     ]
     body += [level(f"band{bit}", (band >> bit) & 1, high) for bit in range(4)]
-    body += [level(f"trim{bit}", (TRIM_CODE >> bit) & 1, high) for bit in range(5)]
+    body += [level(f"trim{bit}", (trim >> bit) & 1, high) for bit in range(5)]
     body += [
-        ".save v(ref) v(fb) v(vctrl) v(xpll.vco_p) v(xpll.vco_n) i(vsupply)",
+        ".save v(ref) v(fb) v(vctrl) v(xpll.xfilter.zero) v(xpll.vco_p) v(xpll.vco_n) i(vsupply)",
         ".options method=trap num_threads=1",
         ".control",
         "set filetype=binary",
         f"tran 5p {t_stop} 0 {MAX_STEP}",
-        "write loop.raw v(ref) v(fb) v(vctrl) v(xpll.vco_p) v(xpll.vco_n) i(vsupply)",
+        "write loop.raw v(ref) v(fb) v(vctrl) v(xpll.xfilter.zero) v(xpll.vco_p) v(xpll.vco_n) i(vsupply)",
         "rusage cputime",
         ".endc",
         ".end",
@@ -228,34 +277,34 @@ def run(kind, behavioural):
     bypass = kind == "bypass"
     cpu_total = 0.0
 
-    freqs, cpu = measure_bands(corner, names, bypass)
+    band, trim, sign, cpu = calibrate(corner, names, bypass)
     cpu_total += cpu
-    target = N_DIV * corner.fref
-    band = int(np.argmin(np.abs(freqs - target)))
-    sign, kvco, cpu = kvco_sign(corner, names, band, bypass)
-    cpu_total += cpu
-    print(f"band = {band}")
-    print(f"f_band_ghz = {freqs[band] / 1e9:.5f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
 
-    # open run: pump held by the preset, to see where the feedback edges fall
-    t_release = T_RESET + REF_CYCLES_OPEN * corner.tref
-    t_open = t_release + 2 * corner.tref
+    # OPEN RUN
+    # The pump stays held while the dividers start at T_RESET, to see where the feedback edges fall.
+    t_open = T_RESET + 3 * corner.tref
     deck = corner.dir / "open.sp"
-    loop_deck(corner, names, band, 0.5 * corner.tref, t_release, t_open, bypass, deck)
+    loop_deck(corner, names, band, trim, 0.5 * corner.tref, t_open, t_open, bypass, deck)
     cpu_total += run_ngspice(deck, corner.dir / "open.log")
     data = raw.read(corner.dir / "loop.raw")
     fb_open = edges(data, "v(fb)", corner.vdd)
     ref_open = edges(data, "v(ref)", corner.vdd)
-    first_fb = fb_open[fb_open > t_release][0]
-    # Place a reference edge TARGET_ERROR ahead of the first feedback edge after release
+    started = fb_open[fb_open > T_RESET]
+    if started.size < 2:
+        raise SystemExit("loop: fewer than two feedback edges after the divider reset")
+
+    # PHASE STEP
+    # The reference runs from the start, so the phase detector holds up high until the first
+    # feedback edge clears it. The pump is released after that edge, and the next reference edge
+    # leads the second feedback edge by TARGET_ERROR. Released any earlier, the detector could
+    # start a cycle behind and slip a whole reference period.
+    t_release = started[0] + 1e-9
     ref_lag = ref_open[0] - 0.5 * corner.tref
-    wanted = first_fb - TARGET_ERROR
-    ref_delay = (wanted - ref_lag) % corner.tref
+    ref_delay = (started[1] - TARGET_ERROR - ref_lag) % corner.tref
 
     # closed run
     t_stop = t_release + SETTLE_CYCLES * corner.tref
-    loop_deck(corner, names, band, ref_delay, t_release, t_stop, bypass, deck.with_name("loop.sp"))
+    loop_deck(corner, names, band, trim, ref_delay, t_release, t_stop, bypass, deck.with_name("loop.sp"))
     cpu_total += run_ngspice(corner.dir / "loop.sp", corner.dir / "loop.log")
     data = raw.read(corner.dir / "loop.raw")
     report(corner, data, t_release, sign)
@@ -275,9 +324,12 @@ def report(corner, data, t_release, kvco_sign_value):
     counts = measure.cycle_counts(vco, fb)
     np.savetxt(corner.dir / "phase_error.csv", np.column_stack([fb_paired, errors]),
                delimiter=",", header="t_fb_s,error_s", comments="")
+    # The pump's correction is read on C1, which integrates its charge; vctrl itself carries
+    # the ripple of every pulse and the kick of the preset switch.
     vctrl = data["v(vctrl)"]
-    at_release = np.interp(t_release, t, vctrl)
-    later = np.interp(t_release + 3 * corner.tref, t, vctrl)
+    integral = data["v(xpll.xfilter.zero)"]
+    at_release = np.interp(t_release, t, integral)
+    later = np.interp(t_release + SIGN_CYCLES * corner.tref, t, integral)
     t_last = fb[-1]
     t_first = t_last - 20 * corner.tref
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.1f}")

@@ -42,11 +42,11 @@ def lock(run_dir, out):
 
 
 def tuning(run_dir, out):
-    """Reads the lines 'f_bNN_vX_ghz = F' that the vco bench prints."""
+    """Reads the lines 'fVV_bNN_ghz = F' (vctrl VV tenths of a volt) that the vco bench prints."""
     log = Path(run_dir) / "run.log"
-    pattern = re.compile(r"^f_b(\d+)_v(\d+)_ghz\s*=\s*([-+0-9.eE]+)", re.M)
+    pattern = re.compile(r"^f(\d\d)_b(\d+)_ghz\s*=\s*([-+0-9.eE]+)", re.M)
     points = {}
-    for band, vctrl, value in pattern.findall(log.read_text(errors="replace")):
+    for vctrl, band, value in pattern.findall(log.read_text(errors="replace")):
         points.setdefault(int(band), []).append((int(vctrl) / 10, float(value)))
     if not points:
         raise SystemExit(f"plots: no band frequencies in {log}")

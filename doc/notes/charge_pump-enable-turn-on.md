@@ -1,0 +1,23 @@
+# Charge pump: sources turned on at the release of preset
+
+With the real filter, vctrl fell after the release of preset although the reference led by
+700 ps. The up pulses delivered almost no charge while each dn pulse took its full share.
+
+## Cause
+
+The enable logic switched the pump sources off whenever preset was high. Their gates (about 6 pF
+each, 16 devices of 14 x 2.8 um and 8 x 4 um) are charged from 10 uA bias masters through minimum
+pass gates, so they took about 0.5 us to come back after preset fell. The pump bench holds preset
+low and en high, so it never saw the turn-on.
+
+## Fix
+
+The sources now run whenever en is high. While preset is high their pulses go into vctrl, which
+the dump buffer holds at 0.9 V through the preset switch. en must be high at least 1 us before preset
+falls, so the sequencer must raise the pump's en at START, not at SETTLE as the plan had it.
+
+With the sources running under preset, a long up pulse (the reference running while the dividers
+are held in reset, or a large frequency error during the band search) pushed its whole current
+through the preset switch, which dropped 0.36 V, so vctrl sat at 1.27 V instead of 0.9 V. The
+switch was widened from 2 to 16 um, which holds vctrl within 40 mV of 0.9 V with up stuck high
+(pump alone, tt), and kicks vctrl by 28 mV at the release.
