@@ -36,6 +36,9 @@ TARGET_ERROR = 700e-12   # initial phase error aimed at; the row asks for 500 ps
 MAX_STEP = 5e-12         # 50 steps an oscillator cycle
 T_OSC = 12e-9            # each calibration run of the oscillator
 SETTLE_CYCLES = 120      # reference cycles of the closed run
+# The reference of the open run starts off the half period: with a delay of exactly half a
+# period, ngspice met coincident breakpoints at 128 MHz and stopped on a timestep too small.
+OPEN_DELAY = 0.4567
 SIGN_CYCLES = 5          # reference cycles over which the pump's first correction is read
 
 
@@ -284,7 +287,7 @@ def run(kind, behavioural):
     # The pump stays held while the dividers start at T_RESET, to see where the feedback edges fall.
     t_open = T_RESET + 3 * corner.tref
     deck = corner.dir / "open.sp"
-    loop_deck(corner, names, band, trim, 0.5 * corner.tref, t_open, t_open, bypass, deck)
+    loop_deck(corner, names, band, trim, OPEN_DELAY * corner.tref, t_open, t_open, bypass, deck)
     cpu_total += run_ngspice(deck, corner.dir / "open.log")
     data = raw.read(corner.dir / "loop.raw")
     fb_open = edges(data, "v(fb)", corner.vdd)
@@ -299,7 +302,7 @@ def run(kind, behavioural):
     # leads the second feedback edge by TARGET_ERROR. Released any earlier, the detector could
     # start a cycle behind and slip a whole reference period.
     t_release = started[0] + 1e-9
-    ref_lag = ref_open[0] - 0.5 * corner.tref
+    ref_lag = ref_open[0] - OPEN_DELAY * corner.tref
     ref_delay = (started[1] - TARGET_ERROR - ref_lag) % corner.tref
 
     # closed run
