@@ -36,7 +36,7 @@ def lock(run_dir, out):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after release (us)")
     bottom.grid(True, linewidth=0.3)
-    figure.suptitle("Lock from a phase step, transistors, tt", fontsize=10)
+    figure.suptitle("Lock from a phase step, whole loop on transistors (schematic), tt", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -53,7 +53,54 @@ in `benches/`.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/pll.toml` on the schematics (no layout is drawn yet),
+over the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff
+(1.89 V, -40 C, low). The loop figures are from the whole transistor loop, one run at each corner
+and reference; the two-run method was not needed (`doc/notes/cpu-time-loop.md`).
+
+| Row | Limit | Worst | Where | Range over runs | Bench |
+|---|---|---|---|---|---|
+| band_low | at most 3.90 GHz | 3.677 GHz | ss | 3.664 to 3.677 | vco |
+| band_high | at least 4.10 GHz | 4.420 GHz | ss | 4.420 to 4.513 | vco |
+| band_overlap | at least 25% | 95.5% | ss | 95.5 to 107.3 | vco |
+| band_reach | at least 0.8 step | 0.919 step | ss | 0.919 to 1.002 | vco |
+| kvco_ratio | at most 1.4 | 1.200 | ff | 1.117 to 1.200 | vco |
+| push_vreg | at most 30 MHz/V | 13.4 MHz/V | ss | 3.6 to 13.4 | vco |
+| push_bank | at most 3 MHz/V | 1.22 MHz/V | ff | 0.56 to 1.22 | vco |
+| startup_gm | at least 19 mS | 20.4 mS | ss | 20.4 to 28.4 | vco |
+| amp_top_margin (Q = 10) | at least 0 mV | 125 mV | ss | 125 to 152 | vco |
+| static_phase_error | at most 50 ps | 40.4 ps | ss, 1.3 V, sample 4 | 0.0 to 40.4 (90 runs) | pump |
+| fb_sensitivity | at most 20 fs/mV | 10.2 fs/mV | ss | 3.4 to 10.2 | divider |
+| ldo_psrr | at least 30 dB | 32.0 dB | ss | 32.0 to 35.2 | ldo |
+| ldo_dropout | at most 0.20 V | 0.136 V | ff | 0.070 to 0.136 | ldo |
+| buffer_swing | at least 300 mV | 377 mV | ss | 377 to 417 | detect |
+| buffer_current | at most 3 mA | 2.20 mA | ff | 1.39 to 2.20 | detect |
+| detect_settle | at most 100 ns | 7.4 ns | ss | 6.1 to 7.4 | detect |
+| lock_typical | at most 100 ps | 24.3 ps | tt, 125 MHz | | loop |
+| start_typical | at least 500 ps | 695 ps | tt, 125 MHz | | loop |
+| count_typical | 0 | 0 | tt, 125 MHz | | loop |
+| sign_typical | 1 | 1 | tt, 125 MHz | | loop |
+| lock | at most 100 ps | 43.5 ps | ss, 122 MHz | 7.4 to 43.5 (6 runs) | loop |
+| start | at least 500 ps | 696 ps | tt, 128 MHz | 696 to 704 (6 runs) | loop |
+| count | 0 | 0 | every run | 0 | loop |
+| sign | 1 | 1 | every run | 1 | loop |
+| lock_bypassed | at most 100 ps | 24.1 ps | tt, 125 MHz | | bypass |
+| power | at most 36 mW | 12.9 mW | tt, 125 MHz | | loop |
+| power_stretch | at most 20 mW | 12.9 mW | tt, 125 MHz | | loop |
+
+The rows of the loop model (reference_spur, bandwidth, phase_margin, jitter, supply_jitter,
+cold_start, model_agreement, phase_noise) and of the logic and its flow are not measured yet, and
+stand in `signoff/pending`. The plots are `doc/tuning_tt.png` (vco bench, tt) and `doc/lock_tt.png`
+(loop bench, tt, 125 MHz).
+
+Known weaknesses, each with its note in `doc/notes/`:
+
+- The frequency falls about 280 MHz per volt of tank amplitude, so the calibration must trim before
+  it searches the bands (`vco_core-amplitude-to-frequency.md`).
+- The ldo's output noise at 100 kHz is 138 to 151 nV/rtHz against a budget of 100 (`ldo-noise.md`).
+- The amplitude trip follows vreg, so in bypass it rises to about 0.51 to 0.56 V
+  (`peak_detector-bandgap-load.md`).
+- fb moves about 1.4 ps per mV of vreg (divider bench), which the supply-jitter budget must carry.
 
 ## Getting started
 

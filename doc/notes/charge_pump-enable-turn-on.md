@@ -21,3 +21,8 @@ are held in reset, or a large frequency error during the band search) pushed its
 through the preset switch, which dropped 0.36 V, so vctrl sat at 1.27 V instead of 0.9 V. The
 switch was widened from 2 to 16 um, which holds vctrl within 40 mV of 0.9 V with up stuck high
 (pump alone, tt), and kicks vctrl by 28 mV at the release.
+
+In the first sign-off run after the change the worst static phase error was 40.4 ps (ss, vctrl
+1.3 V, mismatch sample 4), against 24.9 ps in the pump bench's runs before it. The wider preset
+switch adds leakage and capacitance at vctrl at 125 C and is the likely cause; it was not
+isolated. The row still holds with 9.6 ps to spare.
