@@ -1,17 +1,7 @@
-"""Closed-loop runs of the PLL on transistors, as signoff command benches.
-
-python3 -m model.loop loop      lock from a phase step, regulator in use
-python3 -m model.loop bypass    the same with the regulator bypassed
-
-Options: --behavioural BLOCK,... swaps those blocks for their stand-ins in
-benches/behavioural.spice, which is how the loop was brought up.
-"""
-
 import argparse
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -245,7 +235,8 @@ def loop_deck(corner, names, band, trim, ref_delay, t_release, t_stop, vreg_bypa
         "xcrystal refsource ref vddx 0 crystal_buffer",
         "xpll ref clk_out_p clk_out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4"
         " en start bypass preset pump_en rst_b vdd18 0 pll",
-        "xretimer clk_out_p clk_out_n vdd18 0 retimer_load",
+        "vload vdd_load 0 dc {vdd}",
+        "xretimer clk_out_p clk_out_n vdd_load 0 retimer_load",
         level("en", 1, high),
         level("start", 0, high),
         level("bypass", vreg_bypass, high),
@@ -305,14 +296,13 @@ def run(kind, behavioural):
     ref_lag = ref_open[0] - OPEN_DELAY * corner.tref
     ref_delay = (started[1] - TARGET_ERROR - ref_lag) % corner.tref
 
-    # closed run
+    # CLOSED RUN
     t_stop = t_release + SETTLE_CYCLES * corner.tref
     loop_deck(corner, names, band, trim, ref_delay, t_release, t_stop, bypass, deck.with_name("loop.sp"))
     cpu_total += run_ngspice(corner.dir / "loop.sp", corner.dir / "loop.log")
     data = raw.read(corner.dir / "loop.raw")
     report(corner, data, t_release, sign)
     print(f"cpu_s = {cpu_total:.1f}")
-
 
 
 def report(corner, data, t_release, kvco_sign_value):
@@ -345,8 +335,9 @@ def report(corner, data, t_release, kvco_sign_value):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.loop")
-    parser.add_argument("kind", choices=["loop", "bypass"])
+    parser = argparse.ArgumentParser(prog="python3 -m model.loop",
+                                     description="closed-loop run at the corner that signoff sets")
+    parser.add_argument("kind", choices=["loop", "bypass"], help="bypass runs with the regulator bypassed")
     parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins, comma separated")
     args = parser.parse_args(argv)
     behavioural = [block for block in args.behavioural.split(",") if block]

@@ -1,9 +1,3 @@
-"""Plots for the datasheet, from the folders that the benches leave.
-
-python3 -m model.plots lock RUN_DIR OUT.png     phase error and vctrl of a loop run
-python3 -m model.plots tuning RUN_DIR OUT.png   band frequencies against vctrl from the vco bench
-"""
-
 import re
 import sys
 from pathlib import Path
@@ -65,10 +59,13 @@ def tuning(run_dir, out):
     figure.savefig(out, dpi=90)
 
 
+USAGE = "usage: python3 -m model.plots lock|tuning RUN_DIR OUT.png"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3 or argv[0] not in ("lock", "tuning"):
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     {"lock": lock, "tuning": tuning}[argv[0]](argv[1], argv[2])
 
 
