@@ -53,10 +53,13 @@ in `benches/`.
 
 ## Results
 
-All figures come from `signoff run signoff/pll.toml` on the schematics (no layout is drawn yet),
+All figures come from one `signoff run signoff/pll.toml` in CI (36 minutes on 8 cores), on the
+schematics (no layout is drawn yet),
 over the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff
 (1.89 V, -40 C, low). The loop figures are from the whole transistor loop, one run at each corner
-and reference; the two-run method was not needed (`doc/notes/cpu-time-loop.md`).
+and reference; the two-run method was not needed (`doc/notes/cpu-time-loop.md`). Power is that
+of the IP from the 1.8 V rail, because the crystal buffer and the retimer load have their own
+supplies in the loop deck. The verdict of that run is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Range over runs | Bench |
 |---|---|---|---|---|---|
@@ -77,16 +80,16 @@ and reference; the two-run method was not needed (`doc/notes/cpu-time-loop.md`).
 | buffer_current | at most 3 mA | 2.20 mA | ff | 1.39 to 2.20 | detect |
 | detect_settle | at most 100 ns | 7.4 ns | ss | 6.1 to 7.4 | detect |
 | lock_typical | at most 100 ps | 24.3 ps | tt, 125 MHz | | loop |
-| start_typical | at least 500 ps | 695 ps | tt, 125 MHz | | loop |
+| start_typical | at least 500 ps | 696 ps | tt, 125 MHz | | loop |
 | count_typical | 0 | 0 | tt, 125 MHz | | loop |
 | sign_typical | 1 | 1 | tt, 125 MHz | | loop |
 | lock | at most 100 ps | 43.5 ps | ss, 122 MHz | 7.4 to 43.5 (6 runs) | loop |
 | start | at least 500 ps | 696 ps | tt, 128 MHz | 696 to 704 (6 runs) | loop |
 | count | 0 | 0 | every run | 0 | loop |
 | sign | 1 | 1 | every run | 1 | loop |
-| lock_bypassed | at most 100 ps | 24.1 ps | tt, 125 MHz | | bypass |
-| power | at most 36 mW | 12.9 mW | tt, 125 MHz | | loop |
-| power_stretch | at most 20 mW | 12.9 mW | tt, 125 MHz | | loop |
+| lock_bypassed | at most 100 ps | 21.7 ps | tt, 125 MHz | | bypass |
+| power | at most 36 mW | 11.2 mW | tt, 125 MHz | | loop |
+| power_stretch | at most 20 mW | 11.2 mW | tt, 125 MHz | | loop |
 
 The rows of the loop model (reference_spur, bandwidth, phase_margin, jitter, supply_jitter,
 cold_start, model_agreement, phase_noise) and of the logic and its flow are not measured yet, and

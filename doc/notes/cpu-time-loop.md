@@ -8,10 +8,15 @@ The figure is the CPU time of the ngspice runs, which the script prints as `cpu_
 | Run | CPU |
 |---|---|
 | tt, 125 MHz, alone on the machine (loop script run outside signoff) | 1345 s |
-| tt, 125 MHz, in `signoff run` beside seven other loop runs | 1582 s |
-| tt, 122 MHz, in `signoff run` | 1600 s |
-| ss, 122 MHz, in `signoff run` | 1524 s |
+| tt, 125 MHz, in the CI sign-off run | 1602 s |
+| tt, 122 / 128 MHz, in the CI sign-off run | 1622 s / 1569 s |
+| ss, 122 / 128 MHz, in the CI sign-off run | 1531 s / 1468 s |
+| ff, 122 / 128 MHz, in the CI sign-off run | 1661 s / 1623 s |
+| bypass, tt, 125 MHz, in the CI sign-off run | 1642 s |
 
-The closed run takes about 85% of it. A run stays under 30 minutes, so every lock row comes from
-the whole transistor loop, and the two-run method of the specification is not used. `signoff run`
-holds seven loop runs and one bypass run; on 8 cores they run side by side.
+In CI the eight runs share the 8 cores with the other benches, which costs about 20% against a
+run alone. The whole `signoff run` took 36 minutes of wall time.
+
+Most of it is the closed run, and the calibration takes about 3 minutes. A run stays under 30
+minutes, so every lock row comes from
+the whole transistor loop, and the two-run method of the specification is not used. 
