@@ -18,5 +18,5 @@ In CI the eight runs share the 8 cores with the other benches, which costs about
 run alone. The whole `signoff run` took 36 minutes of wall time.
 
 Most of it is the closed run, and the calibration takes about 3 minutes. A run stays under 30
-minutes, so every lock row comes from
-the whole transistor loop, and the two-run method of the specification is not used. 
+minutes, so every lock row comes from the whole transistor loop, and the two-run method of the
+specification is not used. 
