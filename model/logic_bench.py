@@ -1,0 +1,164 @@
+import argparse
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import cold_start
+from model.loop_model import VcoTable, design_params
+from tests.logic.variants import BandAmplitudeVco, SaturatingVco
+
+ROOT = cold_start.ROOT
+RESET_BENCH = ROOT / "tests/logic/reset_tb.sv"
+
+SWEEP = np.arange(122e6, 128e6 + 1, 0.25e6)
+OUTSIDE_FREF = 110e6          # 3.52 GHz, below the lowest band
+AMPLITUDE_SLOPE = 0.04        # share of the amplitude lost a band code in the trim-shift case
+SHIFT_STEPS = 2
+
+
+def saturating_params(fref):
+    params = design_params(fref)
+    return dataclasses.replace(params, vco=SaturatingVco(params.vco))
+
+
+def first_trim(vco, band, start):
+    """The code that the trim rule ends on: down from start to the first amp_low, then back one."""
+    code = start
+    while code > 0 and not vco.amp_low(band, code - 1):
+        code -= 1
+    return code
+
+
+def shifted_params(fref):
+    """Trim moves the chosen band down by two band steps between the search and the recount.
+
+    The table's own trim_ref is the TRIM0 code, so the search sees the bands as tabulated. The
+    amplitude falls with the band code, so TRIM ends on a higher code than TRIM0 did, and the
+    shift per code is set so that this change lowers the chosen band by two steps.
+    """
+    params = design_params(fref)
+    base = params.vco
+    trim0 = first_trim(base, 8, 31)
+    target = params.n * fref
+    bands = [base.frequency(band, trim0, 0.9) - base.trim_shift[trim0] for band in range(16)]
+    chosen = int(np.argmin([abs(f - target) for f in bands]))
+    probe = BandAmplitudeVco(base, np.zeros(32), trim0, AMPLITUDE_SLOPE)
+    final = first_trim(probe, chosen, min(trim0 + 4, 31))
+    if final == trim0:
+        raise SystemExit(f"logic: the trim-shift case does not move the trim at {fref / 1e6:.2f} MHz")
+    step = bands[chosen] - bands[chosen + 1] if chosen < 15 else bands[chosen - 1] - bands[chosen]
+    per_code = SHIFT_STEPS * step / (final - trim0)
+    trim_shift = -per_code * (np.arange(32) - trim0)
+    vco = BandAmplitudeVco(base, trim_shift, trim0, AMPLITUDE_SLOPE)
+    return dataclasses.replace(params, vco=vco)
+
+
+def amplitude_params(fref, trip):
+    params = design_params(fref)
+    base = params.vco
+    vco = VcoTable(base.vctrl, base.f, base.trim_ref, base.trim_shift, base.amplitude, trip)
+    return dataclasses.replace(params, vco=vco)
+
+
+# CASES
+def cases():
+    specs = []
+    for fref in (122e6, 125e6, 128e6):
+        specs.append({"name": f"lock_{fref / 1e6:.0f}mhz", "kind": "lock", "params": design_params(fref)})
+    specs.append({"name": "outside_every_band", "kind": "calibration_fails", "params": design_params(OUTSIDE_FREF),
+                  "fails_after": "SEARCH"})
+    specs.append({"name": "disturbance_step", "kind": "disturbance", "params": saturating_params(125e6),
+                  "step_hz": -150e6})
+    specs.append({"name": "railed_beyond_band", "kind": "railed", "params": saturating_params(125e6),
+                  "beyond": 0.001, "ramp_s": 4e-6, "wait_s": 40e-6})
+    specs.append({"name": "pump_disabled", "kind": "pump_disabled", "params": design_params(125e6)})
+    specs.append({"name": "trim_shift_two_steps", "kind": "lock", "params": shifted_params(122e6)})
+    specs.append({"name": "amp_low_never", "kind": "lock", "params": amplitude_params(125e6, 0.01),
+                  "trim": 0})
+    specs.append({"name": "amp_low_at_top", "kind": "calibration_fails", "params": amplitude_params(125e6, 10.0),
+                  "fails_after": "TRIM0"})
+    specs.append({"name": "reset_mid_search", "kind": "reset_mid_search", "params": design_params(125e6)})
+    specs.append({"name": "manual_overrides", "kind": "manual", "params": design_params(125e6),
+                  "band": 7, "trim": 14})
+    for fref in SWEEP:
+        specs.append({"name": f"sweep_{fref / 1e6:.2f}mhz", "kind": "lock", "params": design_params(fref)})
+    return specs
+
+
+# RESET TEST
+def reset_test(folder, rtl=ROOT / "rtl"):
+    """Icarus run of the reset testbench; returns the count of outputs with an x or z bit."""
+    cold_start.check_tools()
+    image = folder / "reset_tb.vvp"
+    sources = [str(Path(rtl) / name) for name in cold_start.RTL] + [str(RESET_BENCH)]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *sources],
+                              capture_output=True, text=True)
+    (folder / "reset_build.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise SystemExit(f"logic: the reset testbench did not compile, see {folder / 'reset_build.log'}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    (folder / "reset.log").write_text(ran.stdout + ran.stderr)
+    match = re.search(r"^unknown_outputs = (\d+)$", ran.stdout, re.M)
+    if ran.returncode != 0 or match is None:
+        raise SystemExit(f"logic: the reset testbench did not finish, see {folder / 'reset.log'}")
+    for line in ran.stdout.splitlines():
+        if line.startswith("output ") and line.endswith("unknown"):
+            print(f"reset: {line}")
+    return int(match.group(1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.logic_bench",
+                                     description="cocotb bench of the logic around the loop model, and its reset test")
+    parser.add_argument("--cases", default="", help="run only these cases, comma separated")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = cold_start.cpu_seconds()
+
+    unknown = reset_test(folder)
+
+    build_dir = folder / "sim_build"
+    cold_start.build(build_dir)
+    specs = cases()
+    if args.cases:
+        wanted = args.cases.split(",")
+        missing = set(wanted) - {spec["name"] for spec in specs}
+        if missing:
+            raise SystemExit(f"logic: no such case {sorted(missing)}")
+        specs = [spec for spec in specs if spec["name"] in wanted]
+    # Two simulators share the cases, interleaved so that the long ones split evenly.
+    groups = {folder / "group_a": specs[0::2], folder / "group_b": specs[1::2]}
+    records = cold_start.simulate(groups, build_dir)
+    order = {spec["name"]: index for index, spec in enumerate(specs)}
+    records.sort(key=lambda record: order[record["name"]])
+
+    failures = 0
+    for record in records:
+        figures = " ".join(f"{key}={value}" for key, value in record["figures"].items()
+                           if not key.startswith("t_"))
+        if record["failures"]:
+            failures += 1
+            print(f"case {record['name']}: FAIL {'; '.join(record['failures'])} {figures}".rstrip())
+        else:
+            print(f"case {record['name']}: pass {figures}".rstrip())
+    print(f"failures = {failures}")
+
+    # The railed case stands alone too, because it covers the stored-difference rule of the lock detector.
+    railed = [record for record in records if record["name"] == "railed_beyond_band"]
+    if railed:
+        print(f"railed_failures = {int(bool(railed[0]['failures']))}")
+    print(f"cases = {len(records)}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {cold_start.cpu_seconds() - started:.1f}")
+    if any(record["failures"] and record["failures"][0].startswith("not run") for record in records):
+        sys.exit("logic: a simulation did not run")
+
+
+if __name__ == "__main__":
+    main()

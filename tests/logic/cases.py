@@ -1,0 +1,279 @@
+import numpy as np
+
+from tests.logic.closed_loop import (CONTROL, ENABLE, BYPASS, MANUAL_BAND, MANUAL_TRIM, OVERRIDE, RESULT,
+                                     STATES, STATUS, WINDOW_THRESHOLD, ClosedLoop, state_name)
+from tests.logic.waveforms import Ramp, Step
+
+COLD_START_LIMIT = 80e-6      # calibration plus eight SETTLE windows at 122 MHz, with margin
+LOCK_HOLD = 3e-6              # run kept going after lock to judge the phase error
+LOCK_ERROR = 100e-12
+LOCK_EDGES = 20
+
+
+def locked(outputs):
+    return outputs["locked"] == 1
+
+
+def finished(outputs):
+    return outputs["locked"] == 1 or outputs["cal_fail"] == 1
+
+
+def reaches(params, band, trim, f_offset=0.0):
+    vco = params.vco
+    target = params.n * params.fref
+    low = vco.frequency(band, trim, 0.5) + f_offset
+    high = vco.frequency(band, trim, 1.3) + f_offset
+    return low <= target <= high
+
+
+def settled_error(loop, edges=LOCK_EDGES):
+    _, error = loop.model.phase_errors()
+    if len(error) < edges:
+        return float("inf")
+    return float(np.max(np.abs(error[-edges:])))
+
+
+def visited(loop, name):
+    return [t for t, code in loop.state_history if state_name(code) == name]
+
+
+class Result:
+    def __init__(self):
+        self.failures = []
+        self.figures = {}
+
+    def check(self, condition, message):
+        if not condition:
+            self.failures.append(message)
+        return condition
+
+
+async def begin(dut, params, control=ENABLE, override=None, **options):
+    loop = ClosedLoop(dut, params, **options)
+    await loop.start()
+    if override is not None:
+        loop.write(OVERRIDE, override)
+    loop.write(CONTROL, control)
+    return loop
+
+
+async def cold_start(loop, result, limit=COLD_START_LIMIT):
+    """Run to lock and a little beyond; checks lock, band reach and the settled phase error."""
+    params = loop.params
+    await loop.run_for(limit, stop=finished)
+    outputs = loop.outputs
+    if not result.check(outputs["locked"] == 1, f"no lock within {limit * 1e6:.0f} us, "
+                        f"state {state_name(outputs['state'])}, cal_fail {outputs['cal_fail']}"):
+        return False
+    await loop.run_for(LOCK_HOLD)
+    band, trim = loop.outputs["band"], loop.outputs["trim"]
+    error = settled_error(loop)
+    result.figures.update(band=band, trim=trim, error_ps=round(error * 1e12, 1),
+                          lock_time_us=round(lock_time(loop) * 1e6, 2))
+    result.check(loop.outputs["locked"] == 1, "locked fell while the loop stayed closed")
+    result.check(reaches(params, band, trim, offset_now(loop)),
+                 f"band {band} at trim {trim} does not reach {params.n * params.fref / 1e9:.4f} GHz over 0.5 to 1.3 V")
+    result.check(error <= LOCK_ERROR, f"phase error {error * 1e12:.0f} ps over the last {LOCK_EDGES} edges")
+    return not result.failures
+
+
+def offset_now(loop):
+    offset = loop.model.f_offset
+    return offset(loop.model.time) if callable(offset) else offset
+
+
+def lock_time(loop):
+    """The later of the locked flag and the last phase error over 100 ps, from enable."""
+    last = loop.last_large_error(LOCK_ERROR)
+    if loop.t_locked is None or last is None or loop.t_enable is None:
+        return float("inf")
+    return max(loop.t_locked, last) - loop.t_enable
+
+
+# CASES
+async def case_lock(dut, spec):
+    result = Result()
+    loop = await begin(dut, spec["params"])
+    if await cold_start(loop, result) and "trim" in spec:
+        result.check(loop.outputs["trim"] == spec["trim"], f"trim {loop.outputs['trim']}, expected {spec['trim']}")
+    return result, loop
+
+
+async def case_cold_start(dut, spec):
+    result = Result()
+    loop = await begin(dut, spec["params"], f_offset=spec.get("f_offset"),
+                       comparator_delay=spec.get("comparator_delay", 136e-9),
+                       window_threshold=spec.get("window_threshold", WINDOW_THRESHOLD))
+    await cold_start(loop, result, limit=spec.get("t_stop", COLD_START_LIMIT))
+    return result, loop
+
+
+async def case_calibration_fails(dut, spec):
+    """A reference outside every band, or amp_low set at the top code: cal_fail and no lock."""
+    result = Result()
+    loop = await begin(dut, spec["params"])
+    await loop.run_for(COLD_START_LIMIT, stop=finished)
+    outputs = loop.outputs
+    result.check(outputs["locked"] == 0 and not visited(loop, "LOCKED"), "lock reported")
+    result.check(outputs["cal_fail"] == 1, f"no cal_fail, state {state_name(outputs['state'])}")
+    if outputs["cal_fail"]:
+        failed_in = [state_name(code) for _, code in loop.state_history[-2:-1]]
+        result.figures["failed_after"] = failed_in[0] if failed_in else "?"
+        expected = spec.get("fails_after")
+        if expected:
+            result.check(failed_in == [expected], f"failed after {failed_in}, expected {expected}")
+        await loop.run_for(2e-6)
+        result.check(loop.outputs["cal_fail"] == 1, "cal_fail did not hold")
+    return result, loop
+
+
+async def case_pump_disabled(dut, spec):
+    result = Result()
+    loop = await begin(dut, spec["params"], pump_forced_off=True)
+    await loop.run_for(COLD_START_LIMIT, stop=lambda o: o["cal_fail"] == 1)
+    reports = visited(loop, "LOCKED")
+    result.figures["lock_reports"] = len(reports)
+    result.figures["wide_edges"] = loop.wide_edges
+    result.check(not reports, f"lock reported {len(reports)} times with the pump disabled, "
+                 f"first at {(reports[0] - loop.t_enable) * 1e6:.1f} us" if reports else "")
+    result.figures["cal_fail"] = loop.outputs["cal_fail"]
+    return result, loop
+
+
+async def case_disturbance(dut, spec):
+    """A frequency step beyond the band's reach: lock is lost, the search reruns, lock returns."""
+    result = Result()
+    loop = await begin(dut, spec["params"])
+    if not await cold_start(loop, result):
+        return result, loop
+    t_step = loop.model.time + 1e-6
+    loop.model.f_offset = Step(t_step, spec["step_hz"])
+    lost = await loop.run_for(30e-6, stop=lambda o: o["locked"] == 0)
+    if not result.check(lost, "locked held after the step"):
+        return result, loop
+    result.figures["lost_after_us"] = round((loop.model.time - t_step) * 1e6, 2)
+    before = len(loop.state_history)
+    relocked = await loop.run_for(COLD_START_LIMIT, stop=locked)
+    result.check(relocked, "no lock after the step")
+    result.check(any(state_name(code) == "SEARCH" for _, code in loop.state_history[before - 1:]),
+                 "search did not rerun")
+    if relocked:
+        await loop.run_for(LOCK_HOLD)
+        band, trim = loop.outputs["band"], loop.outputs["trim"]
+        error = settled_error(loop)
+        result.figures.update(band=band, trim=trim, error_ps=round(error * 1e12, 1))
+        result.check(reaches(loop.params, band, trim, spec["step_hz"]), f"band {band} does not reach with the step")
+        result.check(error <= LOCK_ERROR, f"phase error {error * 1e12:.0f} ps after relock")
+    return result, loop
+
+
+async def case_railed(dut, spec):
+    """The oscillator pushed 0.1% beyond the band's reach while LOCKED: locked clears and SEARCH reruns.
+
+    The phase window may lower the flag first, while the state stays LOCKED, so SEARCH is awaited
+    on its own; it comes only from the stored-difference rule.
+    """
+    result = Result()
+    params = spec["params"]
+    loop = await begin(dut, params)
+    if not await cold_start(loop, result):
+        return result, loop
+    band, trim = loop.outputs["band"], loop.outputs["trim"]
+    target = params.n * params.fref
+    top = params.vco.frequency(band, trim, float(params.vco.vctrl[-1]))
+    offset = target * (1 - spec["beyond"]) - top
+    t_start = loop.model.time + 0.5e-6
+    loop.model.f_offset = Ramp(t_start, t_start + spec["ramp_s"], offset)
+    t_ramp_end = t_start + spec["ramp_s"]
+    t_end = t_ramp_end + spec["wait_s"]
+    cleared = await loop.run_for(t_end - loop.model.time, stop=lambda o: o["locked"] == 0)
+    result.figures["offset_mhz"] = round(offset / 1e6, 2)
+    if not result.check(cleared, f"locked held {spec['wait_s'] * 1e6:.0f} us after the ramp"):
+        return result, loop
+    result.figures["flag_cleared_after_ramp_us"] = round((loop.model.time - t_ramp_end) * 1e6, 2)
+    searching = await loop.run_for(max(t_end - loop.model.time, 0.0),
+                                   stop=lambda o: state_name(o["state"]) == "SEARCH")
+    if result.check(searching, f"state {state_name(loop.outputs['state'])} {spec['wait_s'] * 1e6:.0f} us "
+                    "after the ramp, expected SEARCH"):
+        result.figures["cleared_after_ramp_us"] = round((loop.model.time - t_ramp_end) * 1e6, 2)
+        result.check(loop.outputs["locked"] == 0, "locked high in SEARCH")
+    return result, loop
+
+
+async def case_reset_mid_search(dut, spec):
+    result = Result()
+    params = spec["params"]
+    loop = await begin(dut, params)
+    in_search = await loop.run_for(COLD_START_LIMIT, stop=lambda o: state_name(o["state"]) == "SEARCH")
+    if not result.check(in_search, "SEARCH never reached"):
+        return result, loop
+    await loop.run_for(3e-6)
+    result.check(state_name(loop.outputs["state"]) == "SEARCH", "left SEARCH before the reset")
+
+    # reset between clock edges, then check every output before the next edge
+    loop.drive("reset_n", 0)
+    await loop.run_edges(1)
+    outputs = loop._read_outputs()
+    expected = {"state": 0, "band": 8, "trim": 31, "en": 0, "start": 0, "ldo_bypass": 0, "preset": 1,
+                "pump_en": 0, "rst_b": 0, "locked": 0, "cal_fail": 0}
+    wrong = {key: outputs[key] for key, value in expected.items() if outputs[key] != value}
+    result.check(not wrong, f"outputs after reset {wrong}")
+    await loop.run_edges(6)
+    loop.drive("reset_n", 1)
+    loop.outputs = loop._read_outputs()
+    loop.read(CONTROL)
+    await loop.run_edges(8)
+    result.check(loop.bus_reads and loop.bus_reads[-1] == (CONTROL, 0), f"control after reset {loop.bus_reads}")
+    result.check(state_name(loop.outputs["state"]) == "OFF", "not OFF after reset")
+
+    loop.t_enable = None
+    loop.t_release = None
+    loop.t_locked = None
+    loop.write(CONTROL, ENABLE)
+    await cold_start(loop, result)
+    return result, loop
+
+
+async def case_manual(dut, spec):
+    result = Result()
+    band, trim = spec["band"], spec["trim"]
+    loop = await begin(dut, spec["params"], override=band | trim << 8,
+                       control=ENABLE | BYPASS | MANUAL_BAND | MANUAL_TRIM)
+    await loop.run_for(COLD_START_LIMIT, stop=finished)
+    outputs = loop.outputs
+    result.check(outputs["locked"] == 1, f"no lock on the override band, state {state_name(outputs['state'])}")
+    result.check(outputs["band"] == band and outputs["trim"] == trim,
+                 f"band {outputs['band']} trim {outputs['trim']}, overrides {band} and {trim}")
+    result.check(outputs["ldo_bypass"] == 1, "ldo_bypass not set from the control register")
+    codes = {(row["band"], row["trim"]) for row in loop.trace if row["state"] not in ("OFF", "START")}
+    result.check(codes <= {(band, trim)}, f"codes other than the overrides were driven: {sorted(codes)}")
+    for address in (OVERRIDE, STATUS, RESULT):
+        loop.read(address)
+    await loop.run_edges(12)
+    reads = dict(loop.bus_reads)
+    result.check(reads.get(OVERRIDE) == band | trim << 8, f"override reads {reads.get(OVERRIDE)}")
+    status = reads.get(STATUS, -1)
+    result.check(status & 0xF == STATES.index("LOCKED") and (status >> 8) & 1 == 1, f"status reads {status:#x}")
+    result_word = reads.get(RESULT, -1)
+    result.check(result_word & 0xF == band and (result_word >> 8) & 0x1F == trim, f"result reads {result_word:#x}")
+
+    # back to calibration: clearing the manual bits must let the search choose
+    loop.write(CONTROL, 0)
+    loop.write(CONTROL, ENABLE)
+    loop.t_enable = loop.t_release = loop.t_locked = None
+    await loop.run_edges(8)
+    if await cold_start(loop, result):
+        result.check(loop.outputs["band"] != band, f"the search ended on the override band {band}")
+    return result, loop
+
+
+CASES = {
+    "lock": case_lock,
+    "cold_start": case_cold_start,
+    "calibration_fails": case_calibration_fails,
+    "pump_disabled": case_pump_disabled,
+    "disturbance": case_disturbance,
+    "railed": case_railed,
+    "reset_mid_search": case_reset_mid_search,
+    "manual": case_manual,
+}

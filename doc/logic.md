@@ -1,0 +1,141 @@
+# Calibration logic
+
+The logic in `rtl/` starts the analog blocks, trims the tail current, picks the band and watches lock. It is synthesisable SystemVerilog with `pll_logic` as its top, one module a file:
+
+| File | Module | Role |
+|---|---|---|
+| rtl/pll_logic.sv | pll_logic | top: resets, feedback count, synchronisers |
+| rtl/pll_sequencer.sv | pll_sequencer | states, trim, band search, recount, lock detector |
+| rtl/pll_registers.sv | pll_registers | bus registers |
+| rtl/gray_counter.sv | gray_counter | feedback edge counter in the fb domain |
+| rtl/sync2.sv | sync2 | two-flop synchroniser |
+| rtl/reset_sync.sv | reset_sync | asynchronous assertion, synchronised release |
+
+## Clocks and resets
+
+The logic runs on `clk` at 62.5 MHz, the reference divided by 2. We keep the divide-by-2 outside the logic, as a single flip-flop beside the reference buffer, so the OpenROAD flow sees `clk` as a primary clock on an input port, of 15.6 ns at the 128 MHz end of the reference range. A generated clock defined on a divider register inside the logic would crash clock-tree synthesis unless it were moved to a gate after the register. Every edge of `clk` falls on a reference edge, so the reference count is two per logic cycle.
+
+`fb` clocks its own 10-bit counter, which keeps a registered Gray copy, so `fb` is a second clock of 7.8 ns, asynchronous to `clk`. Only the Gray word and the reset cross between the domains, and the Gray word passes two flops in the `clk` domain. `amp_low` and `phase_wide` each enter through two flops of their own.
+
+`reset_n` resets every flop at once. Its release is synchronised in each domain by two flops, so the `fb` domain leaves reset only once the divider runs.
+
+## Ports
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | 62.5 MHz logic clock |
+| reset_n | in | 1 | asynchronous reset, active low |
+| fb | in | 1 | feedback clock from the divider |
+| amp_low | in | 1 | amplitude comparator, high when the tank is below its trip |
+| phase_wide | in | 1 | lock_window latch, high once up and dn have differed by more than its threshold since the last clear |
+| band | out | 4 | bank code, a higher code gives a lower frequency |
+| trim | out | 5 | tail current code |
+| en | out | 1 | bandgap, bias and ldo enable |
+| start | out | 1 | ldo start input and the filters' start switches |
+| ldo_bypass | out | 1 | ldo bypass, from the control register |
+| preset | out | 1 | holds vctrl at 0.9 V |
+| pump_en | out | 1 | charge pump enable |
+| rst_b | out | 1 | divider reset, active low |
+| lock_clear | out | 1 | clears the lock_window latch, a pulse of one cycle |
+| locked | out | 1 | lock flag |
+| cal_fail | out | 1 | calibration failure flag |
+| bus_address | in | 2 | register address |
+| bus_write_data | in | 32 | write data |
+| bus_write_enable | in | 1 | write strobe, sampled on the rising edge of clk |
+| bus_read_data | out | 32 | read data of the address of the previous cycle |
+
+## States
+
+All outputs are registered. Counts are taken over 128 logic cycles (256 reference cycles) after 16 cycles of band settling, and each trim step waits 16 cycles. The comparator needs up to 136 ns near its trip, which with the output register and the synchroniser takes 12 cycles, so 16 leaves margin.
+
+| State | Code | Outputs | Action | Exit |
+|---|---|---|---|---|
+| OFF | 0 | en, start, pump_en, rst_b low, preset high, band 8, trim 31 | none | enable set |
+| START | 1 | en, start, pump_en, rst_b, preset high | wait 192 cycles | TRIM0 |
+| TRIM0 | 2 | band 8 | trim down one code a step from 31 until amp_low, then back off one code; code 0 is kept when amp_low never comes | SEARCH, or FAIL when amp_low is set at 31 |
+| SEARCH | 3 | preset high, trim at the TRIM0 code | binary search of the band on the sign of (count − 256); a count of 256 or more keeps the bit; then the nearer to 256 of the last band kept and the last band rejected, with band 0 counted when no trial was kept | TRIM, or FAIL when the chosen count is more than 2 off |
+| TRIM | 4 | chosen band | trim down from the TRIM0 code plus 4 (at most 31) as in TRIM0 | RECOUNT, or FAIL when amp_low is set at the first code |
+| RECOUNT | 5 | preset high | count the band at the new trim, then its neighbour towards the target; while the neighbour is nearer to 256 it is kept and the next one in the same direction is counted | SETTLE, or FAIL when the kept count is more than 2 off |
+| SETTLE | 6 | preset falls after a feedback edge | windows of 256 cycles (512 reference cycles) on the difference of the reference and feedback counts, each opened by lock_clear; a wide phase opens the next window at once | LOCKED when the difference stays within 1 of its value at the window start and no wide phase is seen; FAIL when no window has passed within 2048 cycles of release |
+| LOCKED | 7 | locked high while the phase is narrow, preset low | the difference at lock is stored and compared every cycle, with no restart; windows of 256 cycles go on, each opened by lock_clear | SEARCH, with locked low, once the difference has moved by 2 |
+| FAIL | 8 | cal_fail high, preset high | none | OFF when enable is cleared |
+
+In LOCKED a wide phase lowers locked at once, and locked rises again at the end of the first window without one. The state stays LOCKED meanwhile, and only the count rule starts a new search. A phase excursion that the loop rides out (a reference or supply transient) is then reported as a loss of lock without costing the 20 µs of a new calibration, while a loop that slips cycles is searched again as before.
+
+Clearing enable takes every state to OFF and clears locked and cal_fail. The recount walks on past one neighbour because trim can move the band by up to two steps. With the manual band bit set, SEARCH and RECOUNT pass through at once and the override band is driven. With the manual trim bit set, TRIM0 and TRIM pass through and the override trim is driven.
+
+## Phase window
+
+The count rule alone cannot see a loop whose pump does nothing, because the oscillator then sits at its band's 0.9 V frequency, about 0.12% from the target, and the count difference moves by only 0.63 a window. The phase does move, by about 5 ns a window, against less than 100 ps in lock. The analog cell `lock_window` (`circuits/lock_window.spice`) watches the PFD's up and dn and sets a latch, `wide`, once they differ for longer than about 1 ns. It contains:
+
+- an XOR of up and dn from minimum-size gates, so each input adds about 2 fF to nets that drive the pump's switches,
+- a ramp that charges a 50 fF MIM capacitor through 20 kΩ of res_high_po while up and dn differ, and is emptied at once when they agree,
+- a NAND that sets an SR latch when the ramp passes its threshold, blocked while lock_clear is high so that a clear always wins.
+
+The PFD's reset pulses (150 to 300 ps) come on both outputs together and never set the latch. `wide` reaches the logic through a two-flop synchroniser and needs no timing. The latch is cleared for the whole cycle of lock_clear, and the sequencer ignores phase_wide for 3 cycles after each clear (the clear register and the synchroniser).
+
+The bench `benches/lock_window.sp` drives up and dn through kit inverters with the reset pulse's width, loads `wide` with 10 fF of wire and a kit flip-flop, and finds the threshold by bisection to 16 ps. Schematic figures from `signoff sim` of the bench `lockwin` at each corner:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| threshold, up first (ps) | 1000 | 1484 | 688 |
+| threshold, dn first (ps) | 1031 | 1516 | 719 |
+| lone reset pulse of 150 or 300 ps sets wide | 0 | 0 | 0 |
+| load on up (fF) | 2.21 | 2.18 | 2.24 |
+| load on dn (fF) | 1.79 | 1.65 | 1.90 |
+| CPU time (s) | 23.4 | 21.4 | 21.4 |
+
+## Registers
+
+| Address | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | control | 0 enable, 1 ldo_bypass, 2 manual band, 3 manual trim | read, write | 0 |
+| 1 | override | 3:0 band, 12:8 trim | read, write | band 8, trim 31 |
+| 2 | status | 3:0 state code, 8 locked, 9 cal_fail | read | 0 |
+| 3 | result | 3:0 band, 12:8 trim, 25:16 last count | read | band 8, trim 31, count 0 |
+
+Unused bits read as 0. A write lands on the rising edge of `clk` with `bus_write_enable` high, and a read returns the addressed word one cycle later.
+
+## Checks
+
+Synthesis with no latch and no warning (slang's whole warning set is an error):
+
+```
+yosys -q -e '.*' -s rtl/check.ys
+```
+
+The reset test, `tests/logic/reset_tb.sv`, asserts `reset_n` in Icarus and reads every output with reset asserted before any clock, with reset asserted and the clock running, and eight cycles after release. It prints `unknown_outputs`, the number of outputs with any x or z bit.
+
+The bench `python3 -m model.logic_bench` runs the reset test and then the cases below in Icarus under cocotb, with the edge-by-edge loop model closed around the logic at its design values (`design_params`). Reference edges of the model toggle `clk`, the model's feedback edges drive `fb` at their times rounded to 1 ps, `amp_low` follows the oscillator table 136 ns after each change of band or trim, and band, trim, preset and pump_en go back into the model at each rising edge. The lock_window cell is modelled from the model's paired phase errors: `phase_wide` is set once any feedback edge lies more than 1 ns from its reference edge since the last clear, and is cleared while `lock_clear` is high at a rising edge. The cases run in two simulators at once. A lock case passes when locked rises, the band's range over 0.5 to 1.3 V at the final trim contains 32·fref, and the last 20 phase errors are within 100 ps.
+
+| Case | Condition | Pass |
+|---|---|---|
+| lock_122mhz, lock_125mhz, lock_128mhz | cold start | lock |
+| sweep_122.00mhz to sweep_128.00mhz | cold start every 0.25 MHz | lock on a band that reaches the target |
+| outside_every_band | reference 110 MHz | cal_fail after SEARCH, never locked |
+| disturbance_step | −150 MHz step after lock | locked falls, SEARCH reruns, lock on a band that reaches with the step |
+| railed_beyond_band | offset ramped after lock until the band's top is 0.1% below the target | locked falls, and the state reaches SEARCH within 40 µs of the ramp |
+| pump_disabled | pump current forced off in the model | lock never reported |
+| trim_shift_two_steps | amplitude falls 4% a band code and trim moves the band two steps, at 122 MHz | lock on a band that reaches the target |
+| amp_low_never | trip at 0.01 V | lock with trim 0 |
+| amp_low_at_top | trip at 10 V | cal_fail after TRIM0 |
+| reset_mid_search | reset_n asserted 3 µs into SEARCH | every output at its reset value, control cleared, lock after a new enable |
+| manual_overrides | band 7, trim 14 and ldo_bypass through the bus | those codes driven, lock, override, status and result read back, then a calibrated lock on another band |
+
+The disturbance and railed cases hold each band's tuning curve flat outside the table's 0.3 to 1.5 V, because the design table extrapolates linearly and the design pump has no compliance limit, so the model loop would otherwise follow any offset (`doc/notes/logic-railed-loop-in-model.md`).
+
+The bench prints one line a case, then `failures`, `cases` and `unknown_outputs`. A simulation that does not run, or a case that leaves no result, is a failure and the command exits non-zero. The whole bench takes about 50 s of CPU, 28 s on two processes.
+
+The logic fault, `tests/faults/lock_window_restart.patch`, makes LOCKED take its stored difference again every window. The railed loop then drifts by only 0.5 a window and stays in LOCKED, so `railed_beyond_band` fails. The phase window lowers the flag 0.8 µs after the ramp either way, which is why the case waits for SEARCH.
+
+Results of one run of the whole bench on the model (`python3 -m model.logic_bench`, 49 s of CPU): 37 cases, no failure, no unknown output. Lock times run from 25.3 to 30.9 µs (trim_shift_two_steps and amp_low_never are the longest, lock_128mhz and sweep_128.00mhz the shortest), against 25.3 to 30.8 µs before the phase window. With the pump disabled lock is never reported and cal_fail comes 2048 cycles after release. In the railed case locked falls 0.8 µs after the ramp and SEARCH follows 15.8 µs after it.
+
+## Known limits
+
+- The threshold spreads from 0.69 ns at ff to 1.52 ns at ss (schematic). The harness models it as 1 ns at every corner.
+- A loop that holds a static phase error above the threshold without drifting in count (a pump far out of balance, for example) stays in LOCKED with locked low and raises no cal_fail.
+- The transistor loop decks do not drive lock_clear yet, so the cell's latch is not exercised in the closed transistor loop.
+
+## Cold start
+
+`model/cold_start.py` runs one cold start on the same harness and returns the lock time, which is the later of the locked flag and the last phase error over 100 ps after preset is released, counted from the enable write. `doc/cold_start_tt.png` shows the states and the oscillator frequency at 125 MHz on the design values (`python3 -m model.cold_start --plot doc/cold_start_tt.png`).
