@@ -90,6 +90,18 @@ meas ac ripple_db find vdb(vreg) at=1meg
 let psrr_1mhz_db = -ripple_db
 print psrr_1mhz_db
 
+* RIPPLE REJECTION AT THE CORNER RAIL
+* The same 1 MHz figure at the corner's own rail with vreg at its nominal setting, which is
+* where the loop runs.
+alterparam vin=$vrail
+alterparam vset=1.35
+reset
+op
+ac dec 10 100k 10meg
+meas ac ripple_rail_db find vdb(vreg) at=1meg
+let psrr_rail_1mhz_db = -ripple_rail_db
+print psrr_rail_1mhz_db
+
 * NOISE AT THE CORNER RAIL
 alterparam vin=$vrail
 alterparam vset=1.35

@@ -33,13 +33,26 @@ xmb_en nb_s act nb_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xr_bias nb_r vss vss sky130_fd_pr__res_high_po w=1 l=1000
 xmb_diode nb1 nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so mirrored currents barely move with vdd18
 
+* CASCODE BIAS
+* The mirror from nb1 still carries a little ripple current, so ncas has its own 5 pF. Start
+* pulls ncas to vdd18, because 1.4 uA alone would take about 4 us to charge it.
+xmb_cas ncas nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the reference branch
+xmb_cd1 ncas ncas ncm vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two diodes, 1.45 to 1.6 V
+xmb_cd2 ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc_ncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
+xsw_ncas ncas start_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * FAST AMPLIFIER
 * The tail is a resistor to ground rather than a mirror from nb1, because a mirrored tail
-* carries supply ripple that the pair turns into an input error.
+* carries supply ripple that the pair turns into an input error. The pair drains and the
+* integrator sink are cascoded, so v1 follows vdd18 to within 0.5 %. Without the cascodes
+* their drain conductance held v1 2 % low, and xmd_in turned that into sink current.
 xmf_en cs act tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr_tail tail vss vss sky130_fd_pr__res_high_po w=1 l=90  $ 29 k, 15 uA tail
-xmf_a d1 tap cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmf_b v1 vref cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmf_a da tap cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmf_b db vref cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmf_ca d1 ncas da vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, leaves the pair 0.3 V at ss
+xmf_cb v1 ncas db vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmf_la d1 d1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmf_lb v1 d1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xr_v1 vdd18 v1 vss sky130_fd_pr__res_high_po w=0.35 l=36  $ 34 k, gain 6 and a v1 pole near 100 MHz
@@ -60,7 +73,8 @@ xmi_la di di vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 xmi_lb trim di vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_csi csi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, holds csi against supply ripple
 xc_int trim vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
-xmi_sink v1 trim sink_s vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi_sink dsk trim sink_s vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi_cas v1 ncas dsk vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr_sink sink_s vss vss sky130_fd_pr__res_high_po w=1 l=25  $ 8 k, up to 30 uA at ff and 1.5 V in
 xoff_trim trim act_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -69,11 +83,17 @@ xmd_in d2 v1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=
 xmd_cas n3 nb1 d2 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ fixes xmd_in drain to vdd18
 xmd_n3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd_sink gate n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8:1
-* The replica of the pass has its drain held near vreg by a cascode biased from cs. It sees the
-* pass's own drain ripple, so the gate moves with vdd18 just enough to cancel the pass's
-* Early effect. A plain diode replica leaves that current in and costs about 6 dB at 1 MHz.
+* The replica of the pass has its drain held by a cascode, so it sees the pass's own drain
+* ripple and the gate moves with vdd18 just enough to cancel the pass's Early effect. The
+* cascode gate is a diode drop below vreg, and the diode carries one unit of the sink
+* current, so rep follows vreg over load and corner (80 to 120 mV above it at 5 mA). With
+* the cascode gate on cs, rep moved with the corner and with the gate, which left most of
+* the Early current in.
 xmd_rep rep gate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ 1:83 of the pass
-xmd_rcas gate cs rep vdd18 sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmd_rcas gate rb rep vdd18 sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 ad=3.05 as=3.05 pd=21.6 ps=21.6  $ long, so rep does not follow the gate
+xmd_rb rb rb vreg vdd18 sky130_fd_pr__pfet_01v8 w=1.7 l=0.5 ad=0.49 as=0.49 pd=3.98 ps=3.98  $ denser than the cascode, sets rep less vreg
+xmd_rbs rb n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of xmd_sink
+cw_rb rb vss 2f  $ wire
 xmd_bleed gate nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lets the pass turn off below 15 uA at ss and 125 C
 xoff_gate gate act vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_gate gate vss 20f  $ wire

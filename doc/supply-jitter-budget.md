@@ -15,10 +15,12 @@ A ripple of amplitude A at fm reaches the output in two ways.
 |---|---|---|---|
 | Oscillator, every path at once (regulator and pushing, bias references, bank rail, output buffer) | supply.push_ripple_mhz_v | 1.0 ps | 0.6 MHz/V |
 | Feedback edge from vdd18 | divider.fb_sens_vdd18_fs_mv | 1.0 ps | 20 fs/mV |
-| Feedback edge from vreg, through the regulator's rejection | divider.fb_sens_vreg_fs_mv | 0.5 ps | 400 fs/mV with 32 dB at 1 MHz |
+| Feedback edge from vreg, through the regulator's rejection | divider.fb_sens_vreg_fs_mv and ldo.psrr_1mhz_db | 0.5 ps | 1300 fs/mV with at least 42 dB at 1 MHz |
 | Pump offset from vdd18, with mismatch | pump.offset_sens_fs_mv | 1.2 ps | 25 fs/mV |
 | Sum of magnitudes | | 3.7 ps | |
 
 The sum of magnitudes leaves 0.3 ps of the 4 ps limit. The model bench adds the same paths as phasors through E and H at each corner, which gives the figure that the supply_jitter row judges, so a path may exceed its share here while the sum still holds.
 
-Note that the regulator's share of the oscillator path alone is its rejection times the push from vreg: 13.4 MHz/V at 32 dB is 0.34 MHz/V. The bias references, the bank rail and the buffer together then have about 0.26 MHz/V.
+Every CMOS stage of the retimer on vreg slows by 0.14 to 0.19% per mV, and about 850 ps of the feedback path runs on vreg, so the retimer alone cannot reach a few hundred fs/mV (doc/attempts/fb_vreg_sensitivity-1.md to -5.md). The regulator's rejection at 1 MHz carries this share instead: 2 x 20 mV x 10^(-42/20) x 1.3 ps/mV x 1.2 is 0.50 ps.
+
+Note that the regulator's share of the oscillator path is its rejection times the push from vreg, which at 42 dB and 13.4 MHz/V is 0.11 MHz/V. The bias references, the bank rail and the buffer together then have about 0.5 MHz/V.

@@ -4,8 +4,8 @@ One run of benches/divider.sp is a single transient of 110 ns with steps of at m
 
 | Run | CPU, user time of signoff sim |
 |---|---|
-| tt | 54 s |
-| ss | 54 s |
-| ff | 59 s |
+| tt | 52 s |
+| ss | 53 s |
+| ff | 57 s |
 
 The supply steps are 20 mV, so a movement of 20 fs/mV is 0.4 ps. The edges are timed with trig and targ measures, because a single when measure is returned with 7 digits, which is 10 fs at 100 ns.

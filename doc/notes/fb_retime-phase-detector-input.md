@@ -8,9 +8,11 @@ The rising edge of fb is now driven from vreg. A low-threshold PMOS from vreg to
 
 | Figure (divider bench, schematic) | tt | ss | ff |
 |---|---|---|---|
-| fb_sens_vdd18_fs_mv | 9.15 | 10.22 | 3.4 |
-| fb_sens_vreg_fs_mv | 1434 | 1660 | 1300 |
+| fb_sens_vdd18_fs_mv | 12.65 | 15.3 | 10.25 |
+| fb_sens_vreg_fs_mv | 1108 | 1264 | 944 |
+
+These are the figures after the second vreg sensitivity repair (low-threshold pull-ups on the capture edge, wider converter first stage). Before the first repair, the same bench gave 9.15, 10.22 and 3.4 fs/mV of vdd18. A faster q3 edge upsets the balance, because it shortens the vdd18 term of the ga discharge. An lvt q3 pull-up in the vreg flop took the figure to 22.0 fs/mV at ss.
 
 The balance depends on the phase detector's input buffer and on the reference buffer. If either changes, this figure must be run again. The falling edge of fb is not balanced (about -90 fs/mV at tt), and the phase detector does not use it.
 
-The sensitivity to vreg is large, about 1.4 ps/mV. It comes from the CML divider, the clock converter, the two delay inverters and the flop on vreg, about ten stages at 1.35 V. The regulator's rejection at the ripple frequency has to bring vreg ripple well below 1 mV for the supply_jitter row.
+The sensitivity to vreg is large, 0.9 to 1.3 ps/mV, because most of the path runs on vreg in CMOS stages. The stage-by-stage figures are in the note on vreg sensitivity.
