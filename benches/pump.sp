@@ -2,13 +2,13 @@ Phase detector and charge pump static phase error
 
 .include $ROOT/benches/crystal_buffer.spice
 
-.param dt=0 tper={1/fref} tfirst=2.5n
+.param dt=0 tper={1/fref} tfirst=2.5n dvdd=0
 .param vctrl=0.9  $ the mid-range default, the row sets its own
 .options method=trap reltol=1e-4
 
 * SUPPLY AND CONTROLS
 * the drivers have their own source, so i(vsupply) is the phase detector and pump alone
-vsupply vdd18 0 {vdd}
+vsupply vdd18 0 {vdd+dvdd}
 vdriver vdrv 0 {vdd}
 vbgsrc bgsrc 0 1.2
 rbg bgsrc vbg 10k  $ bandgap output resistance
@@ -119,6 +119,31 @@ let dtnull = ($dta) - ($qa)*30e-12/(qb - ($qa))
 let null_offset_ps = dtnull*1e12
 let static_error_ps = abs(null_offset_ps)
 print null_offset_ps static_error_ps
+set dtnull = "$&dtnull"
+
+* SUPPLY STEP AT THE TOP OF THE CONTROL RANGE
+* Only at vctrl = 1.3 V, where the up source has least headroom. The charge at the null is taken
+* again with vdd18 at its value and 20 mV higher, both with steps of at most tper/8000. The shift
+* is well under 1 ps, and at tper/2000 the step noise still moved it by up to 35 fs/mV at ff.
+* The line of the null search converts the charge into time.
+meas tran vc find v(vctrl) at=1n
+if vc > 1.25
+  let slope = (qb - ($qa))/30e-12
+  set slope = "$&slope"
+  let tfine = $tmax/40
+  set tfine = "$&tfine"
+  alterparam dt=$dtnull
+  reset
+  tran 10p $tstop 0 $tfine
+  meas tran qn integ i(vmeas) from=$qfrom to=$qto
+  set qn = "$&qn"
+  alterparam dvdd=0.02
+  reset
+  tran 10p $tstop 0 $tfine
+  meas tran qs integ i(vmeas) from=$qfrom to=$qto
+  let offset_sens_fs_mv = -(qs - ($qn))/($slope)*1e15/20
+  print offset_sens_fs_mv
+end
 rusage time
 
 .endc

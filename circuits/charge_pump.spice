@@ -59,23 +59,26 @@ cdump dump vss 3f  $ wire
 * folded cascode on native pairs, so the input reaches 0.5 to 1.3 V at 1.71 V
 * pair a follows vctrl, pair b follows vpre while preset is high
 * every bias is a copy of the pump's own reference, so the output stage tracks Icp at each corner
-xta1 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA tail
-xta2 taila pre_b ta vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series select, 20 mV drop
-xtb1 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtb2 tailb preset tb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The buffer offset steps pu between the dump and vctrl states, and at ss the null offset then
+* follows vdd18. A wider pair at the same current would lift taila above f2 at vctrl 1.3 V and
+* latch the buffer, so the whole first stage is scaled with its current instead.
+xta1 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 m=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 40 uA tail
+xta2 taila pre_b ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series select, 20 mV drop
+xtb1 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 m=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xtb2 tailb preset tb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the idle pair's sources go to vdd18, which keeps it off and its tail node defined
 xta3 taila pre_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ min size
 xtb3 tailb preset vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xia1 f1 vctrl taila vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.2 mV sigma each
-xia2 f2 dump taila vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xib1 f1 vpre tailb vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xib2 f2 dump tailb vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xft1 f1 vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=14 l=2.8 m=2 ad=2.03 as=2.03 pd=28.58 ps=28.58  $ 10 uA
-xft2 f2 vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=14 l=2.8 m=2 ad=2.03 as=2.03 pd=28.58 ps=28.58
-xfc1 c1 vcas f1 vdd18 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ short cascode, low drop
-xfc2 c2 vcas f2 vdd18 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfm1 c1 c2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA each
-xfm2 c2 c2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xia1 f1 vctrl taila vss sky130_fd_pr__nfet_03v3_nvt w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1.5 mV sigma each, 0.9 um is the longest bin
+xia2 f2 dump taila vss sky130_fd_pr__nfet_03v3_nvt w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xib1 f1 vpre tailb vss sky130_fd_pr__nfet_03v3_nvt w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xib2 f2 dump tailb vss sky130_fd_pr__nfet_03v3_nvt w=32 l=0.9 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xft1 f1 vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=56 l=2.8 m=2 ad=8.12 as=8.12 pd=112.6 ps=112.6  $ 40 uA
+xft2 f2 vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=56 l=2.8 m=2 ad=8.12 as=8.12 pd=112.6 ps=112.6
+xfc1 c1 vcas f1 vdd18 sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ short cascode, low drop
+xfc2 c2 vcas f2 vdd18 sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfm1 c1 c2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=2.32 as=2.32 pd=32.58 ps=32.58  $ 20 uA each, density of xio2
+xfm2 c2 c2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=2.32 as=2.32 pd=32.58 ps=32.58
 
 * CASCODE BIAS
 xcb1 vcas vcas vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ narrow diode sets the fold nodes near 0.3 V below vdd18
@@ -84,7 +87,7 @@ xcb2 vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * BUFFER OUTPUT
 xio1 dump vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=14 l=2.8 m=18 ad=2.03 as=2.03 pd=28.58 ps=28.58  $ 90 uA, covers the full pump current
 xio2 dump c1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror density
-xic dump c1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ miller, 0.5 pF
+xic dump c1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ miller, 2 pF for the first stage's fourfold gm
 
 * PRESET SWITCH
 * The sources stay on under preset, so the switch must carry up to the full pump current

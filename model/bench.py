@@ -1,0 +1,326 @@
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import characterise, loop_model
+from model.characterise import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+FREFS = (122e6, 125e6, 128e6)
+PLOTS_VARIABLE = "MODEL_BENCH_PLOTS"
+PUMP_OFFSET_VCTRL = 1.3
+NOISE_POINTS = 31
+START_END = 3.17e-6      # start falls 192 cycles of 62.5 MHz after en
+Q_NORM = 1e-12           # charge scale of the impulse sensitivity, which cancels in the phase noise
+
+
+class Settings:
+    def __init__(self):
+        from model.loop import Corner
+        self.corner = Corner()
+        env = os.environ
+        try:
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.ripple_v = float(env["SIGNOFF_RIPPLE_V"])
+            self.ripple_hz = float(env["SIGNOFF_RIPPLE_HZ"])
+            self.vctrl_min = float(env["SIGNOFF_VCTRL_MIN"])
+            self.vctrl_max = float(env["SIGNOFF_VCTRL_MAX"])
+        except KeyError as missing:
+            raise SystemExit(f"model: {missing} is not set; run through signoff sim or signoff run")
+        self.vctrl_points = (self.vctrl_min, 0.5 * (self.vctrl_min + self.vctrl_max), self.vctrl_max)
+
+
+def figure(name, value, digits=3):
+    if not np.isfinite(value):
+        raise SimulationError(f"{name} is {value}")
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+class Bench:
+    def __init__(self, settings):
+        self.settings = settings
+        self.corner = settings.corner
+        self.runner = characterise.Runner(self.corner.dir)
+        self.python_cpu = {}
+
+    def timed(self, part, function, *args):
+        before = time.process_time()
+        try:
+            return function(*args)
+        finally:
+            self.python_cpu[part] = self.python_cpu.get(part, 0.0) + time.process_time() - before
+
+    # BLOCKS
+    def blocks(self):
+        self.filter = characterise.filter_model(self.corner, self.runner)
+        self.pump = characterise.pump_model(self.corner, self.runner)
+        self.divider = characterise.divider_model(self.corner, self.runner)
+        print(f"model: filter R {self.filter['r'] / 1e3:.2f} kohm, C1 {self.filter['c1'] * 1e12:.3f} pF, "
+              f"C2 {self.filter['c2'] * 1e12:.3f} pF, pump and varactor load {self.filter['c_load'] * 1e12:.3f} pF")
+        print(f"model: pump up {np.round(self.pump['icp_up'] * 1e6, 2)} uA, down "
+              f"{np.round(self.pump['icp_dn'] * 1e6, 2)} uA at {self.pump['vctrl']} V, reset "
+              f"{self.pump['t_reset'] * 1e12:.0f} ps")
+        figure("filter_r_kohm", self.filter["r"] / 1e3, 2)
+        figure("filter_c1_pf", self.filter["c1"] * 1e12)
+        figure("filter_c2_pf", self.filter["c2"] * 1e12)
+        figure("vctrl_load_pf", self.filter["c_load"] * 1e12)
+        figure("reset_ps", self.pump["t_reset"] * 1e12, 1)
+        figure("loop_delay_ns", self.t_delay * 1e9)
+
+    @property
+    def t_delay(self):
+        return self.divider["t_divider"] + self.pump["t_pfd"]
+
+    # OSCILLATOR
+    def oscillator(self):
+        from model.loop import Oscillator
+        self.osc = Oscillator(self.corner, {}, False)
+        try:
+            self.table = characterise.oscillator_table(self.osc, 32 * self.corner.fref)
+        finally:
+            self.runner.cpu["oscillator"] = self.runner.cpu.get("oscillator", 0.0) + self.osc.cpu
+        table = self.table
+        trim = table["trim"]
+        shift = table["trim_frequency"] - table["trim_frequency"][trim]
+        amplitude = table["trim_margin"] + characterise.TRIP
+        self.vco = loop_model.VcoTable.from_band(table["vctrl"], table["curve"], table["band"], table["f_bands"],
+                                                 trim, shift, amplitude, characterise.TRIP)
+        self.lock = {fref: characterise.lock_band(table["f_bands"], 32 * fref) for fref in FREFS}
+        print(f"model: search trim {trim}, lock bands {[self.lock[fref] for fref in FREFS]} at "
+              f"{[fref / 1e6 for fref in FREFS]} MHz, tuning measured on band {table['band']}")
+        figure("trim", trim, 0)
+        for fref in FREFS:
+            band = self.lock[fref]
+            kvco = [self.vco.kvco(band, trim, v) / 1e6 for v in self.settings.vctrl_points]
+            print(f"model: {fref / 1e6:.0f} MHz band {band}, Kvco {np.round(kvco, 1)} MHz/V at "
+                  f"{self.settings.vctrl_points} V")
+
+    def params(self, fref):
+        return loop_model.LoopParams(
+            fref=fref, r=self.filter["r"], c1=self.filter["c1"], c2=self.filter["c2"] + self.filter["c_load"],
+            pump_vctrl=self.pump["vctrl"], icp_up=self.pump["icp_up"], icp_dn=self.pump["icp_dn"],
+            t_reset=self.pump["t_reset"], t_delay=self.t_delay, vco=self.vco)
+
+    def lock_vctrl(self, fref):
+        """Control voltage at which the lock band at the search trim gives 32 fref."""
+        band = self.lock[fref]
+        grid = np.linspace(self.vco.vctrl[0], self.vco.vctrl[-1], 401)
+        f = np.array([self.vco.frequency(band, self.vco.trim_ref, v) for v in grid])
+        target = 32 * fref
+        index = int(np.argmin(np.abs(f - target)))
+        if abs(f[index] - target) > 1e6:
+            raise SimulationError(f"band {band} does not reach {target / 1e9:.4f} GHz between "
+                                  f"{grid[0]} and {grid[-1]} V")
+        return float(grid[index])
+
+    def bandwidth(self):
+        points = []
+        for fref in FREFS:
+            params = self.params(fref)
+            for vctrl in self.settings.vctrl_points:
+                fc, margin = loop_model.bandwidth_margin(params, self.lock[fref], self.vco.trim_ref, vctrl)
+                points.append((fref, vctrl, fc, margin))
+                print(f"model: {fref / 1e6:.0f} MHz, {vctrl:.2f} V: bandwidth {fc / 1e6:.3f} MHz, "
+                      f"margin {margin:.1f} deg")
+        fcs = [p[2] for p in points]
+        margins = [p[3] for p in points]
+        figure("bandwidth_mhz", min(fcs) / 1e6)
+        figure("bandwidth_mhz", max(fcs) / 1e6)
+        figure("phase_margin_deg", min(margins), 2)
+
+    # REFERENCE SPUR
+    def spur(self):
+        self.offsets = {}
+        spurs = []
+        for fref in FREFS:
+            band = self.lock[fref]
+            vctrl = self.lock_vctrl(fref)
+            tag = f"{fref / 1e6:.0f}"
+            offset, _ = characterise.pump_null(self.corner, self.runner, fref, vctrl, tag=f"null_{tag}")
+            ripple = characterise.vctrl_ripple(self.corner, self.runner, fref, vctrl, offset,
+                                               self.filter["c_load"], tag=f"spur_{tag}")
+            kvco = self.vco.kvco(band, self.vco.trim_ref, vctrl)
+            level = loop_model.spur_dbc(kvco, ripple, fref)
+            self.offsets[fref] = offset
+            spurs.append(level)
+            print(f"model: {fref / 1e6:.0f} MHz, lock at {vctrl:.3f} V on band {band}: static offset "
+                  f"{offset * 1e12:.1f} ps, ripple {ripple * 1e6:.2f} uV at fref, Kvco {kvco / 1e6:.1f} MHz/V, "
+                  f"spur {level:.1f} dBc")
+        figure("spur_dbc", max(spurs), 1)
+
+    # SUPPLY PATHS
+    def supply(self):
+        settings = self.settings
+        fref = self.corner.fref
+        band = self.lock[fref]
+        trim = self.vco.trim_ref
+        vctrl = self.lock_vctrl(fref)
+        transfers = characterise.supply_transfers(self.corner, self.runner, settings.ripple_hz, band, trim, 0.9)
+        pushes, _ = characterise.pushing(self.corner, self.runner, band, trim, 0.9)
+        offset_per_volt = characterise.pump_supply_sensitivity(self.corner, self.runner, fref, PUMP_OFFSET_VCTRL)
+        regulator = transfers["regulator"]
+        paths = {"regulator": ("frequency", pushes["vreg"][0] * regulator)}
+        for path in ("bias", "bank", "buffer", "detector"):
+            dc, fast = pushes[path]
+            paths[path] = ("frequency", characterise.path_sensitivity(dc, fast, transfers[path]))
+        paths["fb_vdd18"] = ("fb_delay", self.divider["fb_vdd18"])
+        paths["fb_vreg"] = ("fb_delay", self.divider["fb_vreg"] * regulator)
+        paths["pump_offset"] = ("offset", offset_per_volt)
+        self.supply_paths = paths
+        self.pushes = pushes
+        print(f"model: regulator transfer {abs(regulator):.4f} at {settings.ripple_hz / 1e6:g} MHz, pushing from "
+              f"vreg {pushes['vreg'][0] / 1e6:.2f} MHz/V; per path near DC and fast (MHz/V): "
+              + ", ".join(f"{path} {pushes[path][0] / 1e6:.3f} and {pushes[path][1] / 1e6:.3f}"
+                          for path in ("bias", "bank", "buffer", "detector")))
+        print(f"model: fb per volt of vdd18 {self.divider['fb_vdd18'] * 1e15 / 1e3:.2f} fs/mV, of vreg "
+              f"{self.divider['fb_vreg'] * 1e12 / 1e3:.3f} ps/mV; pump offset per volt of vdd18 at "
+              f"{PUMP_OFFSET_VCTRL} V {offset_per_volt * 1e15 / 1e3:.2f} fs/mV")
+        total, own = loop_model.supply_jitter(self.params(fref), band, trim, vctrl, paths,
+                                              settings.ripple_hz, settings.ripple_v)
+        for path, value in own.items():
+            figure(f"supply_{path}_ps", value * 1e12)
+        figure("supply_jitter_ps", total * 1e12)
+
+    # NOISE AND JITTER
+    def noise(self):
+        corner = self.corner
+        fref = corner.fref
+        band = self.lock[fref]
+        trim = self.vco.trim_ref
+        vctrl = self.lock_vctrl(fref)
+        f0 = self.vco.frequency(band, trim, vctrl)
+        grid = np.geomspace(loop_model.F_LOW, loop_model.F_HIGH, NOISE_POINTS)
+
+        # oscillator by its impulse sensitivity
+        isf = characterise.isf_run(corner, self.runner, band, trim, vctrl, 1 / f0)
+        gamma = loop_model.isf_from_kicks(characterise.KICK_CHARGE, isf["shift"], Q_NORM)
+        half = gamma.size // 2
+        gamma_diff = gamma - np.roll(gamma, -half)
+        white, flicker_corner = characterise.device_noise(corner, self.runner, isf["vd"], isf["vg"], isf["vs"])
+        tank, tank_r = characterise.tank_noise(corner, self.runner, band, trim, vctrl, f0)
+        pair = 2 * 10 ** (loop_model.isf_phase_noise(gamma, [(white, flicker_corner)], Q_NORM, grid) / 10)
+        loss = 10 ** (loop_model.isf_phase_noise(gamma_diff, [(tank, 0.0)], Q_NORM, grid) / 10)
+        l_vco = 10 * np.log10(pair + loss)
+
+        # tail and bias through the frequency per unit of tail current
+        bias = characterise.bias_noise(corner, self.runner, band, trim, vctrl, grid)
+        steps = self.table["trim_frequency"]
+        slope = (steps[min(trim + 1, 31)] - steps[max(trim - 1, 0)]) / (min(trim + 1, 31) - max(trim - 1, 0))
+        per_amp = slope / bias["unit"]
+
+        # pump, phase detector inputs and regulator
+        pump = characterise.pump_noise(corner, self.runner, fref, vctrl, grid)
+        duty = self.pump["t_reset"] * fref
+        freq, density = characterise.buffer_time_noise(corner, self.runner)
+        edge = characterise.edge_time_variance(freq, density, self.divider["fb_slew"], corner.vdd)
+        push_vreg = self.pushes["vreg"][0]
+        sources = {
+            "vco": ("vco_dbc", l_vco),
+            "tail_bias": ("frequency", per_amp**2 * bias["core"]),
+            "regulator": ("frequency", push_vreg**2 * bias["vreg"]),
+            "divider_vreg": ("pfd_time", self.divider["fb_vreg"] ** 2 * bias["vreg"]),
+            "pump": ("pump_current", pump * duty),
+            "pfd_inputs": ("pfd_time", np.full(grid.size, 4 * edge / fref)),
+        }
+        params = self.params(fref)
+        result = loop_model.noise_sum(params, band, trim, vctrl, grid, sources, temperature=self.settings.temp + 273.15)
+        self.noise_result = result
+        self.noise_grid = grid
+        self.free_running = {"vco": l_vco,
+                             "tail_bias": 10 * np.log10(per_amp**2 * bias["core"] / grid**2 / 2),
+                             "regulator": 10 * np.log10(push_vreg**2 * bias["vreg"] / grid**2 / 2)}
+        print(f"model: oscillator at {f0 / 1e9:.4f} GHz, tank {2 * isf['amplitude']:.3f} V differential peak, "
+              f"tank loss {tank_r:.0f} ohm differential at f0, cross-pair flicker corner {flicker_corner / 1e3:.0f} kHz; "
+              f"frequency per tail current {per_amp / 1e9:.3f} MHz/mA, pump duty {duty:.4f}, "
+              f"edge noise at the PFD input {np.sqrt(edge) * 1e15:.0f} fs rms")
+        print("model: the reference is taken as noiseless; random jitter and phase noise are estimates from "
+              "device noise by .noise and simulated sensitivities, because ngspice has no periodic noise analysis")
+        for name, share in result.shares.items():
+            figure(f"jitter_{name}_ps", share * 1e12, 4)
+        figure("jitter_ps", result.jitter * 1e12, 4)
+        figure("pn_1mhz_dbc", result.vco_l_1mhz, 1)
+
+
+    # COLD START
+    def cold_start(self):
+        from model import cold_start
+        waves, _ = characterise.startup_waves(self.corner, self.runner)
+        pushes = self.pushes
+        sensitivities = {"vreg": pushes["vreg"][0], "vbank": pushes["bank"][0]}
+        sensitivities.update({node: pushes[node][0] for node in characterise.INJECTIONS})
+        offset = characterise.startup_offset(waves, sensitivities, hold_until=START_END)
+        print(f"model: start-up offset of the oscillator {offset(START_END) / 1e6:.3f} MHz when start ends and "
+              f"{offset(START_END + 1e-6) / 1e6:.3f} MHz 1 us later, from the start-up deck's vreg, vbank and "
+              "bias nodes")
+        times = {}
+        for fref in FREFS:
+            # The static offset is left at zero here: tests/logic/closed_loop.py steps the model to its
+            # next reference edge, which a positive offset moves past, and the run then never starts.
+            # A few picoseconds of offset do not bear on the time to lock.
+            params = self.params(fref)
+            result = cold_start.run(params, fref, self.corner.dir / f"cold_{fref / 1e6:.0f}", f_offset=offset)
+            self.runner.cpu["cold_start_logic"] = self.runner.cpu.get("cold_start_logic", 0.0) + result["cpu_s"]
+            if not result["locked"] or not np.isfinite(result["lock_time_us"]):
+                raise SimulationError(f"cold start at {fref / 1e6:.0f} MHz did not lock: {'; '.join(result['failures'])}")
+            times[fref] = result
+            print(f"model: cold start at {fref / 1e6:.0f} MHz locked at {result['lock_time_us']:.2f} us on band "
+                  f"{result['band']}, trim {result['trim']}")
+        worst = max(FREFS, key=lambda fref: times[fref]["lock_time_us"])
+        self.cold_trace = times[worst]["trace"]
+        figure("lock_time_us", times[worst]["lock_time_us"], 2)
+
+    # PLOTS
+    def write_plots(self):
+        from model import cold_start, plots
+        name = self.corner.name
+        plots.phase_noise(self.noise_result, self.noise_grid, self.free_running, ROOT / f"doc/phase_noise_{name}.png",
+                          f"{name}, {self.corner.fref / 1e6:g} MHz")
+        cold_start.plot(self.cold_trace, ROOT / f"doc/cold_start_{name}.png")
+        print(f"model: wrote doc/phase_noise_{name}.png and doc/cold_start_{name}.png")
+
+
+PARTS = ["blocks", "oscillator", "bandwidth", "spur", "supply", "noise", "cold_start"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench",
+                                     description="block measurements at the corner, the fitted loop model and its rows")
+    parser.add_argument("--plots", action="store_true",
+                        help=f"also write the phase-noise and cold-start plots into doc/ (or set {PLOTS_VARIABLE}=1)")
+    if argv is None:
+        # model.loop hands over with its own argument "model" still in sys.argv
+        argv = sys.argv[1:]
+        if argv[:1] == ["model"]:
+            argv = argv[1:]
+    args = parser.parse_args(argv)
+    plots = args.plots or os.environ.get(PLOTS_VARIABLE, "") == "1"
+
+    settings = Settings()
+    bench = Bench(settings)
+    bench.plots = plots
+    print(f"model: corner {settings.corner.name}; every figure of this bench is a model estimate, "
+          "from the loop model fitted to simulations of the schematics at this corner", flush=True)
+    status = 0
+    try:
+        for part in PARTS + (["write_plots"] if plots else []):
+            bench.timed(part, getattr(bench, part))
+    except (RuntimeError, ValueError, OSError, SystemExit) as failure:
+        print(f"model: {part} failed: {failure}", file=sys.stderr, flush=True)
+        status = 1
+    finally:
+        for part, seconds in bench.runner.cpu.items():
+            print(f"model: ngspice CPU of {part} {seconds:.1f} s")
+        for part, seconds in bench.python_cpu.items():
+            print(f"model: Python CPU of {part} {seconds:.1f} s")
+        total = sum(bench.runner.cpu.values()) + sum(bench.python_cpu.values())
+        print(f"cpu_s = {total:.1f}")
+    if status:
+        raise SystemExit(status)
+
+
+if __name__ == "__main__":
+    main()

@@ -23,6 +23,8 @@ switch was widened from 2 to 16 um, which holds vctrl within 40 mV of 0.9 V with
 (pump alone, tt), and kicks vctrl by 28 mV at the release.
 
 In the first sign-off run after the change the worst static phase error was 40.4 ps (ss, vctrl
-1.3 V, mismatch sample 4), against 24.9 ps in the pump bench's runs before it. The wider preset
-switch adds leakage and capacitance at vctrl at 125 C and is the likely cause; it was not
-isolated. The row still holds with 9.6 ps to spare.
+1.3 V, mismatch sample 4), against 24.9 ps in the pump bench's runs before it. The preset switch
+is not the cause: with it at 2 um or removed, the same sample gives 40.46 ps. The error comes from
+the mismatch of the steering switches and the dump buffer (see the note on the static offset
+against the 1.8 V rail). The row held with 9.6 ps to spare, and with the dump buffer's
+larger first stage the worst is 32.1 ps (same sample and point).
