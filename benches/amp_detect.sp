@@ -10,6 +10,15 @@ vdd18 vdd18 0 {vdd}
 vdd18_comparator vdd18_comparator 0 {vdd}
 vdd18_retimer vdd18_retimer 0 {vdd}
 vreg vreg 0 {vreg_dc}
+ven en 0 {vdd}
+vstart start 0 0
+
+* TRIP REFERENCE
+* The bandgap has its own rail, and the detector's follower shares the comparator's, so the
+* buffer's current is read alone.
+vdd18_reference vdd18_reference 0 {vdd}
+xbandgap vbg en vdd18_reference 0 bandgap
+cw_vbg vbg 0 15f   $ wire
 
 * TANK AMPLITUDE
 * Steps 0.50 to 0.35 V and back for settling, then a ramp down and up through the trip.
@@ -22,7 +31,7 @@ bdetect_p detect_src_p 0 v = {vreg_dc} + v(amplitude)*sin(2*pi*f_detect*time)
 bdetect_n detect_src_n 0 v = {vreg_dc} - v(amplitude)*sin(2*pi*f_detect*time)
 rdetect_p detect_src_p tank_p {r_tank}
 rdetect_n detect_src_n tank_n {r_tank}
-xdetector tank_p tank_n vpeak vthresh vreg 0 peak_detector
+xdetector tank_p tank_n vpeak vthresh vbg vreg vdd18_comparator 0 peak_detector
 xcomparator vpeak vthresh amp_low vdd18_comparator 0 amp_comparator
 
 * OUTPUT BUFFER
@@ -31,7 +40,7 @@ bbuffer_p buffer_src_p 0 v = {vreg_dc} + (time < 100n ? amp_buffer : 0)*sin(2*pi
 bbuffer_n buffer_src_n 0 v = {vreg_dc} - (time < 100n ? amp_buffer : 0)*sin(2*pi*f_buffer*time)
 rbuffer_p buffer_src_p buffer_in_p {r_tank}
 rbuffer_n buffer_src_n buffer_in_n {r_tank}
-xbuffer buffer_in_p buffer_in_n clk_p clk_n vdd18 0 cml_buffer
+xbuffer buffer_in_p buffer_in_n clk_p clk_n start vdd18 0 cml_buffer
 xretimer clk_p clk_n vdd18_retimer 0 retimer_load
 
 * SETTLING PROBE

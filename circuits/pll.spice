@@ -8,7 +8,7 @@
 
 * REFERENCES AND REGULATOR
 xbandgap vbg en vdd18 vss bandgap
-xbias iref_tail en vdd18 vss beta_bias
+xbias iref_tail iref_string en vdd18 vss beta_bias
 xldo vreg vbg en start bypass vdd18 vss ldo
 
 * PHASE DETECTOR, PUMP, FILTER
@@ -18,9 +18,9 @@ xfilter vctrl vss loop_filter
 
 * OSCILLATOR
 xcoil vco_p vco_n vreg coil
-xcore vco_p vco_n vreg vctrl drive0 drive1 drive2 drive3 trim0 trim1 trim2 trim3 trim4 iref_tail vss vco_core
-xbank band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank vdd18 vss bank_driver
-xpeak vco_p vco_n vpeak vthresh vreg vss peak_detector
+xcore vco_p vco_n vreg vctrl drive0 drive1 drive2 drive3 trim0 trim1 trim2 trim3 trim4 iref_tail iref_string start vdd18 vss vco_core
+xbank band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank start vdd18 vss bank_driver
+xpeak vco_p vco_n vpeak vthresh vbg vreg vdd18 vss peak_detector
 xcomparator vpeak vthresh amp_low vdd18 vss amp_comparator
 
 * FEEDBACK DIVIDER
@@ -32,7 +32,7 @@ xdiv4 c500 div4 rst_b vdd18 vss cmos_div4
 xretime div4 c500 c1g q_p q_n fb vreg vdd18 vss fb_retime
 
 * OUTPUT
-xbuffer vco_p vco_n clk_out_p clk_out_n vdd18 vss cml_buffer
+xbuffer vco_p vco_n clk_out_p clk_out_n start vdd18 vss cml_buffer
 
 * WIRE LOADS
 * Estimated at 0.1 fF/um of metal 2 to 4 over substrate, from the planned floor plan.
@@ -43,6 +43,7 @@ cw_fb fb vss 10f           $ 100 um retimer to pfd
 cw_ref ref vss 10f         $ 100 um pad to pfd
 cw_vbg vbg vss 15f         $ 150 um bandgap to regulator and pump
 cw_iref iref_tail vss 10f  $ 100 um bias to tail
+cw_string iref_string vss 10f  $ 100 um bias to varactor string
 cw_q_p q_p vss 3f          $ 30 um CML /2 to retimer
 cw_q_n q_n vss 3f          $ 30 um
 cw_clk2g clk2g vss 3f      $ 30 um

@@ -7,6 +7,5 @@ We tried moving the divider onto vbg. The bandgap's output is its mirror current
 resistor, so the 600 kohm divider pulled vbg from 1.20 V to 1.00 V at tt (detect bench), which
 would also have moved the regulator and the pump current. The change was taken back.
 
-A vbg-referenced threshold needs a divider that draws no current from vbg, for example a
-follower inside the detector, which has no 1.8 V supply today. Until then the trip in bypass
-stays high, and the datasheet says so.
+A vbg-referenced threshold needs a divider that draws no current from vbg. The detector now
+has a vdd18 port and a follower of its own, which drives the divider (peak_detector-vbg-follower.md).
