@@ -19,7 +19,7 @@ it, how serious it is, what was done, and the bench, row or test that covers it.
        than a band step.
      - High
      - Lock is judged on the running difference of reference and feedback counts over 512 cycles.
-     - Logic bench case with the loop railed outside its band (pending key ``logic``).
+     - Logic bench case ``railed_beyond_band``, also its own row ``logic_railed``.
    * - O2
      - Count noise of one in 256 can pick a band 0.70 step from the target, which a band meeting
        only 25% overlap cannot reach.
@@ -35,7 +35,7 @@ it, how serious it is, what was done, and the bench, row or test that covers it.
      - The tail reference drifts beyond the trim range, so TRIM ends in cal_fail when slow and cold.
      - High
      - Weak-inversion beta multiplier and a 4:1 tail DAC, Iu times (10 + code).
-     - Row ``amp_top_margin`` on the vco bench at every corner; crossings are pending (key ``crossings``).
+     - Row ``amp_top_margin`` at every corner; the crossing runs in ``doc/notes/crossings.md``.
    * - O5
      - Each corner was run at its easy reference, so ss at 122 MHz and ff at 128 MHz were never run.
      - Medium
@@ -45,12 +45,13 @@ it, how serious it is, what was done, and the bench, row or test that covers it.
      - With a 123.46 MHz reference the search compares two fast bands and misses the right one.
      - High
      - Compare the last band kept with the last band rejected, and count band 0 when none was kept.
-     - Logic bench sweep of references from 122 to 128 MHz (pending key ``logic``).
+     - Logic bench sweep of references from 122 to 128 MHz in 0.25 MHz steps.
    * - L2
      - SETTLE passed after 1 us whatever the pump did, so a cold-start figure could pass without lock.
      - High
      - As O1, and the cold-start figure is the later of the flag and the last phase error over 100 ps.
-     - Logic bench case with the pump disabled (pending key ``logic``), row ``cold_start``.
+     - Logic bench case ``pump_disabled``, which needed a phase-window qualifier on the lock
+       detector (``doc/notes/logic-pump-disabled-false-lock.md``); row ``cold_start``.
    * - L3
      - The top tail code cannot reach the trip at -40 C with Q = 10.
      - High
@@ -65,7 +66,7 @@ it, how serious it is, what was done, and the bench, row or test that covers it.
      - The varactor's process spread makes the Kvco spread larger than the bandwidth window allows.
      - High
      - Kvco max/min at most 1.4 over 0.5 to 1.3 V at every corner, and the model at both reference ends.
-     - Row ``kvco_ratio`` on the vco bench; row ``bandwidth`` (pending key ``model``).
+     - Row ``kvco_ratio`` on the vco bench; row ``bandwidth`` on the model bench.
    * - B1
      - The tank Q is the coil's Q less the varactors' loss, so the top code gives too little amplitude.
      - High
@@ -90,7 +91,8 @@ it, how serious it is, what was done, and the bench, row or test that covers it.
      - With C2 = C1/16 the phase margin at ss is 54.6 degrees.
      - Medium
      - C2 = C1/24, and the linear model includes sampling lag and loop delay.
-     - Row ``phase_margin`` (pending key ``model``).
+     - Row ``phase_margin`` on the model bench, which also found that the varactors' wells put
+       about 0.5 pF on vctrl; the filter now counts it as C2 (``doc/notes/model-bench-vctrl-load.md``).
 
 Second review
 -------------
@@ -112,8 +114,8 @@ Four more cases were found by reading the plan. Each was checked against the des
      - High
      - The ``start`` input of the ldo closes switches across both filter resistors during START.
      - ldo bench figure ``vreg_settle_us`` (1.97, 2.63 and 1.40 us from en at tt, ss and ff, against
-       the 3.07 us wait); the cold-start model fed with the vreg start-up is pending (key
-       ``model_vreg_startup``).
+       the 3.07 us wait); the model bench's cold start takes the start-up bench's waveforms at
+       each corner (row ``cold_start``).
    * - R2
      - One flop sampling div4 with the 2 GHz clock has no safe phase, because the divider delay spreads
        by about one 2 GHz period over the corners.
@@ -121,7 +123,7 @@ Four more cases were found by reading the plan. Each was checked against the des
      - fb_retime retimes in three stages: on the falling edge of the 500 MHz clock, the rising edge of
        the 1 GHz clock, then the 2 GHz clock of the CML /2 on vreg.
      - Divider bench figures ``setup1_ps`` to ``hold3_ps`` at tt, ss and ff (smallest window 97 ps,
-       hold of stage 3 at ff); crossings are pending (key ``crossings``).
+       hold of stage 3 at ff); the crossing runs in ``doc/notes/crossings.md``.
    * - R3
      - The band is chosen at the top tail code, and TRIM then lowers the amplitude. The vco bench
        shows the frequency falls about 280 MHz per volt of amplitude, so the chosen band moves up
@@ -130,11 +132,90 @@ Four more cases were found by reading the plan. Each was checked against the des
      - Trim on a middle band before the search, search at that code, trim again on the chosen
        band, then recount it and its neighbour towards the target and keep the nearer. The loop
        script's calibration runs this sequence.
-     - vco bench figure ``f_search_shift_mhz``; the logic's own sequence is pending (key
-       ``logic_recount``).
+     - vco bench figure ``f_search_shift_mhz``; logic bench case ``trim_shift_two_steps``, where
+       trim moves the chosen band by two steps and the recount must find it.
    * - R4
      - A loop railed up to 0.195% off frequency never moves the count difference by 2 in one window,
        so LOCKED and SETTLE report lock.
      - High
      - The count difference is stored when lock is declared and compared against continuously.
-     - Pending key ``logic_railed_case``.
+     - Logic bench case ``railed_beyond_band`` and its own row ``logic_railed``, which the planted
+       fault ``tests/faults/lock_window_restart.patch`` fails.
+
+Review of the first loop
+------------------------
+
+Seven more cases were found by reading the netlists, decks and notes of the first closed loop, with
+one scratch run at tt for R5 and R6. Each was run on the shortest bench that shows it and mended at
+its cause. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - The 1.8 V rail pushed the oscillator through beta_bias (0.3 V across its output device, and
+       a drain-dependent threshold in its 4:1 pair), the varactor bias string and the output
+       buffer, about -20 MHz/V in all, 10 to 30 ps peak to peak for 20 mV at 1 MHz.
+     - High
+     - beta_bias gives the tail diode and the varactor string separate outputs with headroom,
+       and a cascode holds the pair's drain. 1 Mohm and about 30 pF (6 kHz) sit between the tail
+       diode and the DAC gates, the analog varactor taps have their own filtered string, and the
+       buffer's bias is filtered and fed through source followers.
+     - Row ``supply_pushing`` on the supply bench (all paths at once, regulator in use, 0.068
+       MHz/V at tt against 0.6); the bias, bank, buffer and regulator paths at every corner in
+       ``supply_jitter``.
+   * - R6
+     - The tail reference's noise reached the frequency through the amplitude, with no filter on
+       the tail gate and a mirror gain of about 140.
+     - Medium
+     - The filter of R5. The tail current's noise at 1 MHz fell from about 1475 to 46 pA/rtHz.
+     - The model bench's noise sum carries the tail and bias noise through the measured
+       sensitivity of frequency to tail current (``jitter_tail_bias_ps``).
+   * - R7
+     - The bank rail and the bias filters were still ramping when START ended, so the first search
+       decisions could go wrong, and no deck started from cold.
+     - High
+     - Switches across the bank rail's filter, the bias filters and the new tail filter close while
+       start is high, as in the ldo.
+     - Start-up bench from en at each corner, row ``start_settle`` (open at ss, see
+       ``signoff/pending``); the model bench feeds its waveforms to the cold start.
+   * - R8
+     - The detector's trip followed vreg, so in bypass at ff with Q = 10 the top code stayed under
+       the trip and TRIM ended in cal_fail, and the gates saw up to 2.45 V.
+     - High
+     - The trip's divider runs from vbg through a follower. The loop script stops with an error when
+       the top code does not clear the trip.
+     - Rows ``amp_top_margin_bypass`` (vreg at the rail) and ``bypass_stress`` (largest terminal
+       voltage of the core in bypass).
+   * - R9
+     - The pump's up source has about 0.3 V across it at ss and 1.3 V, so the static offset
+       could follow the rail.
+     - Medium
+     - The offset's movement comes from mismatch in the dump buffer and the steering switches more
+       than from headroom. The buffer's first stage runs at four times its current, which halves
+       its offset.
+     - Row ``offset_supply`` on the pump bench (open at ss for two mismatch samples, see
+       ``signoff/pending`` and ``doc/attempts/offset_supply-*.md``); the model carries the nominal
+       offset's movement in ``supply_jitter``.
+   * - R10
+     - The closed run ended with the error still moving about 1 ps a cycle, so lock_error_ps was
+       the tail of the step response.
+     - Low
+     - The settling run of the loop bench runs 250 reference cycles and prints the slope of the
+       error over the last 20 beside lock_error_ps.
+     - Figure ``lock_slope_ps_cycle`` of the loop benches; row ``model_agreement``.
+   * - R11
+     - The retimed feedback edge moved about 1.4 ps per mV of vreg, 1.7 ps peak to peak for 20 mV
+       on the rail with 32 dB of rejection.
+     - High
+     - The retimer's vreg stages are faster (1.1 to 1.3 ps/mV is left, because about 850 ps of the
+       path runs on vreg), and the regulator's rejection at 1 MHz rose to 43 to 50 dB with a
+       load-tracking replica and cascoded amplifiers.
+     - Rows ``fb_vreg_sensitivity`` (at most 1300 fs/mV) and ``ldo_psrr_fb`` (at least 42 dB);
+       the model adds the path with its phase in ``supply_jitter``; ``doc/attempts/fb_vreg_sensitivity-*.md``.

@@ -219,7 +219,7 @@ def filter_model(corner, runner, load_vctrl=0.9):
     operating point, read as the extra capacitance at vctrl at 1 MHz.
     """
     vdd = corner.vdd
-    top = top_variant("pll_load", drops=("pfd", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"),
+    top = top_variant("pll_load", drops=("pfd", "lock_window", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"),
                       ports=("up", "up_b", "dn", "dn_b"))
     deck = [
         preamble(corner, "* loop filter admittance, alone and with its loads"),
@@ -238,7 +238,7 @@ def filter_model(corner, runner, load_vctrl=0.9):
         f"vhold_b hold_b 0 dc {load_vctrl}",
         "vref_tie ref 0 dc 0",
         "xpll ref out_p out_n amp_low vctrl_b fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        "vdd18 0 0 0 vdd18 0 vdd18 0 0 vdd18 0 vdd18 pll_load",
+        "vdd18 0 0 0 vdd18 0 vdd18 0 0 0 0 vdd18 0 vdd18 pll_load",
         "xretimer out_p out_n vdd18 0 retimer_load",
         "rfb fb 0 1meg",
         *codes(8, 16, vdd),
@@ -412,7 +412,8 @@ def divider_deck(corner, title, t_stop, t_vdd=1.0, t_vreg=1.0, delay_points=((0.
         "ron vco_n_src vco_n 200",
         top_variant("pll_divider", drops=DIVIDER_DROPS, ports=("vco_p", "vco_n", "vreg")),
         f"xpll ref out_p out_n amp_low vctrl fb {' '.join(f'band{bit}' for bit in range(4))} "
-        f"{' '.join(f'trim{bit}' for bit in range(5))} vdd18 0 0 0 0 rst_b vdd18 0 vco_p vco_n vreg pll_divider",
+        f"{' '.join(f'trim{bit}' for bit in range(5))} vdd18 0 0 0 0 rst_b vdd18 0 0 wide_nc vco_p vco_n vreg pll_divider",
+        "rwide wide_nc 0 1meg",
         "vhold vctrl 0 dc 0.9",
         "ramp_low amp_low 0 1meg",
         "rout_p out_p 0 1meg",
@@ -653,7 +654,7 @@ PUSH_SUPPLIES = {        # path: instances of circuits/pll.spice whose vdd18 it 
 }
 # small currents forced into bias nodes of the core give the frequency per volt of each
 INJECTIONS = {"dac_gate": 20e-9, "bias_high": 100e-9, "bias_bank": 100e-9, "bias_low": 100e-9}
-PUSH_DROPS = ("ldo", "pfd", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime")
+PUSH_DROPS = ("ldo", "pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime")
 BIAS_PROBES = ("i(vsense)", "v(xpll.xcore.bias_high)", "v(xpll.xcore.bias_low)", "v(xpll.xcore.bias_bank)")
 BUFFER_PROBE = "v(xpll.xbuffer.input_bias)"
 
@@ -706,7 +707,8 @@ def supply_transfers(corner, runner, ripple_hz, band, trim, vctrl):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         f"xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        f"vdd18 0 0 0 0 0 vdd18 0 vbank vreg {ports} vreg_ldo pll_split",
+        f"vdd18 0 0 0 0 0 vdd18 0 0 wide_nc vbank vreg {ports} vreg_ldo pll_split",
+        "rwide wide_nc 0 1meg",
         "vsense vreg_ldo vreg 0",
         "xretimer out_p out_n vddx 0 retimer_load",
         *codes(band, trim, vdd),
@@ -773,7 +775,7 @@ def pushing(corner, runner, band, trim, vctrl):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         f"xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        f"vdd18 0 0 0 0 0 vdd18 0 vreg {ports} pll_push",
+        f"vdd18 0 0 0 0 0 vdd18 0 0 0 vreg {ports} pll_push",
         "xretimer out_p out_n vddx 0 retimer_load",
         "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
         *codes(band, trim, vdd),
@@ -920,7 +922,7 @@ def isf_run(corner, runner, band, trim, vctrl, period):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         f"xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        f"vdd18 0 0 0 0 0 vdd18 0 vreg {ports} pll_push",
+        f"vdd18 0 0 0 0 0 vdd18 0 0 0 vreg {ports} pll_push",
         "xretimer out_p out_n vddx 0 retimer_load",
         "istart 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
         "ikicks 0 xpll.vco_p pwl(" + " ".join(pulses) + ")",
@@ -1029,7 +1031,8 @@ def quiet_core(corner):
 def oscillator_op_deck(corner, title, band, trim, vctrl, quiet=False):
     """The oscillator blocks of circuits/pll.spice at their operating point, vreg from the regulator."""
     vdd = corner.vdd
-    top = top_variant("pll_op", drops=("pfd", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"),
+    top = top_variant("pll_op", drops=("pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4",
+                                       "fb_retime"),
                       ports=("vreg", "vco_p", "vco_n"), renames={"xldo": {"vreg": "vreg_ldo"}})
     if quiet:
         top = re.sub(r"^(xcore .*) vco_core$", r"\1 vco_core_quiet", top, flags=re.M)
@@ -1048,7 +1051,7 @@ def oscillator_op_deck(corner, title, band, trim, vctrl, quiet=False):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         "xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        "vdd18 0 0 0 0 0 vdd18 0 vreg vco_p vco_n vreg_ldo pll_op",
+        "vdd18 0 0 0 0 0 vdd18 0 0 0 vreg vco_p vco_n vreg_ldo pll_op",
         "vsense vreg_ldo vreg 0",
         "hcore core_current 0 vsense 1",
         "xretimer out_p out_n vddx 0 retimer_load",

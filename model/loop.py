@@ -1,4 +1,6 @@
 import argparse
+import importlib
+import importlib.util
 import os
 import re
 import subprocess
@@ -11,25 +13,45 @@ from model import measure, raw
 ROOT = Path(__file__).resolve().parent.parent
 N_DIV = 32
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BLOCKS = [
-    "bandgap", "beta_bias", "ldo", "pfd", "charge_pump", "loop_filter",
-    "vco_core", "coil", "bank_driver", "peak_detector", "amp_comparator",
-    "cml_div2", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime", "cml_buffer",
-]
+
+# The oscillator decks leave out the phase detector, pump and CMOS dividers, which cost two thirds
+# of their CPU time and do not load the tank. The settling run keeps only what sets vctrl: the
+# detector, the pump with its bandgap, and the filter.
+OSCILLATOR_DROPS = {"pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"}
+SETTLING_DROPS = {"ldo", "beta_bias", "vco_core", "coil", "bank_driver", "peak_detector", "amp_comparator",
+                  "cml_div2", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime", "cml_buffer"}
 
 # One thread a run, and the kit's model cards need HSPICE compatibility.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # TIMING OF A RUN
-T_RESET = 20e-9          # oscillator start and amplitude settling before the dividers run
-TARGET_ERROR = 700e-12   # initial phase error aimed at; the row asks for 500 ps or more
 MAX_STEP = 5e-12         # 50 steps an oscillator cycle
-T_OSC = 12e-9            # each calibration run of the oscillator
-SETTLE_CYCLES = 120      # reference cycles of the closed run
-# The reference of the open run starts off the half period: with a delay of exactly half a
-# period, ngspice met coincident breakpoints at 128 MHz and stopped on a timestep too small.
-OPEN_DELAY = 0.4567
+T_OSC = 8e-9             # each calibration run of the oscillator
+T_READ = 4e-9            # frequency and detector margin are read from here to the end
+T_RESET = 4e-9           # oscillator start before the dividers run on transistors
+FIT_VCTRL = (0.5, 0.7, 0.9, 1.1, 1.3)
+VPRESET = 0.9
+TARGET_ERROR = 700e-12   # phase step of the settling run; the row asks for 500 ps or more
+LOCK_OFFSET = 150e-12    # reference lead of the transistor run started in lock
+LOCK_CYCLES = 10         # reference cycles of the transistor run started in lock
+SETTLE_CYCLES = 250      # reference cycles of the settling run
+SETTLE_STEP = 200e-12    # largest step of the settling run, whose fb edges are events
+FB_RISE = 60e-12         # 10 to 90% edge of the behavioural fb
 SIGN_CYCLES = 5          # reference cycles over which the pump's first correction is read
+SAMPLE_LEAD = 100e-12    # vctrl is compared this long before each reference edge
+# The retimer's output stage launches fb from a rising edge of the CML /2 output 160 to 550 ps
+# earlier (tt in bypass, ss), which spans more than that output's 500 ps period. The divider delay
+# is therefore read through the retimer's last flop (q3), whose output comes once a cycle.
+RETIME_FLOP = "v(xpll.xretime.q3)"
+WHOLE_BAND = 50e-12      # the whole loop runs WHOLE_AFTER cycles past the model's settling into this band
+WHOLE_AFTER = 20
+WHOLE_CAP = 400          # largest count of reference cycles of the whole loop
+LOCK_WINDOW = 20         # cycles of the lock error and its slope
+
+RUN_SETTLE = "settling run, behavioural oscillator and dividers fitted at this corner"
+RUN_LOCKED = "ten reference cycles on transistors (schematic), started in lock"
+RUN_WHOLE = "whole transistor loop (schematic)"
+RUN_MODEL = "loop model (EdgeLoop) with this corner's block parameters"
 
 
 class Corner:
@@ -56,22 +78,58 @@ def kit_cell(name):
     return match.group(0)
 
 
-def behavioural_names(blocks):
-    """Map each swapped block to its stand-in subcircuit."""
-    unknown = set(blocks) - set(BLOCKS)
-    if unknown:
-        raise SystemExit(f"loop: no such block {sorted(unknown)}")
-    return {block: f"{block}_beh" for block in blocks}
+def top_level(drops=(), extra=()):
+    """circuits/pll.spice with the instances of the dropped blocks taken out and extra lines put in.
+
+    Wire capacitors left on a net that nothing else touches go too, because a node with only a
+    capacitor has no DC path. The port list stays that of the file.
+    """
+    text = (ROOT / "circuits/pll.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt pll ")), None)
+    end = next((i for i, line in enumerate(lines) if line.lower().startswith(".ends")), None)
+    if start is None or end is None or end < start:
+        raise SystemExit("loop: circuits/pll.spice holds no .subckt pll ... .ends")
+    ports = set(lines[start].split()[2:])
+
+    def nodes(fields):
+        if fields[0][0] in "xX":
+            return [field for field in fields[1:-1] if "=" not in field]
+        return fields[1:3]
+
+    kept, found = [], set()
+    for line in lines[start + 1:end]:
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0] in "xX":
+            cell = [field for field in fields if "=" not in field][-1]
+            if cell in drops:
+                found.add(cell)
+                continue
+        kept.append(line)
+    missing = set(drops) - found
+    if missing:
+        raise SystemExit(f"loop: circuits/pll.spice has no instance of {sorted(missing)}")
+
+    used = set(ports)
+    for line in kept + list(extra):
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0] in "xXrRvVbBiI":
+            used.update(nodes(fields))
+    body = []
+    for line in kept:
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0] in "cC" and not set(fields[1:3]) - {"vss", "0"} <= used:
+            continue
+        body.append(line)
+    return "\n".join(lines[:start + 1] + body + list(extra) + lines[end:]) + "\n"
 
 
-def swap(text, names):
-    for block, stand_in in names.items():
-        text = re.sub(rf"(\s){block}(\s*$)", rf"\g<1>{stand_in}\g<2>", text, flags=re.M)
-    return text
-
-
-def preamble(corner, title, names):
-    top = swap((ROOT / "circuits/pll.spice").read_text(), names)
+def preamble(corner, title, top, behavioural=False):
     lines = [
         title,
         f".include {corner.header}",
@@ -80,7 +138,7 @@ def preamble(corner, title, names):
         (ROOT / "benches/crystal_buffer.spice").read_text(),
         (ROOT / "benches/retimer_load.spice").read_text(),
     ]
-    if names:
+    if behavioural:
         lines.append((ROOT / "benches/behavioural.spice").read_text())
     lines.append(top)
     return "\n".join(lines)
@@ -90,7 +148,32 @@ def level(name, value, vdd):
     return f"v{name} {name} 0 dc {vdd if value else 0}"
 
 
-def run_ngspice(deck_path, log_path):
+def codes(band, trim, vdd):
+    lines = [level(f"band{bit}", (band >> bit) & 1, vdd) for bit in range(4)]
+    return lines + [level(f"trim{bit}", (trim >> bit) & 1, vdd) for bit in range(5)]
+
+
+PLL_LINE = ("xpll ref clk_out_p clk_out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4"
+            " en start bypass preset pump_en rst_b vdd18 0 lock_clear phase_wide pll")
+
+
+class Cpu:
+    """CPU seconds of every ngspice run of the bench, printed as each run ends."""
+
+    def __init__(self):
+        self.total = 0.0
+
+    def add(self, name, seconds, simulated):
+        self.total += seconds
+        per_us = seconds / (simulated * 1e6) if simulated > 0 else float("nan")
+        print(f"run {name}: cpu_s {seconds:.1f}, simulated_us {simulated * 1e6:.4f}, cpu_s_per_us {per_us:.0f}",
+              flush=True)
+
+
+CPU = Cpu()
+
+
+def run_ngspice(deck_path, log_path, simulated):
     """Run one deck; returns the CPU seconds that ngspice used."""
     (deck_path.parent / ".spiceinit").write_text(SPICEINIT)
     before = os.times()
@@ -98,14 +181,17 @@ def run_ngspice(deck_path, log_path):
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
                                 stdout=log_file, stderr=subprocess.STDOUT)
     after = os.times()
+    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    CPU.add(deck_path.stem, seconds, simulated)
     if result.returncode != 0:
         raise SystemExit(f"loop: ngspice failed on {deck_path.name}, see {log_path}")
     log = Path(log_path).read_text(errors="replace")
     # Range warnings of model equations and singular steps of gmin stepping are recovered,
     # so only an aborted analysis counts here; a missing raw file fails later.
-    if re.search(r"simulation\(s\) aborted|timestep too small", log, re.I):
+    if re.search(r"simulation\(s\) aborted|timestep too small|unknown subckt|could not find a valid modelname",
+                 log, re.I):
         raise SystemExit(f"loop: ngspice reported an error in {deck_path.name}, see {log_path}")
-    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return seconds
 
 
 # CALIBRATION
@@ -116,39 +202,52 @@ def run_ngspice(deck_path, log_path):
 # far longer than one short run to decide near the trip.
 class Oscillator:
     def __init__(self, corner, names, vreg_bypass):
+        if names:
+            raise SystemExit(f"loop: no behavioural stand-ins exist for {sorted(names)}")
         self.corner = corner
-        self.names = names
         self.bypass = vreg_bypass
         self.runs = 0
         self.cpu = 0.0
+        self.known = {}
 
     def deck_body(self):
         corner = self.corner
-        body = [preamble(corner, "* oscillator with its loads at fixed band, trim and vctrl", self.names)]
-        body += [swap(line, self.names) for line in [
+        top = top_level(OSCILLATOR_DROPS)
+        body = [preamble(corner, "* oscillator with its loads at fixed band, trim and vctrl", top)]
+        body += [
             "vsupply vdd18 0 dc {vdd}",
+            "vcrystal vddx 0 dc {vdd}",
+            "vrefsource refsource 0 dc {vdd}",
+            "xcrystal refsource ref vddx 0 crystal_buffer",
             "vcontrol vctrl_source 0 dc 0.9",
             "rcontrol vctrl_source vctrl 1meg",
-            "xfilter vctrl 0 loop_filter",
-            "xbandgap vbg vdd18 vdd18 0 bandgap",
-            "xbias iref_tail vdd18 vdd18 0 beta_bias",
-            "xldo vreg vbg vdd18 0 bypass vdd18 0 ldo",
-            "xcoil vco_p vco_n vreg coil",
-            "xcore vco_p vco_n vreg vctrl drive0 drive1 drive2 drive3 trim0 trim1 trim2 trim3 trim4 iref_tail 0 vco_core",
-            "xbank band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank vdd18 0 bank_driver",
-            "xpeak vco_p vco_n vpeak vthresh vreg 0 peak_detector",
-            "xdiv2 vco_p vco_n i_p i_n q_p q_n vreg 0 cml_div2",
-            "xbuffer vco_p vco_n out_p out_n vdd18 0 cml_buffer",
-            "xretimer out_p out_n vdd18 0 retimer_load",
-            "ikick 0 vco_p pulse(0 1m 0 10p 10p 50p 1)",
-        ]]
-        body.append(level("bypass", self.bypass, corner.vdd))
-        body += [level(f"band{bit}", 0, corner.vdd) for bit in range(4)]
-        body += [level(f"trim{bit}", 0, corner.vdd) for bit in range(5)]
+            "rfb fb 0 1meg",
+            PLL_LINE,
+            level("lock_clear", 0, corner.vdd),
+            "rwide phase_wide 0 1meg",
+            "vload vdd_load 0 dc {vdd}",
+            "xretimer clk_out_p clk_out_n vdd_load 0 retimer_load",
+            level("en", 1, corner.vdd),
+            level("start", 0, corner.vdd),
+            level("bypass", self.bypass, corner.vdd),
+            level("preset", 0, corner.vdd),
+            level("pump_en", 0, corner.vdd),
+            level("rst_b", 0, corner.vdd),
+            "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
+        ]
+        body += codes(0, 0, corner.vdd)
+        body += [".save v(xpll.vco_p) v(xpll.vco_n) v(xpll.vpeak) v(xpll.vthresh)", ".options method=trap"]
         return body
 
     def run(self, points):
         """Frequency and detector margin (vpeak - vthresh) at each (band, trim, vctrl)."""
+        points = [(int(band), int(trim), float(vctrl)) for band, trim, vctrl in points]
+        todo = [point for point in dict.fromkeys(points) if point not in self.known]
+        if todo:
+            self._simulate(todo)
+        return [self.known[point] for point in points]
+
+    def _simulate(self, points):
         vdd = self.corner.vdd
         tag = f"osc{self.runs}"
         self.runs += 1
@@ -157,42 +256,70 @@ class Oscillator:
             control += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
             control += [f"alter vtrim{bit} dc = {vdd if (trim >> bit) & 1 else 0}" for bit in range(5)]
             control += [f"alter vcontrol dc = {vctrl}", f"tran 5p {T_OSC} 0 {MAX_STEP}",
-                        f"write {tag}_{index}.raw v(vco_p) v(vco_n) v(vpeak) v(vthresh)", "destroy all"]
+                        f"write {tag}_{index}.raw v(xpll.vco_p) v(xpll.vco_n) v(xpll.vpeak) v(xpll.vthresh)",
+                        "destroy all"]
         control += [".endc", ".end"]
         deck = self.corner.dir / f"{tag}.sp"
         deck.write_text("\n".join(self.deck_body() + control) + "\n")
-        self.cpu += run_ngspice(deck, self.corner.dir / f"{tag}.log")
-        results = []
-        for index in range(len(points)):
+        self.cpu += run_ngspice(deck, self.corner.dir / f"{tag}.log", len(points) * T_OSC)
+        for index, point in enumerate(points):
             data = raw.read(self.corner.dir / f"{tag}_{index}.raw")
-            keep = data["time"] >= T_OSC / 2
-            margin = float(np.mean(data["v(vpeak)"][keep] - data["v(vthresh)"][keep]))
-            results.append((oscillator_frequency(data, T_OSC / 2), margin))
-        return results
+            keep = data["time"] >= T_READ
+            margin = float(np.mean(data["v(xpll.vpeak)"][keep] - data["v(xpll.vthresh)"][keep]))
+            self.known[point] = (oscillator_frequency(data, T_READ), margin)
 
-    def trim(self, band):
-        """Lowest code whose amplitude stays above the trip; the top code if none is."""
-        low, high = 0, 31
-        while low < high:
-            middle = (low + high) // 2
-            (_, margin), = self.run([(band, middle, 0.9)])
-            if margin > 0:
-                high = middle
-            else:
-                low = middle + 1
-        return low
+    def trim(self, band, start=None):
+        """Lowest code whose amplitude stays above the trip, stepped from start.
+
+        Without a start, the margin at the top code and at code 15 predicts the crossing,
+        because the tail current and so the amplitude grow about linearly with the code.
+        """
+        if start is None:
+            (_, top), (_, middle) = self.run([(band, 31, 0.9), (band, 15, 0.9)])
+            if top <= 0:
+                raise SystemExit(f"loop: the top trim code leaves the amplitude {-top * 1e3:.1f} mV below "
+                                 f"the trip on band {band}, so the trim cannot succeed")
+            start = 31 if top == middle else int(np.clip(np.ceil(15 - middle * 16 / (top - middle)), 0, 31))
+
+        def margin(code):
+            return self.run([(band, code, 0.9)])[0][1]
+
+        code = start
+        if margin(code) > 0:
+            while code > 0 and margin(code - 1) > 0:
+                code -= 1
+            return code
+        while code < 31:
+            code += 1
+            if margin(code) > 0:
+                return code
+        raise SystemExit(f"loop: the top trim code does not clear the trip on band {band}, "
+                         "so the trim cannot succeed")
+
+
+def band_search(oscillator, trim, target):
+    """Binary search of the band code, then the nearer of the last band kept and the last rejected."""
+    code, kept, rejected = 0, None, None
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        (f, _), = oscillator.run([(trial, trim, 0.9)])
+        if f >= target:
+            code, kept = trial, (trial, f)
+        else:
+            rejected = (trial, f)
+    if kept is None:
+        (f, _), = oscillator.run([(0, trim, 0.9)])
+        kept = (0, f)
+    candidates = [kept] + ([rejected] if rejected else [])
+    return min(candidates, key=lambda pair: abs(pair[1] - target))
 
 
 def calibrate(corner, names, vreg_bypass):
     oscillator = Oscillator(corner, names, vreg_bypass)
     target = N_DIV * corner.fref
-    trim = oscillator.trim(8)
-    table = oscillator.run([(band, trim, 0.9) for band in range(16)])
-    freqs = np.array([f for f, _ in table])
-    if not np.all(np.diff(freqs) < 0):
-        raise SystemExit(f"loop: band frequencies do not fall with the code: {freqs / 1e9}")
-    band = int(np.argmin(np.abs(freqs - target)))
-    trim = oscillator.trim(band)
+    trim0 = oscillator.trim(8)
+    band, _ = band_search(oscillator, trim0, target)
+    trim = oscillator.trim(band, start=trim0)
 
     # recount after the trim: the nearer of the band and its neighbour towards the target
     (f_band, _), = oscillator.run([(band, trim, 0.9)])
@@ -202,59 +329,80 @@ def calibrate(corner, names, vreg_bypass):
         if abs(f_neighbour - target) < abs(f_band - target):
             band, f_band = neighbour, f_neighbour
 
-    (f_low, _), (f_high, _) = oscillator.run([(band, trim, 0.8), (band, trim, 1.0)])
-    if f_high == f_low:
-        raise SystemExit("loop: the oscillator does not respond to vctrl")
-    kvco = (f_high - f_low) / 0.2
-    for code, (f, margin) in enumerate(table):
-        print(f"f09_b{code:02d}_ghz = {f / 1e9:.5f}")
+    tuning = oscillator.run([(band, trim, vctrl) for vctrl in FIT_VCTRL])
+    curve = measure.TuningCurve(FIT_VCTRL, [f for f, _ in tuning])
+    try:
+        v_lock = curve.lock_voltage(target)
+    except ValueError as error:
+        raise SystemExit(f"loop: band {band} at trim {trim} cannot lock, {error}")
+    print(f"trim0 = {trim0}")
     print(f"band = {band}")
     print(f"trim = {trim}")
     print(f"f_band_ghz = {f_band / 1e9:.5f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    return band, trim, (1 if kvco > 0 else -1), oscillator.cpu
+    for vctrl, (f, _) in zip(FIT_VCTRL, tuning):
+        print(f"f{round(vctrl * 10):02d}_ghz = {f / 1e9:.5f}")
+    print(f"kvco_lock_mhz_v = {curve.kvco(v_lock) / 1e6:.2f}")
+    print(f"vctrl_lock_fit_v = {v_lock:.4f}")
+    print(f"calibration: {oscillator.runs} oscillator decks, {len(oscillator.known)} points, "
+          f"cpu_s {oscillator.cpu:.1f}")
+    return band, trim, curve, v_lock
 
 
 def oscillator_frequency(data, t_from):
     t = data["time"]
-    diff = data["v(vco_p)"] - data["v(vco_n)"]
+    diff = data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"]
     keep = t >= t_from
     edges = measure.crossings(t[keep], diff[keep], 0.0, "rise")
     return measure.frequency(edges)[0]
 
 
-# CLOSED LOOP
-def loop_deck(corner, names, band, trim, ref_delay, t_release, t_stop, vreg_bypass, path):
+# TRANSISTOR LOOP
+def transistor_deck(corner, band, trim, vctrl, ref_first, t_stop, vreg_bypass, path):
+    """Every block on transistors, vctrl and C1 started at vctrl and the pump live from the start.
+
+    The reference stays still until ref_first, so the detector sees its first edge there and
+    nothing pumps while the dividers are held in reset.
+    """
     tref = corner.tref
     high = corner.vdd
-    body = [preamble(corner, "* closed loop on transistors", names)]
+    if ref_first is None:
+        reference = f"vrefsource refsource 0 dc {high}"
+    else:
+        reference = f"vrefsource refsource 0 pulse({high} 0 {ref_first} 100p 100p {tref / 2 - 100e-12} {tref})"
+    vectors = ("v(ref) v(fb) v(vctrl) v(xpll.xfilter.zero) v(xpll.vco_p) v(xpll.vco_n) v(xpll.q_p) v(xpll.q_n)"
+               f" v(xpll.up) v(xpll.dn) {RETIME_FLOP} i(vsupply)")
+    body = [preamble(corner, "* closed loop on transistors", (ROOT / "circuits/pll.spice").read_text())]
     body += [
         "vsupply vdd18 0 dc {vdd}",
         "vcrystal vddx 0 dc {vdd}",
-        f"vrefsource refsource 0 pulse({high} 0 {ref_delay} 100p 100p {tref / 2 - 100e-12} {tref})",
+        reference,
         "xcrystal refsource ref vddx 0 crystal_buffer",
-        "xpll ref clk_out_p clk_out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4"
-        " en start bypass preset pump_en rst_b vdd18 0 pll",
+        PLL_LINE,
+        level("lock_clear", 0, high),
+        "rwide phase_wide 0 1meg",
         "vload vdd_load 0 dc {vdd}",
         "xretimer clk_out_p clk_out_n vdd_load 0 retimer_load",
         level("en", 1, high),
         level("start", 0, high),
         level("bypass", vreg_bypass, high),
-        f"vpreset preset 0 pwl(0 {high} {t_release} {high} {t_release + 100e-12} 0)",
+        level("preset", 0, high),
         level("pump_en", 1, high),
         f"vrst_b rst_b 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {high})",
         "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
+        f".ic v(vctrl)={vctrl:.5f} v(xpll.xfilter.zero)={vctrl:.5f}",
+        # The detector's operating point is not unique, and the retimer's can leave fb high: at
+        # ff, 128 MHz dn came up high. Both sides start disarmed and idle (x low, y high), so each
+        # fires only after its input has been low.
+        f".ic v(xpll.xpfd.y_up)={high} v(xpll.xpfd.y_dn)={high} v(xpll.xpfd.x_up)=0 v(xpll.xpfd.x_dn)=0",
     ]
-    body += [level(f"band{bit}", (band >> bit) & 1, high) for bit in range(4)]
-    body += [level(f"trim{bit}", (trim >> bit) & 1, high) for bit in range(5)]
+    body += codes(band, trim, high)
     body += [
-        ".save v(ref) v(fb) v(vctrl) v(xpll.xfilter.zero) v(xpll.vco_p) v(xpll.vco_n) i(vsupply)",
-        ".options method=trap num_threads=1",
+        f".save {vectors}",
+        ".options method=trap",
         ".control",
         "set filetype=binary",
         f"tran 5p {t_stop} 0 {MAX_STEP}",
-        "write loop.raw v(ref) v(fb) v(vctrl) v(xpll.xfilter.zero) v(xpll.vco_p) v(xpll.vco_n) i(vsupply)",
-        "rusage cputime",
+        f"write {path.stem}.raw {vectors}",
         ".endc",
         ".end",
     ]
@@ -265,83 +413,462 @@ def edges(data, name, vdd):
     return measure.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def run(kind, behavioural):
-    corner = Corner()
-    names = behavioural_names(behavioural)
-    bypass = kind == "bypass"
-    cpu_total = 0.0
+def first_feedback(corner, band, trim, v_lock, bypass):
+    """Open run: the first feedback edge after the divider reset, the crystal buffer's delay and the divider's.
 
-    band, trim, sign, cpu = calibrate(corner, names, bypass)
-    cpu_total += cpu
-
-    # OPEN RUN
-    # The pump stays held while the dividers start at T_RESET, to see where the feedback edges fall.
-    t_open = T_RESET + 3 * corner.tref
+    One reference edge comes at the end, after the first feedback edge, to time the crystal
+    buffer from its source edge to ref at the detector.
+    """
+    t_source = T_RESET + 1.5 * corner.tref
+    t_stop = t_source + 1e-9
     deck = corner.dir / "open.sp"
-    loop_deck(corner, names, band, trim, OPEN_DELAY * corner.tref, t_open, t_open, bypass, deck)
-    cpu_total += run_ngspice(deck, corner.dir / "open.log")
-    data = raw.read(corner.dir / "loop.raw")
-    fb_open = edges(data, "v(fb)", corner.vdd)
-    ref_open = edges(data, "v(ref)", corner.vdd)
-    started = fb_open[fb_open > T_RESET]
-    if started.size < 2:
-        raise SystemExit("loop: fewer than two feedback edges after the divider reset")
-
-    # PHASE STEP
-    # The reference runs from the start, so the phase detector holds up high until the first
-    # feedback edge clears it. The pump is released after that edge, and the next reference edge
-    # leads the second feedback edge by TARGET_ERROR. Released any earlier, the detector could
-    # start a cycle behind and slip a whole reference period.
-    t_release = started[0] + 1e-9
-    ref_lag = ref_open[0] - OPEN_DELAY * corner.tref
-    ref_delay = (started[1] - TARGET_ERROR - ref_lag) % corner.tref
-
-    # CLOSED RUN
-    t_stop = t_release + SETTLE_CYCLES * corner.tref
-    loop_deck(corner, names, band, trim, ref_delay, t_release, t_stop, bypass, deck.with_name("loop.sp"))
-    cpu_total += run_ngspice(corner.dir / "loop.sp", corner.dir / "loop.log")
-    data = raw.read(corner.dir / "loop.raw")
-    report(corner, data, t_release, sign)
-    print(f"cpu_s = {cpu_total:.1f}")
+    transistor_deck(corner, band, trim, v_lock, t_source, t_stop, bypass, deck)
+    run_ngspice(deck, corner.dir / "open.log", t_stop)
+    data = raw.read(corner.dir / "open.raw")
+    fb = edges(data, "v(fb)", corner.vdd)
+    ref = edges(data, "v(ref)", corner.vdd)
+    if fb.size == 0 or fb[0] > t_source:
+        raise SystemExit(f"loop: no feedback edge within {t_source * 1e9:.1f} ns of the open run")
+    if fb[0] < T_RESET:
+        raise SystemExit(f"loop: a feedback edge at {fb[0] * 1e9:.2f} ns, inside the divider reset")
+    if ref.size != 1:
+        raise SystemExit(f"loop: the open run has {ref.size} reference edges, not 1")
+    before = data["time"] < fb[0] - 100e-12
+    for side in ("up", "dn"):
+        if np.any(data[f"v(xpll.{side})"][before][-10:] > corner.vdd / 2):
+            raise SystemExit(f"loop: {side} is high before the first feedback edge, so the detector did not start idle")
+    # C1 shows the pump's charge; vctrl itself carries the oscillator's ripple through the varactors
+    drift = np.interp(fb[0], data["time"], data["v(xpll.xfilter.zero)"]) - v_lock
+    if abs(drift) > 2e-3:
+        raise SystemExit(f"loop: C1 moved {drift * 1e3:.1f} mV before the first feedback edge, "
+                         "so the detector did not start idle")
+    return fb[0], ref[0] - t_source, divider_delay(data, fb[:1])
 
 
-def report(corner, data, t_release, kvco_sign_value):
+def divider_delay(data, fb):
+    """Oscillator edge to fb, read stage by stage: CML /2 output, retimer flop, fb."""
+    t = data["time"]
+    vco = measure.crossings(t, data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"], 0.0, "rise")
+    q = measure.crossings(t, data["v(xpll.q_p)"] - data["v(xpll.q_n)"], 0.0, "rise")
+    flop = data[RETIME_FLOP]
+    launch = measure.crossings(t, flop, (flop.max() + flop.min()) / 2, "rise")
+    return measure.chain_delay([vco, q, launch, fb])
+
+
+def transistor_run(corner, band, trim, v_lock, fb_first, lag, offset, cycles, bypass, name):
+    """The loop on transistors from vctrl = v_lock, with ref offset ahead of the first fb edge."""
+    ref_first = fb_first - offset - lag
+    t_stop = ref_first + (cycles + 0.2) * corner.tref
+    deck = corner.dir / f"{name}.sp"
+    transistor_deck(corner, band, trim, v_lock, ref_first, t_stop, bypass, deck)
+    run_ngspice(deck, corner.dir / f"{name}.log", t_stop)
+    return raw.read(corner.dir / f"{name}.raw")
+
+
+def transistor_figures(corner, data, kvco_sign, run_name):
+    """Count, correction sign, power and divider delay of a transistor run from its first reference edge."""
     t = data["time"]
     ref = edges(data, "v(ref)", corner.vdd)
     fb = edges(data, "v(fb)", corner.vdd)
+    ref_paired, fb_paired = measure.pair_edges(ref, fb)
+    errors = fb_paired - ref_paired
+    vco_diff = data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"]
+    vco = measure.crossings(t, vco_diff, 0.0, "rise")
+    counts = measure.cycle_counts(vco, fb)
+    delay = divider_delay(data, fb)
+
+    # The pump's correction is read on C1, which integrates its charge; vctrl itself carries
+    # the ripple of every pulse.
+    integral = data["v(xpll.xfilter.zero)"]
+    start = np.interp(ref_paired[0], t, integral)
+    later = np.interp(ref_paired[0] + SIGN_CYCLES * corner.tref, t, integral)
+    sign = measure.correction_sign(errors[0], start, later, kvco_sign)
+    power = measure.average_power(t, data["i(vsupply)"], corner.vdd, fb[1], fb[-1])
+    f_start = measure.frequency(vco[(vco >= fb[0]) & (vco <= fb[1])])[0]
+
+    for name in ("count_error", "correction_sign", "power_mw", "divider_delay_ps"):
+        print(f"{name}: {run_name}")
+    print(f"count_error = {measure.count_error(counts, N_DIV)}")
+    print(f"correction_sign = {sign}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    print(f"offset_start_ps = {errors[0] * 1e12:.1f}")
+    print(f"f_start_ghz = {f_start / 1e9:.5f}")
+    return {"delay": delay, "errors": errors, "fb": fb_paired}
+
+
+# SETTLING RUN
+def settling_models(curve, delay, vdd):
+    """The behavioural oscillator's models: fb at f(vctrl)/32, the divider delay and the fb edge."""
+    # the oscillator's and the gate's 1 ps each and half the fb edge are taken off, so fb
+    # crosses vdd/2 one divider delay after the oscillator's edge
+    buffer_delay = delay - 2e-12 - FB_RISE / 2
+    grid = np.round(np.arange(0.1, 1.7001, 0.025), 4)
+    control = " ".join(f"{v:.4f}" for v in grid)
+    frequency = " ".join(f"{curve(v) / N_DIV:.9e}" for v in grid)
+    return [
+        f".model fb_oscillator d_osc(cntl_array=[{control}] freq_array=[{frequency}]"
+        " duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+        f".model fb_reset adc_bridge(in_low={vdd / 2} in_high={vdd / 2})",
+        ".model fb_gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        f".model fb_delay d_buffer(rise_delay={buffer_delay:.5g} fall_delay={buffer_delay:.5g})",
+        f".model fb_edge dac_bridge(out_low=0 out_high={vdd} t_rise={FB_RISE:.3g} t_fall={FB_RISE:.3g})",
+    ]
+
+
+def settling_deck(corner, curve, delay, c_vctrl, t_run, t_release, ref_delay, t_stop, vreg_bypass, path):
+    top = top_level(SETTLING_DROPS, ["xoscillator vctrl rst_b fb amp_low clk_out_p clk_out_n vdd18 vss"
+                                     f" oscillator_divider_beh c_vctrl={c_vctrl:.4g}"])
+    tref = corner.tref
+    high = corner.vdd
+    vectors = "v(ref) v(fb) v(vctrl) v(xpll.xfilter.zero) i(vsupply)"
+    body = [preamble(corner, "* settling run, behavioural oscillator and dividers", top, behavioural=True)]
+    body += settling_models(curve, delay, high)
+    body += [
+        "vsupply vdd18 0 dc {vdd}",
+        "vcrystal vddx 0 dc {vdd}",
+        f"vrefsource refsource 0 pulse({high} 0 {ref_delay} 100p 100p {tref / 2 - 100e-12} {tref})",
+        "xcrystal refsource ref vddx 0 crystal_buffer",
+        PLL_LINE,
+        level("lock_clear", 0, high),
+        "rwide phase_wide 0 1meg",
+        level("en", 1, high),
+        level("start", 0, high),
+        level("bypass", vreg_bypass, high),
+        f"vpreset preset 0 pwl(0 {high} {t_release} {high} {t_release + 100e-12} 0)",
+        level("pump_en", 1, high),
+        f"vrst_b rst_b 0 pwl(0 0 {t_run} 0 {t_run + 10e-12} {high})",
+    ]
+    body += codes(0, 0, high)
+    body += [
+        f".save {vectors}",
+        ".options method=trap",
+        ".control",
+        "set filetype=binary",
+        f"tran 10p {t_stop} 0 {SETTLE_STEP}",
+        f"write {path.stem}.raw {vectors}",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(body) + "\n")
+
+
+def settling_run(corner, curve, delay, c_vctrl, lag, bypass):
+    # The behavioural oscillator's output is low in the first half of each of its periods, and
+    # the divider is let run a quarter into its third. The reference edges before that leave up
+    # high, whatever state the detector took at the operating point; the first fb edge clears
+    # it, and the pump is released after that edge.
+    f0 = curve(VPRESET)
+    t_run = 2.25 * N_DIV / f0
+    fb_first = 2.5 * N_DIV / f0 + delay
+    fb_second = fb_first + N_DIV / f0
+    t_release = fb_first + 1e-9
+    ref_delay = (fb_second - TARGET_ERROR - lag) % corner.tref
+    t_stop = t_release + SETTLE_CYCLES * corner.tref
+    deck = corner.dir / "settle.sp"
+    settling_deck(corner, curve, delay, c_vctrl, t_run, t_release, ref_delay, t_stop, bypass, deck)
+    run_ngspice(deck, corner.dir / "settle.log", t_stop)
+    data = raw.read(corner.dir / "settle.raw")
+
+    t = data["time"]
+    ref = edges(data, "v(ref)", corner.vdd)
+    fb = edges(data, "v(fb)", corner.vdd)
+    if fb.size < 2 or abs(fb[0] - fb_first) > 50e-12:
+        raise SystemExit(f"loop: the behavioural fb rose at {fb[:1] * 1e9} ns, not at {fb_first * 1e9:.4f} ns")
+    vctrl = data["v(vctrl)"]
+    if vctrl.min() < 0.1 or vctrl.max() > 1.7:
+        raise SystemExit(f"loop: vctrl of the settling run left the tuning table ({vctrl.min():.3f} to {vctrl.max():.3f} V)")
+    fb_all = fb
     fb = fb[fb > t_release]
     ref = ref[ref > t_release - corner.tref / 2]
     ref_paired, fb_paired = measure.pair_edges(ref, fb)
     errors = fb_paired - ref_paired
-    vco = measure.crossings(t, data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"], 0.0, "rise")
-    counts = measure.cycle_counts(vco, fb)
     np.savetxt(corner.dir / "phase_error.csv", np.column_stack([fb_paired, errors]),
                delimiter=",", header="t_fb_s,error_s", comments="")
-    # The pump's correction is read on C1, which integrates its charge; vctrl itself carries
-    # the ripple of every pulse and the kick of the preset switch.
-    vctrl = data["v(vctrl)"]
-    integral = data["v(xpll.xfilter.zero)"]
-    at_release = np.interp(t_release, t, integral)
-    later = np.interp(t_release + SIGN_CYCLES * corner.tref, t, integral)
-    t_last = fb[-1]
-    t_first = t_last - 20 * corner.tref
+    np.savetxt(corner.dir / "vctrl.csv", np.column_stack([t, vctrl]),
+               delimiter=",", header="t_s,vctrl_v", comments="")
+    (corner.dir / "lock_source.txt").write_text(
+        f"{RUN_SETTLE}, detector, pump and filter on schematics, {corner.name}\n")
+
+    for name in ("initial_error_ps", "lock_error_ps", "lock_slope_ps_cycle"):
+        print(f"{name}: {RUN_SETTLE}")
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.1f}")
-    print(f"lock_error_ps = {measure.lock_error(errors, 20) * 1e12:.2f}")
-    print(f"count_error = {measure.count_error(counts, N_DIV)}")
-    print(f"correction_sign = {measure.correction_sign(errors[0], at_release, later, kvco_sign_value)}")
-    power = measure.average_power(t, data["i(vsupply)"], corner.vdd, t_first, t_last)
-    print(f"power_mw = {power * 1e3:.2f}")
-    print(f"vctrl_lock_v = {np.interp(t_last, t, vctrl):.4f}")
+    print(f"lock_error_ps = {measure.lock_error(errors, LOCK_WINDOW) * 1e12:.2f}")
+    print(f"lock_slope_ps_cycle = {measure.error_slope(errors, LOCK_WINDOW) * 1e12:.3f}")
+    print(f"vctrl_settled_v = {np.interp(fb_paired[-1], t, vctrl):.4f}")
+    # The model starts once the kick of the preset switch has passed, just before the first
+    # reference edge after release or the end of the second count, whichever comes first. Its
+    # oscillator phase is the count since the first count ended, one divider delay before the
+    # first fb edge.
+    t0 = min(ref[ref > t_release][0] - SAMPLE_LEAD, fb_all[1] - delay - 50e-12)
+    grid = np.linspace(fb_all[0] - delay, t0, 2001)
+    rate = [curve(v) for v in np.interp(grid, t, vctrl)]
+    release = {
+        "t": t0,
+        "vctrl": float(np.interp(t0, t, vctrl)),
+        "v_c1": float(np.interp(t0, t, data["v(xpll.xfilter.zero)"])),
+        "vco_phase": float(np.trapezoid(rate, grid)),
+        "ref": ref[ref > t0],
+    }
+    return data, release
+
+
+# MODEL AGREEMENT
+def vctrl_loads(corner, v_lock):
+    """R, C1 and C2 of the filter, and the pump's and the oscillator's capacitance at vctrl."""
+    from model import characterise
+    runner = characterise.Runner(corner.dir)
+    filt = characterise.filter_model(corner, runner, load_vctrl=v_lock)
+    CPU.add("filter", runner.cpu.get("filter", 0.0), 0.0)
+    filt["c_pump"] = pump_capacitance(corner, runner, v_lock)
+    filt["c_oscillator"] = filt["c_load"] - filt["c_pump"]
+    if filt["c_oscillator"] <= 0:
+        raise SystemExit(f"loop: the oscillator's load at vctrl reads {filt['c_oscillator']:.3g} F")
+    print(f"vctrl load at {v_lock:.3f} V: pump {filt['c_pump'] * 1e15:.0f} fF, "
+          f"oscillator {filt['c_oscillator'] * 1e15:.0f} fF")
+    return filt
+
+
+def block_parameters(corner, filt):
+    """Filter, pump and detector of this corner for the loop model.
+
+    R, C1 and C2 and the detector's reset pulse come from model.characterise, as the model bench
+    measures them. The pump's currents are the effective ones of pump_charge, and C2 carries the
+    pump's and the oscillator's load at vctrl, which the settling run has too.
+    """
+    from model import characterise
+    runner = characterise.Runner(corner.dir)
+    steady = characterise.pump_model(corner, runner)
+    CPU.add("pump", runner.cpu.get("pump", 0.0), 11 * (characterise.T_FIRST + corner.tref + 4e-9))
+    c2 = filt["c2"] + filt["c_pump"] + filt["c_oscillator"]
+    charge = pump_charge(corner, runner, c2, filt["c1"], filt["c_oscillator"])
+    middle = int(np.argmin(np.abs(charge["vctrl"] - VPRESET)))
+    blocks = {"r": filt["r"], "c1": filt["c1"], "c2": c2, "t_reset": steady["t_reset"],
+              "pump_vctrl": charge["vctrl"], "icp_up": charge["icp_up"], "icp_dn": charge["icp_dn"],
+              "offset": (charge["lost_up"][middle] + charge["lost_dn"][middle]) / 2}
+    print(f"model filter: R {filt['r'] / 1e3:.2f} kohm, C1 {filt['c1'] * 1e12:.3f} pF, C2 with the pump and "
+          f"oscillator {c2 * 1e12:.3f} pF, reset {steady['t_reset'] * 1e12:.0f} ps")
+    for vctrl, up, down, up_steady, down_steady in zip(
+            charge["vctrl"], charge["icp_up"], charge["icp_dn"],
+            np.interp(charge["vctrl"], steady["vctrl"], steady["icp_up"]),
+            np.interp(charge["vctrl"], steady["vctrl"], steady["icp_dn"])):
+        print(f"model pump at {vctrl:.1f} V: up {up * 1e6:.1f} uA (steady {up_steady * 1e6:.1f}), "
+              f"down {down * 1e6:.1f} uA (steady {down_steady * 1e6:.1f})")
+    print(f"model offset: {blocks['offset'] * 1e12:.1f} ps")
+    return blocks
+
+
+PULSE_OFFSETS = (-700e-12, -300e-12, 300e-12, 700e-12)  # the first pulses of a 700 ps step
+PULSE_VCTRL = (0.5, 0.9, 1.3)
+
+
+def pump_charge(corner, runner, c2, c1, c_oscillator):
+    """Charge of one detector and pump cycle into the filter, for fb late (up) or early (dn).
+
+    vctrl is free on the filter and the oscillator's load, held only through 1 Mohm, because a
+    pulse that moves vctrl delivers noticeably less than one into a held node. The charge is read from the two
+    capacitors' voltages after the pulse of the second cycle. The slope of the charge against
+    the offset is that side's effective current, and where its line crosses zero is its lost time.
+    """
+    from model import characterise
+    tper = corner.tref
+    tcycle = characterise.T_FIRST + tper
+    tstop = tcycle + 3e-9
+    extra = ["xfilter vctrl 0 loop_filter", "cw_vctrl vctrl 0 8f", f"coscillator vctrl 0 {c_oscillator:.4g}",
+             "vhold hold 0 dc {vctrl}", "rhold hold vctrl 1meg"]
+    deck = [characterise.preamble(corner, "* charge of one detector and pump cycle into the filter")]
+    deck += characterise.pump_fixture(corner, extra=extra)
+    control = [".control"]
+    names = []
+    for i, vctrl in enumerate(PULSE_VCTRL):
+        for j, offset in enumerate(PULSE_OFFSETS):
+            name = f"q{i}_{j}"
+            names.append(name)
+            control += [f"alterparam vctrl={vctrl}", f"alterparam dt={offset}", "reset",
+                        f"tran 10p {tstop} 0 20p",
+                        f"meas tran va{name} find v(vctrl) at={tcycle - 1e-9}",
+                        f"meas tran vb{name} find v(vctrl) at={tstop - 100e-12}",
+                        f"meas tran za{name} find v(xfilter.zero) at={tcycle - 1e-9}",
+                        f"meas tran zb{name} find v(xfilter.zero) at={tstop - 100e-12}",
+                        f"print va{name} vb{name} za{name} zb{name}"]
+    control += [".endc", ".end"]
+    log = runner.run("pump_charge", "\n".join(deck + control) + "\n", "pump_charge")
+    CPU.add("pump_charge", runner.cpu.get("pump_charge", 0.0), len(names) * tstop)
+    fields = [f"{kind}{name}" for name in names for kind in ("va", "vb", "za", "zb")]
+    values = characterise.printed(log, fields)
+    up, down, lost_up, lost_down = [], [], [], []
+    for i in range(len(PULSE_VCTRL)):
+        charge = np.array([c2 * (values[f"vbq{i}_{j}"] - values[f"vaq{i}_{j}"])
+                           + c1 * (values[f"zbq{i}_{j}"] - values[f"zaq{i}_{j}"]) for j in range(len(PULSE_OFFSETS))])
+        for side, (a, b), currents, lost in (("dn", (0, 1), down, lost_down), ("up", (2, 3), up, lost_up)):
+            slope = (charge[b] - charge[a]) / (PULSE_OFFSETS[b] - PULSE_OFFSETS[a])
+            if slope <= 0:
+                raise SystemExit(f"loop: the {side} charge does not grow with the offset at vctrl {PULSE_VCTRL[i]} V")
+            currents.append(slope)
+            lost.append(PULSE_OFFSETS[b] - charge[b] / slope)
+    return {"vctrl": np.array(PULSE_VCTRL), "icp_up": np.array(up), "icp_dn": np.array(down),
+            "lost_up": np.array(lost_up), "lost_dn": np.array(lost_down)}
+
+
+def pump_capacitance(corner, runner, vctrl=0.9):
+    """Capacitance that the pump and the wire add at vctrl, at 1 MHz, with the sources on and idle.
+
+    The settling run has no varactor on vctrl, so the model compared with it takes this load
+    and not the pump and oscillator together that filter_model reads.
+    """
+    from model import characterise
+    deck = [
+        characterise.preamble(corner, "* capacitance of the pump at vctrl"),
+        "vsupply vdd18 0 dc {vdd}",
+        "xbandgap vbg vdd18 vdd18 0 bandgap",
+        "iprobe_a 0 vctrl_a dc 0 ac 1",
+        "rdc_a vctrl_a hold_a 1g",
+        f"vhold_a hold_a 0 dc {vctrl}",
+        "xfilter_a vctrl_a 0 loop_filter",
+        "iprobe_b 0 vctrl_b dc 0 ac 1",
+        "rdc_b vctrl_b hold_b 1g",
+        f"vhold_b hold_b 0 dc {vctrl}",
+        "xfilter_b vctrl_b 0 loop_filter",
+        "xpump 0 vdd18 0 vdd18 vctrl_b vbg 0 vdd18 vdd18 0 charge_pump",
+        "cw_vctrl vctrl_b 0 8f",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let c_pump = imag(1/v(vctrl_b) - 1/v(vctrl_a))/(2*pi*1e6)",
+        "print c_pump",
+        ".endc",
+        ".end",
+    ]
+    log = runner.run("pump_load", "\n".join(deck) + "\n", "pump_load")
+    CPU.add("pump_load", runner.cpu.get("pump_load", 0.0), 0.0)
+    value = characterise.printed(log, ["c_pump"])["c_pump"]
+    if not 0 < value < 5e-12:
+        raise SystemExit(f"loop: the pump's load at vctrl reads {value:.3g} F")
+    return value
+
+
+def loop_params(corner, band, trim, curve, delay, blocks):
+    """The model's parameters; only the chosen band and trim are measured, so every band holds that curve."""
+    from model import loop_model
+    grid = np.linspace(0.1, 1.7, 65)
+    row = np.array([curve(v) for v in grid])
+    table = loop_model.VcoTable(grid, np.tile(row, (loop_model.BANDS, 1)), trim, np.zeros(loop_model.TRIMS),
+                                np.ones(loop_model.TRIMS), 0.5)
+    return loop_model.LoopParams(fref=corner.fref, n=N_DIV, r=blocks["r"], c1=blocks["c1"], c2=blocks["c2"],
+                                 pump_vctrl=blocks["pump_vctrl"], icp_up=blocks["icp_up"], icp_dn=blocks["icp_dn"],
+                                 t_reset=blocks["t_reset"], t_delay=delay, offset=blocks["offset"], vco=table)
+
+
+def advance(loop, t_end):
+    """Run the model to t_end. run_until can stop early at a feedback edge that falls inside its
+    last segment, with the edge still pending, so it is called until the model reaches t_end."""
+    while loop.time < t_end:
+        loop.run_until(t_end)
+
+
+def model_agreement(corner, params, band, trim, data, release, run_name):
+    from model import loop_model
+    loop = loop_model.EdgeLoop(params, band, trim, vctrl=release["vctrl"], t0=release["t"],
+                               t_ref=float(release["ref"][0]), vco_phase=release["vco_phase"])
+    loop.v_c1 = release["v_c1"]
+    samples = release["ref"][release["ref"] < data["time"][-1]] - SAMPLE_LEAD
+    if samples.size < 20:
+        raise SystemExit(f"loop: only {samples.size} reference edges to compare the model with")
+    model = []
+    for t_sample in samples:
+        advance(loop, t_sample)
+        model.append(loop.vctrl)
+    transistor = np.interp(samples, data["time"], data["v(vctrl)"])
+    np.savetxt(corner.dir / "agreement.csv", np.column_stack([samples, transistor, model]),
+               delimiter=",", header="t_s,vctrl_run_v,vctrl_model_v", comments="")
+    print(f"agreement_pct: {RUN_MODEL} against the {run_name}, vctrl sampled before each reference edge")
+    print(f"agreement_pct = {measure.agreement_pct(transistor, model):.2f}")
+
+
+def whole_start(data, curve, v_lock, fb_first, delay, vdd):
+    """State of the whole loop where the model takes over, just before its first reference edge."""
+    t = data["time"]
+    ref = edges(data, "v(ref)", vdd)
+    t0 = min(ref[0] - SAMPLE_LEAD, fb_first - delay - 50e-12)
+    return {
+        "t": t0,
+        "vctrl": float(np.interp(t0, t, data["v(vctrl)"])),
+        "v_c1": float(np.interp(t0, t, data["v(xpll.xfilter.zero)"])),
+        "vco_phase": N_DIV - curve(v_lock) * (fb_first - delay - t0),
+        "ref": ref[ref > t0],
+    }
+
+
+def predicted_cycles(params, band, trim, v_lock, corner):
+    """Reference cycles the model needs to hold the error within WHOLE_BAND after a pure phase step."""
+    from model import loop_model
+    t_ref = 1e-9
+    f_lock = params.vco.frequency(band, trim, v_lock)
+    phase = N_DIV - f_lock * (t_ref + TARGET_ERROR - params.t_delay)
+    loop = loop_model.EdgeLoop(params, band, trim, vctrl=v_lock, t0=0.0, t_ref=t_ref, vco_phase=phase)
+    advance(loop, WHOLE_CAP * corner.tref)
+    _, errors = loop.phase_errors()
+    try:
+        return min(WHOLE_CAP, measure.settle_index(errors, WHOLE_BAND) + WHOLE_AFTER)
+    except ValueError:
+        return WHOLE_CAP
+
+
+# RUNS
+def run(kind, whole):
+    corner = Corner()
+    bypass = kind == "bypass"
+    band, trim, curve, v_lock = calibrate(corner, {}, bypass)
+    kvco_sign = 1 if curve.kvco(v_lock) > 0 else -1
+    fb_first, lag, delay = first_feedback(corner, band, trim, v_lock, bypass)
+    loads = vctrl_loads(corner, v_lock)
+
+    if whole:
+        blocks = block_parameters(corner, loads)
+        params = loop_params(corner, band, trim, curve, delay, blocks)
+        cycles = predicted_cycles(params, band, trim, v_lock, corner)
+        print(f"whole_cycles = {cycles}")
+        data = transistor_run(corner, band, trim, v_lock, fb_first, lag, TARGET_ERROR, cycles, bypass, "whole")
+        figures = transistor_figures(corner, data, kvco_sign, RUN_WHOLE)
+        errors = figures["errors"]
+        np.savetxt(corner.dir / "phase_error.csv", np.column_stack([figures["fb"], errors]),
+                   delimiter=",", header="t_fb_s,error_s", comments="")
+        np.savetxt(corner.dir / "vctrl.csv", np.column_stack([data["time"], data["v(vctrl)"]]),
+                   delimiter=",", header="t_s,vctrl_v", comments="")
+        (corner.dir / "lock_source.txt").write_text(f"{RUN_WHOLE}, {corner.name}\n")
+        for name in ("initial_error_ps", "lock_error_ps", "lock_slope_ps_cycle"):
+            print(f"{name}: {RUN_WHOLE}")
+        print(f"initial_error_ps = {abs(errors[0]) * 1e12:.1f}")
+        print(f"lock_error_ps = {measure.lock_error(errors, LOCK_WINDOW) * 1e12:.2f}")
+        print(f"lock_slope_ps_cycle = {measure.error_slope(errors, LOCK_WINDOW) * 1e12:.3f}")
+        if kind == "loop":
+            release = whole_start(data, curve, v_lock, fb_first, delay, corner.vdd)
+            model_agreement(corner, params, band, trim, data, release, RUN_WHOLE)
+    else:
+        data = transistor_run(corner, band, trim, v_lock, fb_first, lag, LOCK_OFFSET, LOCK_CYCLES, bypass, "locked")
+        figures = transistor_figures(corner, data, kvco_sign, RUN_LOCKED)
+        settle, release = settling_run(corner, curve, figures["delay"], loads["c_oscillator"], lag, bypass)
+        if kind == "loop":
+            blocks = block_parameters(corner, loads)
+            params = loop_params(corner, band, trim, curve, figures["delay"], blocks)
+            model_agreement(corner, params, band, trim, settle, release, f"{RUN_SETTLE} of the two-run method")
+    print(f"cpu_s = {CPU.total:.1f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.loop",
                                      description="closed-loop run at the corner that signoff sets")
-    parser.add_argument("kind", choices=["loop", "bypass"], help="bypass runs with the regulator bypassed")
-    parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins, comma separated")
-    args = parser.parse_args(argv)
-    behavioural = [block for block in args.behavioural.split(",") if block]
-    run(args.kind, behavioural)
+    parser.add_argument("kind", choices=["loop", "bypass", "model"],
+                        help="bypass runs with the regulator bypassed; model runs the model bench")
+    parser.add_argument("--whole", action="store_true",
+                        help="the whole transistor loop in place of the two-run method (also LOOP_WHOLE=1)")
+    args, rest = parser.parse_known_args(argv)
+    if args.kind == "model":
+        if importlib.util.find_spec("model.bench") is None:
+            raise SystemExit("loop: the model bench (model/bench.py) is not in this tree")
+        return importlib.import_module("model.bench").main(rest)
+    if rest:
+        parser.error(f"unrecognized arguments: {' '.join(rest)}")
+    run(args.kind, args.whole or os.environ.get("LOOP_WHOLE", "") == "1")
 
 
 if __name__ == "__main__":

@@ -177,3 +177,116 @@ def average_power(t, i_supply, v_supply, t0, t1):
     power = -current * voltage
     grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
     return float(np.trapezoid(np.interp(grid, t, power), grid) / (t1 - t0))
+
+
+def error_slope(errors, last=20):
+    """Least-squares slope of the phase error over the last cycles, in seconds a cycle."""
+    errors = _series("phase errors", errors)
+    if errors.size < last or last < 2:
+        raise ValueError(f"phase errors hold {errors.size} cycles, the last {last} are needed")
+    return float(np.polyfit(np.arange(last), errors[-last:], 1)[0])
+
+
+# DIVIDER DELAY
+
+def chain_delay(stages, least=None):
+    """Mean delay from the first stage's edges to the last's, walked back one stage at a time.
+
+    Each stage's edge is paired with the latest edge of the stage before it that comes at least
+    least[i] earlier (zero by default), so every stage's delay must lie within one period of its
+    input past that least delay.
+    """
+    if len(stages) < 2:
+        raise ValueError("a chain needs at least two stages of edges")
+    least = [0.0] * (len(stages) - 1) if least is None else [_number("least delay", x) for x in least]
+    if len(least) != len(stages) - 1:
+        raise ValueError(f"{len(least)} least delays for {len(stages) - 1} stages")
+    stages = [_edges(f"edges of stage {index}", edges, least=1) for index, edges in enumerate(stages)]
+    delays = []
+    for t_out in stages[-1]:
+        t = t_out
+        for earlier, gap in zip(reversed(stages[:-1]), reversed(least)):
+            before = earlier[earlier <= t - gap]
+            if before.size == 0:
+                t = None
+                break
+            t = before[-1]
+        if t is not None:
+            delays.append(t_out - t)
+    if not delays:
+        raise ValueError("no output edge has an edge of every stage before it")
+    return float(np.mean(delays))
+
+
+# TUNING CURVE
+
+class TuningCurve:
+    """Cubic fit of f(vctrl) about the middle of the measured span, straight beyond its ends."""
+
+    def __init__(self, vctrl, f):
+        vctrl = _series("control voltages", vctrl)
+        f = _series("frequencies", f)
+        if vctrl.size != f.size:
+            raise ValueError(f"{vctrl.size} control voltages for {f.size} frequencies")
+        if vctrl.size < 5:
+            raise ValueError(f"a cubic fit needs at least 5 points, not {vctrl.size}")
+        if np.any(np.diff(vctrl) <= 0):
+            raise ValueError("control voltages must increase")
+        if np.any(f <= 0):
+            raise ValueError("frequencies must be positive")
+        self.low, self.high = float(vctrl[0]), float(vctrl[-1])
+        self.centre = (self.low + self.high) / 2
+        self.coefficients = tuple(float(c) for c in np.polyfit(vctrl - self.centre, f, 3)[::-1])
+        slopes = [self.kvco(v) for v in np.linspace(self.low, self.high, 81)]
+        if min(slopes) * max(slopes) <= 0:
+            raise ValueError("the fitted frequency does not move one way over the control range")
+        self.residual = float(np.max(np.abs([self(v) for v in vctrl] - f)))
+
+    def _polynomial(self, u, order=0):
+        c = self.coefficients
+        if order == 0:
+            return c[0] + c[1] * u + c[2] * u**2 + c[3] * u**3
+        return c[1] + 2 * c[2] * u + 3 * c[3] * u**2
+
+    def __call__(self, vctrl):
+        vctrl = _number("vctrl", vctrl)
+        edge = min(max(vctrl, self.low), self.high)
+        u = edge - self.centre
+        return self._polynomial(u) + self._polynomial(u, 1) * (vctrl - edge)
+
+    def kvco(self, vctrl):
+        vctrl = _number("vctrl", vctrl)
+        return self._polynomial(min(max(vctrl, self.low), self.high) - self.centre, 1)
+
+    def lock_voltage(self, f_target):
+        """The control voltage inside the measured span that gives f_target."""
+        f_target = _number("target frequency", f_target)
+        ends = (self(self.low), self(self.high))
+        if not min(ends) <= f_target <= max(ends):
+            raise ValueError(f"{f_target / 1e9:.5f} GHz lies outside {ends[0] / 1e9:.5f} to {ends[1] / 1e9:.5f} GHz "
+                             f"over {self.low} to {self.high} V")
+        low, high = self.low, self.high
+        rising = ends[1] > ends[0]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if (self(middle) < f_target) == rising:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
+# MODEL AGREEMENT
+
+def agreement_pct(reference, model):
+    """Largest difference of model and reference, as a share of the reference's peak excursion from its final value."""
+    reference = _series("reference response", reference)
+    model = _series("model response", model)
+    if reference.size != model.size:
+        raise ValueError(f"the reference holds {reference.size} samples and the model {model.size}")
+    if reference.size < 2:
+        raise ValueError("a response needs at least 2 samples")
+    excursion = np.max(np.abs(reference - reference[-1]))
+    if excursion == 0:
+        raise ValueError("the reference response does not move")
+    return float(100 * np.max(np.abs(model - reference)) / excursion)

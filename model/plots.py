@@ -14,9 +14,12 @@ from model import raw
 def lock(run_dir, out):
     run_dir = Path(run_dir)
     table = np.loadtxt(run_dir / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
-    if table.size == 0:
-        raise SystemExit(f"plots: no phase errors in {run_dir}")
-    data = raw.read(run_dir / "loop.raw", ["v(vctrl)"])
+    vctrl = np.loadtxt(run_dir / "vctrl.csv", delimiter=",", skiprows=1, ndmin=2)
+    if table.size == 0 or vctrl.size == 0:
+        raise SystemExit(f"plots: no phase errors or no vctrl in {run_dir}")
+    source = (run_dir / "lock_source.txt").read_text().strip()
+    if not source:
+        raise SystemExit(f"plots: {run_dir / 'lock_source.txt'} does not name the run")
     t0 = table[0, 0]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -25,12 +28,12 @@ def lock(run_dir, out):
     top.axhline(-100, color="grey", linewidth=0.8, linestyle="--")
     top.set_ylabel("fb - ref (ps)")
     top.grid(True, linewidth=0.3)
-    keep = data["time"] >= t0
-    bottom.plot((data["time"][keep] - t0) * 1e6, data["v(vctrl)"][keep])
+    keep = vctrl[:, 0] >= t0
+    bottom.plot((vctrl[keep, 0] - t0) * 1e6, vctrl[keep, 1])
     bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time after release (us)")
+    bottom.set_xlabel("time from the first edge pair (us)")
     bottom.grid(True, linewidth=0.3)
-    figure.suptitle("Lock from a phase step, whole loop on transistors (schematic), tt", fontsize=10)
+    figure.suptitle(f"Lock from a phase step: {source}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -57,6 +60,26 @@ def tuning(run_dir, out):
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
+
+
+def phase_noise(result, free_f, free_running, out, where):
+    """Closed-loop phase noise by source, with the free-running oscillator's own terms dashed."""
+    figure, axes = plt.subplots(figsize=(6, 4.2))
+    axes.semilogx(result.f, result.l_out, color="black", linewidth=1.6, label="total, closed loop")
+    for name, curve in result.l_sources.items():
+        axes.semilogx(result.f, curve, linewidth=0.9, label=name.replace("_", " "))
+    for name, curve in free_running.items():
+        axes.semilogx(free_f, curve, linewidth=0.8, linestyle="--", label=f"{name.replace('_', ' ')}, free running")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_ylim(max(-180, float(np.min(result.l_out)) - 40), float(np.max(result.l_out)) + 30)
+    axes.set_title(f"Phase noise by source, model estimate from schematic blocks, {where}\n"
+                   f"{result.jitter * 1e12:.3f} ps rms from 10 kHz to 40 MHz", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
 
 
 USAGE = "usage: python3 -m model.plots lock|tuning RUN_DIR OUT.png"

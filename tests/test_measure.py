@@ -352,3 +352,166 @@ def test_average_power_sign_and_voltage():
 def test_average_power_garbled(t, current, voltage, t0, t1, message):
     with pytest.raises(ValueError, match=message):
         measure.average_power(t, current, voltage, t0, t1)
+
+
+# LOCK SLOPE
+
+@pytest.mark.parametrize("slope", [2e-12, -0.5e-12])
+def test_error_slope(slope):
+    errors = np.concatenate([np.full(30, 400e-12), 30e-12 + slope * np.arange(20)])
+    assert measure.error_slope(errors) == pytest.approx(slope, rel=1e-9)
+    assert measure.error_slope(errors, last=20) == pytest.approx(slope, rel=1e-9)
+
+
+def test_error_slope_flat_with_ripple():
+    errors = 30e-12 + 1e-12 * (-1) ** np.arange(40)
+    assert abs(measure.error_slope(errors)) < 0.2e-12
+
+
+@pytest.mark.parametrize("errors, last", [([], 20), (np.zeros(19), 20), (np.zeros(5), 1),
+                                          ([0.0] * 19 + [float("nan")], 20)])
+def test_error_slope_garbled(errors, last):
+    with pytest.raises(ValueError):
+        measure.error_slope(errors, last)
+
+
+# DIVIDER DELAY
+
+def chain(first, second):
+    """Oscillator edges every 250 ps, a /2 stage after `first`, fb after `second` on every 16th /2 edge."""
+    vco = np.arange(400) * VCO_PERIOD + 10e-12
+    half = vco[::2] + first
+    fb = half[3::16] + second
+    return vco, half, fb
+
+
+@pytest.mark.parametrize("first, second", [(60e-12, 400e-12), (200e-12, 90e-12)])
+def test_chain_delay(first, second):
+    vco, half, fb = chain(first, second)
+    assert measure.chain_delay([vco, half, fb]) == pytest.approx(first + second, abs=1e-15)
+    assert measure.chain_delay([half, fb]) == pytest.approx(second, abs=1e-15)
+
+
+def test_chain_delay_skips_fb_without_earlier_edges():
+    vco, half, fb = chain(60e-12, 400e-12)
+    assert measure.chain_delay([vco[vco > fb[0]], half, fb]) == pytest.approx(460e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("stages, message", [
+    ([np.arange(10.0)], "two stages"),
+    ([[], [1.0, 2.0]], "empty"),
+    ([np.arange(10.0), [float("nan")]], "NaN"),
+    ([np.arange(10.0) + 5, [1.0, 2.0]], "no output edge"),
+    ([[3.0, 1.0], [4.0]], "monotonic"),
+])
+def test_chain_delay_garbled(stages, message):
+    with pytest.raises(ValueError, match=message):
+        measure.chain_delay(stages)
+
+
+# TUNING CURVE
+
+VCTRL_FIT = np.array([0.5, 0.7, 0.9, 1.1, 1.3])
+
+
+def cubic(v):
+    u = v - 0.9
+    return 4.0e9 + 110e6 * u + 20e6 * u**2 - 30e6 * u**3
+
+
+def test_tuning_curve_known_cubic():
+    curve = measure.TuningCurve(VCTRL_FIT, cubic(VCTRL_FIT))
+    assert curve(0.9) == pytest.approx(4.0e9, abs=1)
+    assert curve(0.62) == pytest.approx(cubic(0.62), abs=1)
+    assert curve.kvco(0.9) == pytest.approx(110e6, rel=1e-6)
+    assert curve.kvco(1.3) == pytest.approx(110e6 + 40e6 * 0.4 - 90e6 * 0.16, rel=1e-6)
+    assert curve.residual < 1
+
+
+def test_tuning_curve_straight_beyond_the_ends():
+    curve = measure.TuningCurve(VCTRL_FIT, cubic(VCTRL_FIT))
+    assert curve(1.5) == pytest.approx(cubic(1.3) + 0.2 * curve.kvco(1.3), abs=1)
+    assert curve(0.3) == pytest.approx(cubic(0.5) - 0.2 * curve.kvco(0.5), abs=1)
+    assert curve.kvco(1.6) == pytest.approx(curve.kvco(1.3))
+
+
+@pytest.mark.parametrize("gain", [110e6, -110e6])
+def test_tuning_curve_lock_voltage(gain):
+    f = 4.0e9 + gain * (VCTRL_FIT - 0.9)
+    curve = measure.TuningCurve(VCTRL_FIT, f)
+    assert curve.lock_voltage(4.0e9 + gain * 0.25) == pytest.approx(1.15, abs=1e-9)
+    assert curve.lock_voltage(4.0e9 - gain * 0.3) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_tuning_curve_lock_voltage_outside():
+    curve = measure.TuningCurve(VCTRL_FIT, cubic(VCTRL_FIT))
+    with pytest.raises(ValueError, match="outside"):
+        curve.lock_voltage(4.2e9)
+    with pytest.raises(ValueError, match="outside"):
+        curve.lock_voltage(3.9e9)
+
+
+@pytest.mark.parametrize("vctrl, f, message", [
+    (VCTRL_FIT[:4], cubic(VCTRL_FIT[:4]), "at least 5"),
+    (VCTRL_FIT, cubic(VCTRL_FIT)[:4], "control voltages for"),
+    (VCTRL_FIT[::-1], cubic(VCTRL_FIT), "increase"),
+    (VCTRL_FIT, 4.0e9 + 1e9 * (VCTRL_FIT - 0.9) ** 2, "one way"),
+    (VCTRL_FIT, [4e9, 4e9, float("nan"), 4e9, 4e9], "NaN"),
+    (VCTRL_FIT, -cubic(VCTRL_FIT), "positive"),
+])
+def test_tuning_curve_garbled(vctrl, f, message):
+    with pytest.raises(ValueError, match=message):
+        measure.TuningCurve(vctrl, f)
+
+
+# MODEL AGREEMENT
+
+def test_agreement_known_answer():
+    reference = np.array([0.90, 0.70, 0.80, 0.85, 0.86, 0.86])
+    model = reference.copy()
+    model[2] += 0.016
+    # peak excursion from the final 0.86 V is 0.16 V
+    assert measure.agreement_pct(reference, model) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, -0.01), (-0.01, 0.02), (0.01, -0.02), (-0.02, 0.01)])
+def test_agreement_worst(first, second):
+    reference = np.array([0.90, 0.70, 0.80, 0.85, 0.86, 0.86])
+    model = reference.copy()
+    model[1] += first
+    model[3] += second
+    assert measure.agreement_pct(reference, model) == pytest.approx(12.5)
+
+
+def test_agreement_excursion_of_the_reference_only():
+    reference = np.array([0.90, 0.70, 0.80, 0.86])
+    model = np.array([0.90, 0.50, 0.80, 0.86])
+    assert measure.agreement_pct(reference, model) == pytest.approx(125.0)
+    assert measure.agreement_pct(model, reference) == pytest.approx(200 / 3.6)
+
+
+@pytest.mark.parametrize("reference, model, message", [
+    ([0.9, 0.8, 0.86], [0.9, 0.8], "samples"),
+    ([0.9], [0.9], "at least 2"),
+    ([0.86, 0.86, 0.86], [0.9, 0.8, 0.86], "does not move"),
+    ([0.9, float("nan"), 0.86], [0.9, 0.8, 0.86], "NaN"),
+    ([], [], "empty"),
+])
+def test_agreement_garbled(reference, model, message):
+    with pytest.raises(ValueError, match=message):
+        measure.agreement_pct(reference, model)
+
+
+@pytest.mark.parametrize("second", [300e-12, 550e-12, 700e-12])
+def test_chain_delay_longer_than_the_input_period(second):
+    vco, half, fb = chain(60e-12, second)
+    assert measure.chain_delay([vco, half, fb], [0.0, 250e-12]) == pytest.approx(60e-12 + second, abs=1e-15)
+    if second > 2 * VCO_PERIOD:
+        assert measure.chain_delay([vco, half, fb]) == pytest.approx(60e-12 + second - 2 * VCO_PERIOD, abs=1e-15)
+
+
+@pytest.mark.parametrize("least, message", [([0.0], "least delays"), ([0.0, float("nan")], "NaN")])
+def test_chain_delay_bad_least(least, message):
+    vco, half, fb = chain(60e-12, 400e-12)
+    with pytest.raises(ValueError, match=message):
+        measure.chain_delay([vco, half, fb], least)

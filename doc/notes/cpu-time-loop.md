@@ -1,22 +1,38 @@
 # CPU time of the loop and bypass benches
 
-One run of `python3 -m model.loop loop` at one corner is the calibration of the oscillator
-(14 short decks of 12 ns each), a 44 ns open run, and the closed run of 120 reference cycles
-(about 1 us) with every block on transistors, at steps of at most 5 ps (50 an oscillator cycle).
-The figure is the CPU time of the ngspice runs, which the script prints as `cpu_s`.
+The loop and bypass benches use the two-run method by default, because the whole transistor loop
+takes 1345 to 1660 s of CPU a run here and over 60 minutes on a machine 2.5 times slower. One run
+of `python3 -m model.loop loop` at one corner and reference is:
 
-| Run | CPU |
+| Part | Deck | Simulated | CPU here |
+|---|---|---|---|
+| calibration | 7 to 10 oscillator decks on circuits/pll.spice, without the detector, pump and CMOS dividers, 8 ns each | 56 to 88 ns | 41 to 66 s |
+| open run | every block on transistors, reference held until one edge after the first fb edge | 17 ns | 25 to 48 s |
+| ten cycles | every block on transistors, started in lock | 87 to 95 ns | 124 to 171 s |
+| vctrl loads | filter AC with the pump and oscillator, pump load AC | | 2 s |
+| settling run | detector, pump, bandgap and filter on transistors, oscillator and dividers behavioural, 250 cycles | 2.0 us | 51 to 58 s |
+| model decks (loop only) | pump currents and reset, pump charge into the filter | | 19 to 22 s |
+
+Every ngspice run prints a line `run NAME: cpu_s, simulated_us, cpu_s_per_us`, and the bench
+prints `cpu_s` for the whole run. The transistor decks cost 1300 to 1950 CPU seconds a simulated
+microsecond, the settling run 25 to 28, because its fb edges are XSPICE events and its steps can
+reach 200 ps.
+
+| Run (schematic, signoff sim, machine shared with other runs) | cpu_s |
 |---|---|
-| tt, 125 MHz, alone on the machine (loop script run outside signoff) | 1345 s |
-| tt, 125 MHz, in the CI sign-off run | 1602 s |
-| tt, 122 / 128 MHz, in the CI sign-off run | 1622 s / 1569 s |
-| ss, 122 / 128 MHz, in the CI sign-off run | 1531 s / 1468 s |
-| ff, 122 / 128 MHz, in the CI sign-off run | 1661 s / 1623 s |
-| bypass, tt, 125 MHz, in the CI sign-off run | 1642 s |
+| loop, tt, 125 MHz, load average near 5 | 269.6 |
+| loop, tt, 125 MHz, final version, load average near 8 | 293.4 |
+| loop, ss, 122 MHz | 288.5 |
+| loop, ff, 128 MHz, final version, load average near 8 | 360.1 |
+| bypass, tt, 125 MHz | 305.9 |
 
-In CI the eight runs share the 8 cores with the other benches, which costs about 20% against a
-run alone. The whole `signoff run` took 36 minutes of wall time.
+The same decks cost 15 to 45% more CPU time when every core of the machine is busy: the ten cycles
+took 124 s at tt with a load average near 5 and 132 to 171 s near 8.
 
-Most of it is the closed run, and the calibration takes about 3 minutes. A run stays under 30
-minutes, so every lock row comes from the whole transistor loop, and the two-run method of the
-specification is not used. 
+A run costs 4.5 to 6 CPU minutes here, depending on the load. On a machine 2.5 times slower with
+every core busy that is about 15 minutes, so the loop and bypass benches take `minutes = 25`.
+Seven loop runs and one bypass run cost about 40 CPU minutes on this machine.
+
+The whole transistor loop stays available as `python3 -m model.loop loop --whole`, or with
+LOOP_WHOLE=1 in the environment of `signoff sim`. It runs until 20 cycles after the model holds
+the phase error within 50 ps, at most 400 cycles (100 cycles at tt, 125 MHz).

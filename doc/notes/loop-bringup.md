@@ -1,8 +1,10 @@
 # Loop bring-up
 
-The loop deck is made by `model/loop.py`, which takes `--behavioural BLOCK,...` to swap blocks for
-their stand-ins in `benches/behavioural.spice`. We closed the loop on stand-ins first and then
-swapped the blocks in groups as their benches passed. Every run below is at tt, 125 MHz, from a
+The loop deck was made by `model/loop.py`, which then took `--behavioural BLOCK,...` to swap blocks
+for their stand-ins. We closed the loop on stand-ins first and then swapped the blocks in groups as
+their benches passed. The option and the stand-ins went once every block was on transistors,
+because their ports no longer followed the circuits; `benches/behavioural.spice` now holds only the
+oscillator and dividers of the settling run. Every run below is at tt, 125 MHz, from a
 700 ps step (fb late), 120 to 200 reference cycles, on schematics.
 
 | Run | On transistors | Result |
