@@ -48,9 +48,11 @@ logic: build
 # The model bench writes doc/phase_noise_tt.png and doc/cold_start_tt.png only when MODEL_BENCH_PLOTS is 1.
 plots: build
 	signoff sim $(CONFIG) vco --corner tt --out build/signoff/pll.sim.vco
+	signoff sim $(CONFIG) amplitude --corner tt --out build/signoff/pll.sim.amplitude
 	$(PYTHON) -m model.plots tuning build/signoff/pll.sim.vco/spec/vco/tt doc/tuning_tt.png
 	MODEL_BENCH_PLOTS=1 signoff sim $(CONFIG) model --corner tt --out build/signoff/pll.sim.model
-	$(PYTHON) -m model.design_space --bench-log build/signoff/pll.sim.vco/spec/vco/tt/run.log --plot doc/design_space.png
+	$(PYTHON) -m model.design_space --bench-log build/signoff/pll.sim.vco/spec/vco/tt/run.log \
+	  --bench-log build/signoff/pll.sim.amplitude/spec/amplitude/tt/run.log --plot doc/design_space.png
 
 # LONG RUNS OUTSIDE CI
 # The whole transistor loop at every corner and reference, and each block's shortest bench at

@@ -7,7 +7,7 @@ mkdir -p "$out"
 # RUNS
 jobs=()
 for corner in slow_cold fast_hot_low slow_passives_low fast_passives_high; do
-  for bench in vco divider ldo detect startup; do
+  for bench in vco amplitude divider ldo detect startup; do
     jobs+=("$bench $corner")
   done
   jobs+=("pump $corner 0.5" "pump $corner 1.3")
@@ -31,6 +31,6 @@ printf '%s\n' "${jobs[@]}" | xargs -P 2 -L 1 bash -c 'run $0 $1 $2'
 status=0
 for log in "$out"/*.log; do
   echo "== $(basename "$log" .log)"
-  grep -E '^(vco|pump|divider|ldo|detect|startup) |cpu_s' "$log" || { echo "no figures"; status=1; }
+  grep -E '^(vco|amplitude|pump|divider|ldo|detect|startup) |cpu_s' "$log" || { echo "no figures"; status=1; }
 done
 exit $status

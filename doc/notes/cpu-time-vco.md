@@ -1,29 +1,25 @@
-# CPU time of the vco bench
+# CPU time of the vco benches
 
-One run of benches/vco.sp is 60 transients of 11 to 12 ns (16 bands at three control voltages, six gain points, two pushing steps, the trim estimate) plus one 30 ns start-up run and two 20 ns trip runs, at steps of 1/52 of a period. Every run restarts from the operating point and counts 20 cycles from 5 ns.
+The oscillator is measured by two decks on one circuit, benches/vco_fixture.spice, which holds the supplies, the control voltage through the real loop filter, the logic inputs, the oscillator, its loads and the start kick. benches/vco.sp (bench vco) takes the tuning figures, and benches/vco_amplitude.sp (bench amplitude) takes the top-code amplitude against the trip and the stress in bypass. The band fault reruns band_overlap at every corner, so it now runs the tuning deck alone.
 
-| Corner | signoff sim, user CPU |
-|---|---|
-| tt | 200 s, 214 s on a repeat |
-| ss | 194 s |
-| ff | 129 s |
+## Tuning deck
 
-tt and ss ran side by side, ff alone. The counting window starts before the tail mirror's gate has settled from the start-up (13 ns time constant), which lowers every frequency by about 0.1% at tt (4 to 5 MHz). The error is common to neighbouring bands and control points, so steps, overlap, reach and gain move by much less.
+One run is two operating points and 58 transients of 11 to 12 ns: the trim estimate, 16 bands at three control voltages, six gain points and two pushing steps. The steps are 1/52 of a period, and every run restarts from the operating point and counts 20 cycles from 5 ns.
 
-The bench now also repeats the top-code and trip runs with vreg at the rail (30 ns and two of
-20 ns) and runs the bypass stress case (12 ns and 16 ns), and the circuit gained the bandgap
-(for the detector's reference), the detector's follower, the buffer's followers and the bias
-filters and switches. On a machine shared with other simulations (signoff sim, user CPU,
-schematic):
+## Amplitude deck
 
-| Corner | user CPU |
-|---|---|
-| tt | 341 s |
-| ss | 356 s |
-| ff | 378 s |
+The deck finds its own trim code, lock band and band 15 frequency, because benches share no results. It repeats the trim estimate (two runs), walks from band 7 toward 4.0 GHz until the frequency crosses it (three runs at each corner), and runs band 15 at 0.5 V for 9 ns to set the step of the top-code runs. These runs use a step of 1/52 of a 4.8 GHz period. Then come the top-code run (30 ns) and the two trip runs (20 ns) at nominal vreg and again at the rail, the lock band at trim_table (11 ns) and the stress run (16 ns). The step of the stress run on band 0 at 1.3 V comes from a 5.2 GHz bound.
 
-A run of the bench before the bypass runs and the bandgap were added took 228 s at tt on the
-same machine. The new runs, devices and machine load together add about 110 s, which takes the
-bench above the 130 to 210 s a corner of the earlier runs. It was not split further.
-The mirror gates now sit behind a 5 kHz filter, so the 13 ns settling described above is gone.
+The split was checked against the single deck at tt, ss and ff. Every tuning figure is the same to the last digit. The trim code, lock band and stress code are the same, the amplitudes and trips agree to within 0.1 mV and the stress voltages to within 1 mV.
 
+## CPU
+
+signoff sim, user CPU, schematic, two runs side by side on a machine shared with other simulations:
+
+| Corner | vco | amplitude | Both | Single deck before the split |
+|---|---|---|---|---|
+| tt | 290 s | 102 s | 392 s | 344 s |
+| ss | 257 s | 91 s | 348 s | 326 s |
+| ff | 267 s | 91 s | 358 s | 359 s |
+
+The two decks together take up to 50 s a corner more than the single deck, for the runs that the amplitude deck repeats. The band fault saves 54 to 92 s a corner, and the amplitude bench can run beside the tuning bench.
