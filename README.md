@@ -2,12 +2,19 @@
 
 squall-lc is the transmit-clock PLL of a 4 Gb/s serial lane, on SKY130 at 1.8 V. It multiplies a
 122 to 128 MHz reference by 32 into a 3.904 to 4.096 GHz clock with an integer-N charge-pump loop
-of about 2 MHz bandwidth. The oscillator is an NMOS-only LC VCO with one analog varactor pair and a
-4-bit bank of MOS varactor pairs, fed from the IP's own low-dropout regulator. Calibration logic in
-SystemVerilog will pick the band and trim the tail current at start-up.
+of about 2 MHz bandwidth. The oscillator is an NMOS-only LC VCO with two analog varactor pairs and
+a 4-bit bank of MOS varactor pairs, fed from the IP's own low-dropout regulator. Calibration logic
+in SystemVerilog starts the blocks, trims the tail current, searches the band and watches lock.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, in `circuits/`. The coil is a
-pi model outside any drawn cell.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, in `circuits/`, and the
+logic is in `rtl/`. The coil is a pi model outside any drawn cell.
+
+The technique that sets the design apart is the oscillator's analog tuning. Two varactor pairs with
+their wells on vctrl sit behind coupling capacitors, with their gates biased at two different
+voltages from a filtered string of their own, so neither vreg nor the bank sees them and their C-V
+slopes add to a nearly flat gain. Kvco stays within 1.26:1 over 0.5 to 1.3 V at every corner
+(vco bench, schematic), which holds the loop's bandwidth within 1.35 to 2.33 MHz and its margin
+above 59 degrees over every corner, control voltage and reference (model bench, estimates).
 
 ## Block diagram
 
@@ -16,105 +23,173 @@ pi model outside any drawn cell.
                       |
    +---------+   +----+----+  vreg 1.35 V   +-------------- VCO core ----------------+
    | bandgap |-->|   ldo   |--------------->| coil (pi model), NMOS cross pair       |
-   +---------+   +---------+   (bypass)     | tail DAC trim[4:0] <- beta_bias        |
+   +---------+   +---------+   (bypass)     | tail DAC trim[4:0] <- beta_bias (RC)   |
      | vbg                                  | analog varactors <- vctrl              |
      v                                      | bank varactors <- bank_driver (RC rail)|
 ref +-----+ up/dn +-------------+ vctrl     +-------------------+--------------------+
---->| pfd |------>| charge_pump |--+--> loop_filter             | vco_p / vco_n
-    +-----+       +-------------+  |                            +--> cml_buffer --> retimer
-       ^ fb                        |                            +--> peak_detector --> amp_comparator --> amp_low
+--->| pfd |---+-->| charge_pump |--+--> loop_filter             | vco_p / vco_n
+    +-----+   |   +-------------+  |                            +--> cml_buffer --> retimer
+       ^ fb   +--> lock_window --> phase_wide                   +--> peak_detector --> amp_comparator --> amp_low
        |                           |                            +--> cml_div2 (vreg) --> cml_to_cmos --> tspc_div2
        |                           |                                 --> tspc_div2 --> cmos_div4 --> fb_retime (vreg)
        +--------------------------------------------------------------------------------------+ fb
+
+   rtl/pll_logic (62.5 MHz): band, trim, en, start, preset, pump_en, rst_b, lock_clear <-> amp_low, fb, phase_wide
 ```
 
 | Block | File | Supply | Role |
 |---|---|---|---|
 | bandgap | circuits/bandgap.spice | vdd18 | 1.2 V reference |
-| beta_bias | circuits/beta_bias.spice | vdd18 | 20 uA PTAT reference of the tail DAC |
-| ldo | circuits/ldo.spice | vdd18 | 1.35 V for the VCO and CML divider, with bypass |
+| beta_bias | circuits/beta_bias.spice | vdd18 | 20 uA PTAT reference of the tail DAC and 40 uA for the varactor string, cascoded against the rail |
+| ldo | circuits/ldo.spice | vdd18 | 1.35 V for the VCO and CML divider, with bypass and a start input |
 | pfd | circuits/pfd.spice | vdd18 | tristate phase-frequency detector with matched input buffers |
-| charge_pump | circuits/charge_pump.spice | vdd18 | current steering, Icp = vbg/R, preset to 0.9 V |
-| loop_filter | circuits/loop_filter.spice | | R, C1, C2 of res_high_po and cap_mim_m3_1 |
-| vco_core | circuits/vco_core.spice | vreg | cross pair, tail DAC, analog pair, 4-bit bank |
+| lock_window | circuits/lock_window.spice | vdd18 | latches when up and dn differ by more than about 1 ns, for the lock detector |
+| charge_pump | circuits/charge_pump.spice | vdd18 | current steering, Icp = vbg/R, replica-biased dump buffer, preset to 0.9 V |
+| loop_filter | circuits/loop_filter.spice | | R of 42 kohm and C1 of 12 pF; the varactor wells on vctrl (0.5 pF) serve as C2 |
+| vco_core | circuits/vco_core.spice | vreg | cross pair, filtered tail DAC, analog pairs, 4-bit bank, start switches |
 | coil | circuits/coil.spice | | pi model, Q of 12, 11 and 10 at -40, 27 and 125 C |
 | bank_driver | circuits/bank_driver.spice | RC-filtered vdd18 | drives the bank to the rails |
-| peak_detector | circuits/peak_detector.spice | vreg | tank amplitude and its replica threshold |
+| peak_detector | circuits/peak_detector.spice | vreg | tank amplitude and its threshold, set from vbg through a follower |
 | amp_comparator | circuits/amp_comparator.spice | vdd18 | amp_low to the logic |
 | cml_div2 | circuits/cml_div2.spice | vreg | 4 GHz to 2 GHz |
 | cml_to_cmos | circuits/cml_to_cmos.spice | vdd18 | 2 GHz to CMOS levels |
 | tspc_div2 | circuits/tspc_div2.spice | vdd18 | used twice, 2 GHz to 500 MHz |
 | cmos_div4 | circuits/cmos_div4.spice | vdd18 | static, resettable, 500 MHz to 125 MHz |
 | fb_retime | circuits/fb_retime.spice | vreg | retimes the feedback edge in three stages |
-| cml_buffer | circuits/cml_buffer.spice | vdd18 | output to the serializer's retimer |
+| cml_buffer | circuits/cml_buffer.spice | vdd18 | output to the serializer's retimer, with filtered bias |
 
 The top level is `circuits/pll.spice`. The crystal buffer and the retimer input are bench fixtures
-in `benches/`.
+in `benches/`. The logic (`doc/logic.md`) is clocked at 62.5 MHz, the reference divided by 2 in a
+flop outside the logic, and its lock detector judges both the count difference of reference and
+feedback and the phase window.
 
 ## Results
 
-All figures come from one `signoff run signoff/pll.toml` in CI (36 minutes on 8 cores), on the
-schematics (no layout is drawn yet),
-over the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff
-(1.89 V, -40 C, low). The loop figures are from the whole transistor loop, one run at each corner
-and reference; the two-run method was not needed (`doc/notes/cpu-time-loop.md`). Power is that
-of the IP from the 1.8 V rail, because the crystal buffer and the retimer load have their own
-supplies in the loop deck. The verdict of that run is SIGNOFF OPEN.
+All figures come from one `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone
+(43.5 minutes on 8 cores, 185 CPU-minutes in all), on the schematics, since no layout is drawn yet.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff
+(1.89 V, -40 C, low). The verdict of that run is SIGNOFF OPEN: every failure stands in
+`signoff/pending`.
 
-| Row | Limit | Worst | Where | Range over runs | Bench |
-|---|---|---|---|---|---|
-| band_low | at most 3.90 GHz | 3.677 GHz | ss | 3.664 to 3.677 | vco |
-| band_high | at least 4.10 GHz | 4.420 GHz | ss | 4.420 to 4.513 | vco |
-| band_overlap | at least 25% | 95.5% | ss | 95.5 to 107.3 | vco |
-| band_reach | at least 0.8 step | 0.919 step | ss | 0.919 to 1.002 | vco |
-| kvco_ratio | at most 1.4 | 1.200 | ff | 1.117 to 1.200 | vco |
-| push_vreg | at most 30 MHz/V | 13.4 MHz/V | ss | 3.6 to 13.4 | vco |
-| push_bank | at most 3 MHz/V | 1.22 MHz/V | ff | 0.56 to 1.22 | vco |
-| startup_gm | at least 19 mS | 20.4 mS | ss | 20.4 to 28.4 | vco |
-| amp_top_margin (Q = 10) | at least 0 mV | 125 mV | ss | 125 to 152 | vco |
-| static_phase_error | at most 50 ps | 40.4 ps | ss, 1.3 V, sample 4 | 0.0 to 40.4 (90 runs) | pump |
-| fb_sensitivity | at most 20 fs/mV | 10.2 fs/mV | ss | 3.4 to 10.2 | divider |
-| ldo_psrr | at least 30 dB | 32.0 dB | ss | 32.0 to 35.2 | ldo |
-| ldo_dropout | at most 0.20 V | 0.136 V | ff | 0.070 to 0.136 | ldo |
-| buffer_swing | at least 300 mV | 377 mV | ss | 377 to 417 | detect |
-| buffer_current | at most 3 mA | 2.20 mA | ff | 1.39 to 2.20 | detect |
-| detect_settle | at most 100 ns | 7.4 ns | ss | 6.1 to 7.4 | detect |
-| lock_typical | at most 100 ps | 24.3 ps | tt, 125 MHz | | loop |
-| start_typical | at least 500 ps | 696 ps | tt, 125 MHz | | loop |
-| count_typical | 0 | 0 | tt, 125 MHz | | loop |
-| sign_typical | 1 | 1 | tt, 125 MHz | | loop |
-| lock | at most 100 ps | 43.5 ps | ss, 122 MHz | 7.4 to 43.5 (6 runs) | loop |
-| start | at least 500 ps | 696 ps | tt, 128 MHz | 696 to 704 (6 runs) | loop |
-| count | 0 | 0 | every run | 0 | loop |
-| sign | 1 | 1 | every run | 1 | loop |
-| lock_bypassed | at most 100 ps | 21.7 ps | tt, 125 MHz | | bypass |
-| power | at most 36 mW | 11.2 mW | tt, 125 MHz | | loop |
-| power_stretch | at most 20 mW | 11.2 mW | tt, 125 MHz | | loop |
+The closed loop is judged by the two-run method of the specification in CI, because the whole
+transistor loop takes 18 to 28 CPU-minutes a run here and over an hour on a machine 2.5 times
+slower. The settling run keeps the phase detector, pump, filter and bandgap on transistors with a
+behavioural oscillator and divider fitted to that run's own calibration at the corner, and ten
+reference cycles on transistors alone, started in lock, give the count, the sign of the
+correction and the power. Each figure names its run in the bench's log. The whole transistor loop
+is `make loop` (tt) and `make loop-corners` (every corner), recorded in `doc/notes/loop-corners.md`.
 
-The rows of the loop model (reference_spur, bandwidth, phase_margin, jitter, supply_jitter,
-cold_start, model_agreement, phase_noise) and of the logic and its flow are not measured yet, and
-stand in `signoff/pending`. The plots are `doc/tuning_tt.png` (vco bench, tt) and `doc/lock_tt.png`
-(loop bench, tt, 125 MHz).
+The model rows are estimates of the loop model (`model/loop_model.py`), fitted at each corner to
+block simulations that the model bench makes in its own run. Random jitter and phase noise are
+estimates from device noise and simulated sensitivities, with the reference taken as noiseless.
 
-Known weaknesses, each with its note in `doc/notes/`:
+| Row | Limit | Worst | Where | Range | Bench | Source |
+|---|---|---|---|---|---|---|
+| band_low | at most 3.90 GHz | 3.687 GHz | ss | 3.677 to 3.687 | vco | schematic |
+| band_high | at least 4.10 GHz | 4.432 GHz | ss | 4.432 to 4.534 | vco | schematic |
+| band_overlap | at least 25% | 94.9% | ss | 94.9 to 111.2 | vco | schematic |
+| band_reach | at least 0.8 step | 0.902 step | ss | 0.902 to 1.022 | vco | schematic |
+| kvco_ratio | at most 1.4 | 1.258 | ss | 1.131 to 1.258 | vco | schematic |
+| push_vreg | at most 30 MHz/V | 11.7 MHz/V | ss | 2.4 to 11.7 | vco | schematic |
+| push_bank | at most 3 MHz/V | 0.90 MHz/V | tt | 0.74 to 0.90 | vco | schematic |
+| startup_gm | at least 19 mS | 20.6 mS | ss | 20.6 to 28.0 | vco | schematic |
+| amp_top_margin (Q = 10) | at least 0 mV | 142 mV | tt | 142 to 147 | amplitude | schematic |
+| amp_top_margin_bypass | at least 0 mV | 147 mV | tt | 147 to 162 | amplitude | schematic |
+| bypass_stress | at most 1.98 V | 1.34 V | ff | 1.20 to 1.34 | amplitude | schematic |
+| supply_pushing | at most 0.6 MHz/V | 0.089 MHz/V | tt | | supply | schematic |
+| start_settle | at most 3.0 us | **3.51 us** | ss | 1.90 to 3.51 | startup | schematic, pending |
+| static_phase_error | at most 50 ps | 32.0 ps | ss, 1.3 V, sample 4 | 0.07 to 32.0 (90 runs) | pump | schematic |
+| offset_supply | within 25 fs/mV | **-52.2 fs/mV** | ss, 1.3 V, sample 4 | -52.2 to 10.3 (30 runs) | pump | schematic, pending |
+| fb_sensitivity | at most 20 fs/mV | 15.3 fs/mV | ss | 10.3 to 15.3 | divider | schematic |
+| fb_vreg_sensitivity | at most 1300 fs/mV | 1264 fs/mV | ss | 944 to 1264 | divider | schematic |
+| ldo_psrr | at least 30 dB | 43.0 dB | ff | 43.0 to 49.9 | ldo | schematic |
+| ldo_psrr_fb | at least 42 dB | 43.0 dB | ff | 43.0 to 49.9 | ldo | schematic |
+| ldo_dropout | at most 0.20 V | 0.135 V | ff | 0.065 to 0.135 | ldo | schematic |
+| buffer_swing | at least 300 mV | 324 mV | ss | 324 to 441 | detect | schematic |
+| buffer_current | at most 3 mA | 2.82 mA | ff | 1.65 to 2.82 | detect | schematic |
+| detect_settle | at most 100 ns | 8.6 ns | ss | 7.0 to 8.6 | detect | schematic |
+| lock_window thresholds | 500 to 2500 ps | 688 ps | ff | 688 to 1516 | lockwin | schematic |
+| reference_spur | at most -40 dBc | -75.6 dBc | ss | -79.3 to -75.6 | model | model |
+| bandwidth | 1.2 to 3.0 MHz | 1.353 MHz | ss | 1.353 to 2.328 | model | model |
+| phase_margin | at least 55 deg | 59.1 deg | ff | 59.1 to 63.0 | model | model |
+| jitter | at most 1.5 ps | 0.81 ps | tt | 0.69 (ff) to 1.05 (ss) printed | model | model |
+| supply_jitter | at most 4 ps | 0.35 ps | ff | 0.26 to 0.35 | model | model |
+| cold_start | at most 40 us | 29.1 us | ff | 28.0 to 29.1 | model | model with the RTL |
+| phase_noise (stretch) | at most -110 dBc/Hz | -112.8 dBc/Hz | tt | -107.0 (ff) to -112.8 printed | model | model |
+| lock_typical | at most 100 ps | 30.8 ps | tt, 125 MHz | | loop | settling run |
+| start_typical | at least 500 ps | 695 ps | tt, 125 MHz | | loop | settling run |
+| count_typical | 0 | 0 | tt, 125 MHz | | loop | ten cycles on transistors |
+| sign_typical | 1 | 1 | tt, 125 MHz | | loop | ten cycles on transistors |
+| lock | at most 100 ps | 38.6 ps | ss, 128 MHz | 27.9 to 38.6 (6 runs) | loop | settling run |
+| start | at least 500 ps | 675 ps | ss, 122 MHz | 675 to 707 (6 runs) | loop | settling run |
+| count | 0 | 0 | every run | | loop | ten cycles on transistors |
+| sign | 1 | 1 | every run | | loop | ten cycles on transistors |
+| model_agreement | at most 20% | 19.0% | ss, 128 MHz | 7.3 to 19.0 (7 runs) | loop | model against the settling run |
+| lock_bypassed | at most 100 ps | 31.2 ps | tt, 125 MHz | | bypass | settling run |
+| power | at most 36 mW | 12.8 mW | tt, 125 MHz | | loop | ten cycles on transistors |
+| power_stretch | at most 20 mW | 12.8 mW | tt, 125 MHz | | loop | ten cycles on transistors |
+| logic_bench | 0 failures | 0 | 37 cases | | logic | RTL in Icarus around the model |
+| logic_cases | at least 5 | 37 | | | logic | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | | | logic | RTL in Icarus |
+| logic_railed | 0 failures | 0 | | | logic | RTL in Icarus around the model |
 
-- The frequency falls about 280 MHz per volt of tank amplitude, so the calibration must trim before
+The rows of the logic's OpenROAD flow (flow_violations, setup_slack, hold_slack) are not measured,
+because the flow script is not built yet. The jitter at tt is mostly the pump's (0.76 ps of
+0.81), and the supply jitter adds the buffer, bias, feedback-edge and regulator paths with their
+phases (`doc/supply-jitter-budget.md`). The lock slope over the last 20 cycles of the settling
+runs is -0.03 to 0.24 ps a cycle. In bypass at ff the largest terminal voltage of the core is
+1.34 V (the tail node against the gate of an off trim switch), well inside the 1.98 V that the
+thin-oxide devices allow, so the bypass mode may be used at every corner of the specification.
+
+The plots are `doc/tuning_tt.png` (vco bench, tt), `doc/lock_tt.png` (whole transistor loop, tt,
+125 MHz), `doc/phase_noise_tt.png` (phase noise by source, model bench, tt),
+`doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold start, tt) and
+`doc/design_space.png` (the valid region of varactor capacitance against cross-pair width, by
+`model/design_space.py`).
+
+Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
+
+- The pump's null offset moves up to -52 fs per mV of vdd18 at ss for two of ten mismatch
+  samples, against 25 in the budget, because the up source has only 0.31 V of headroom at ss and
+  1.3 V (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
+- vreg settles 3.5 us after en at ss, 0.4 us after START ends (`vco_core-start-switches.md`).
+- The retimed feedback edge moves 0.9 to 1.3 ps per mV of vreg, so the feedback path's supply
+  share rests on the regulator's 43 to 50 dB at 1 MHz (`fb_retime-vreg-sensitivity.md`).
+- The crossings fail in places: the divider chain stops at slow and cold, and the vco decks stop
+  on the kit varactor's operating point at fast devices with high passives (`crossings.md`).
+- The frequency falls about 280 MHz per volt of tank amplitude, so the calibration trims before
   it searches the bands (`vco_core-amplitude-to-frequency.md`).
-- The ldo's output noise at 100 kHz is 138 to 151 nV/rtHz against a budget of 100 (`ldo-noise.md`).
-- The amplitude trip follows vreg, so in bypass it rises to about 0.51 to 0.56 V
-  (`peak_detector-bandgap-load.md`).
-- fb moves about 1.4 ps per mV of vreg (divider bench), which the supply-jitter budget must carry.
+- The ldo's output noise at 100 kHz is above its budget of 100 nV/rtHz (`ldo-noise.md`); the
+  model bench puts its share of the jitter under 0.01 ps at tt.
+- The design-space script of the reference method predicts a range 2 to 3.5% lower than the vco
+  bench measures (`model-design-space.md`).
+
+## CPU time
+
+| Bench | Runs in CI | CPU here | Note |
+|---|---|---|---|
+| loop (two-run method) | 7 | 49.2 min | 5.2 to 7.7 min a run |
+| model | 3 | 21.2 min | |
+| pump | 90 | 19.8 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco and amplitude | 3 and 3 | 21.5 min | |
+| supply | 1 | 14.4 min | tt only; the longest single run |
+| detect, divider, ldo, lockwin, startup, logic, bypass | | 20.9 min | |
+| faults | 3 | about 36 min | the model and vco benches at three corners, and the logic bench |
+
+The whole run is over the 150 CPU-minutes and 40 minutes that CI aims at
+(`doc/notes/cpu-time-ci.md`, which also gives each bench's time points).
 
 ## Getting started
 
-The project needs the `signoff` command, the project's sign-off tool, with ngspice, make, Python 3
-and the SKY130 kit under `PDK_ROOT`. The last line that `signoff` prints decides: only SIGNOFF
+The project needs the `signoff` command, the project's sign-off tool, with ngspice, Icarus
+Verilog, yosys, make, Python 3 and the SKY130 kit under `PDK_ROOT`; cocotb comes from
+`requirements.txt`. The last line that `signoff` prints decides: only SIGNOFF
 PASS is signed off, and SIGNOFF OPEN means every failure is on the pending list.
 
 On a fresh machine these two commands do all the set-up:
 
 ```
-make loop     # the closed loop at tt on transistors, with doc/lock_tt.png
+make loop     # the whole closed loop at tt on transistors, with doc/lock_tt.png
 make test     # unit tests, then signoff run signoff/pll.toml on every row and corner
 ```
 
@@ -122,10 +197,14 @@ Both create the Python environment in `.venv` from `requirements.txt` on first u
 
 | Target | What it runs |
 |---|---|
-| `make bench BENCH=vco CORNER=ss` | one bench at one corner (vco, pump, divider, ldo, detect, loop, bypass) |
-| `make bypass` | the closed loop at tt with the regulator bypassed |
-| `make plots` | the vco bench at tt and doc/tuning_tt.png |
-| `make tests` | the unit tests of the measurement code |
+| `make bench BENCH=vco CORNER=ss` | one bench at one corner (vco, amplitude, supply, startup, pump, divider, ldo, detect, lockwin, model, loop, bypass) |
+| `make bypass` | the closed loop at tt with the regulator bypassed, two-run method |
+| `make logic` | the logic's cocotb bench and reset test |
+| `make rtl` | yosys reads the logic, and fails on a latch or a warning |
+| `make plots` | the vco and amplitude benches and the model bench at tt, with the tuning, phase-noise, cold-start and design-space plots |
+| `make loop-corners` | the whole transistor loop at every corner and reference, outside CI (about 2.7 CPU-hours) |
+| `make crossings` | each block's shortest bench at the crossings, outside CI |
+| `make tests` | the unit tests of the measurement code, the model and the logic's helpers |
 | `make signoff` | `signoff run signoff/pll.toml`, every row at every corner |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and every
