@@ -1,6 +1,6 @@
 # Block benches at the slow_cold crossing
 
-At slow_cold (ss devices, 1.71 V, -40 C, resistors and capacitors high) the pump, divider and startup benches fail, while they pass at tt, ss and ff. At this crossing a regular PMOS has a threshold near 0.92 V (xua1 of the PFD in the pump run), so at 1.71 V a regular PMOS and NMOS in series, or a self-biased inverter, have almost no overdrive left. All three failures come from this. Each was traced in a scratch copy of the failing run.sp in build/work/cold/, with probes added and ngbehavior=hsa set as signoff sets it. All figures below are from the schematic. None of the fixes below has been made to the circuits.
+At slow_cold (ss devices, 1.71 V, -40 C, resistors and capacitors high) the pump, divider and startup benches fail, while they pass at tt, ss and ff. At this crossing a regular PMOS has a threshold near 0.92 V (xua1 of the PFD in the pump run), so at 1.71 V a regular PMOS and NMOS in series, or a self-biased inverter, have almost no overdrive left. All three failures come from this. Each was traced in a scratch copy of the failing run.sp, with probes added and ngbehavior=hsa set as signoff sets it. All figures below are from the schematic. The phase detector's fix below has since been made (x keepers at 4 um); the divider and start-up fixes have not.
 
 ## Pump bench
 
@@ -64,7 +64,7 @@ The bench also printed count_ok = 1 with no fb edge at all. The tprev and tnext 
 - In cml_to_cmos, make the first stage (xmp1, xmp2, xmn1, xmn2) low-threshold, as in the clock converter of fb_retime: pfet_01v8_lvt at 4/0.35 um and nfet_01v8_lvt at 2/0.15 um. The cost is about twice the input gate load behind the 50 fF coupling caps, and more crowbar current in the self-biased stage at ff. The clk2g duty and the converter's share of fb_sens_vdd18 must be taken again at tt, ss and ff.
 - In fb_retime_dff_low, make the clock buffer's first pull-up xmp1 a pfet_01v8_lvt at 2/0.35 um, like xmp2. It is on the vreg path, so fb_sens_vreg_fs_mv and setup3 and hold3 must be run again at tt, ss and ff.
 
-The scratch check of both changes together (run fixB in build/work/cold/div) restores the chain but not the supply figures. fb now has an edge every 8.000 ns, and every measure finds its edge. However, the stage 3 clock path on vreg is still far slower than at ss:
+The scratch check of both changes together restores the chain but not the supply figures. fb now has an edge every 8.000 ns, and every measure finds its edge. However, the stage 3 clock path on vreg is still far slower than at ss:
 
 | Figure (divider bench, scratch copy fixB, schematic) | slow_cold | ss (note on the phase detector input) |
 |---|---|---|

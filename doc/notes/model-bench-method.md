@@ -15,7 +15,7 @@ Every figure it prints is a model estimate fitted to simulations of the schemati
 | load on vctrl | the same AC run with the pump (switches open) and the oscillator at its operating point, read at 1 MHz |
 | up and down current | pump between crystal buffers, fb 2 ns late or early, at 0.5 to 1.3 V |
 | reset pulse, PFD delay | the same deck at zero offset |
-| divider delay | oscillator phase steps of 25 ps at five leads on the fb edge, the lead at which half a step arrives |
+| divider delay | oscillator phase steps of 25 ps at five advances of the fb edge, the advance at which half a step arrives |
 | fb per volt | 20 mV steps of vdd18 and vreg on the divider chain, fb less ref at the PFD inputs |
 | oscillator table | trim sweep on band 8, all 16 bands at the search trim, one band's tuning at five control voltages |
 | static offset | net charge of a cycle at two fb offsets, with the pump held at the lock voltage |
