@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # The whole transistor loop at every corner and reference of the lock rows, and the bypass run,
-# four at a time. Each run prints the same figures as the two-run method of the CI benches.
+# JOBS at a time (four by default). Each run prints the same figures as the CI benches.
 set -uo pipefail
 out=${1:-build/loop-corners}
 mkdir -p "$out"
@@ -21,7 +21,7 @@ run() {
 export -f run
 export out
 
-printf '%s\n' "${jobs[@]}" | xargs -P 4 -L 1 bash -c 'run $0 $1 $2'
+printf '%s\n' "${jobs[@]}" | xargs -P "${JOBS:-4}" -L 1 bash -c 'run $0 $1 $2'
 
 # SUMMARY
 status=0

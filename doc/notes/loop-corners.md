@@ -23,17 +23,31 @@ the 100 cycles on transistors), so the eight runs cost about 2.7 CPU hours and t
 
 ## Results
 
-| Run (whole loop, schematic, filter with its own C2 of 0.29 pF) | Cycles | start | lock | slope | count | sign | power | agreement | CPU |
+`JOBS=8 make loop-corners` ran all eight runs at once on the circuits of the CI sign-off run
+(schematic, filter of 42 kohm and 12 pF with the varactor wells as C2). Each started from a pure
+phase step of 700 ps with vctrl preset at the lock voltage of its calibration.
+
+| Run (whole loop, schematic) | Cycles | start | lock | slope | count | sign | power | agreement | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| loop, tt, 125 MHz | 100 | 700 ps | 22.5 ps | 0.23 ps/cycle | 0 | 1 | 12.57 mW | 41.0% | 1109 s |
+| loop, tt, 125 MHz | 103 | 700 ps | 40.5 ps | 0.40 ps/cycle | 0 | 1 | 12.82 mW | 27.8% | 1424 s |
+| loop, tt, 122 MHz | 107 | 700 | 43.9 | 0.65 | 0 | 1 | 13.25 | 27.4% | 1565 s |
+| loop, tt, 128 MHz | 100 | 700 | 30.0 | 0.31 | 0 | 1 | 12.63 | 25.7% | 1467 s |
+| loop, ss, 122 MHz | 112 | 700 | 36.5 | 0.33 | 0 | 1 | 12.58 | 28.0% | 1652 s |
+| loop, ss, 128 MHz | 93 | 700 | 41.3 | 0.41 | 0 | 1 | 11.67 | 29.9% | 1431 s |
+| loop, ff, 122 MHz | 94 | 700 | 35.1 | 0.61 | 0 | 1 | 14.67 | 27.7% | 1618 s |
+| loop, ff, 128 MHz | 76 | 700 | 42.9 | 1.11 | 0 | 1 | 14.30 | 30.5% | 1206 s |
+| bypass, tt, 125 MHz | 102 | 700 | 11.1 | 0.65 | 0 | 1 | 13.97 | | 1580 s |
 
-The other seven runs have not been made yet.
+Every lock, start, count and sign figure is met on the whole transistor loop at every corner and
+reference, and the bypass run locks too. The runs stop 20 cycles after the model holds the error
+within 50 ps, so the error is still moving 0.3 to 1.1 ps a cycle at the end, well inside the
+100 ps of the rows.
 
-The model differs from the whole loop by 41.0% of the response's peak excursion (recomputed with
-the model's sampling fixed, 41.0%), where it differs from the settling run of the two-run method
-by 10 to 15% at tt and ss. The whole loop's oscillator starts at 4.0055 GHz where the
-calibration's f(vctrl) predicts 4.000 GHz, because the calibration's decks leave out the detector,
-pump and CMOS dividers and read the frequency 4 to 8 ns after start-up while the amplitude is still
-settling. The loop then carries a frequency error that the model does not have, and vctrl runs
-87 mV above the model near its peak. The model must take the oscillator's slow settling and the
-divider load before it can stand for the whole loop.
+The model misses the 20% agreement against the whole loop at every run (25.7 to 30.5%), where it
+agrees within 7.3 to 19.0% with the settling run of the two-run method in CI. The whole loop's
+oscillator starts 5 to 13 MHz from the frequency that the calibration's f(vctrl) predicts at the
+preset vctrl (f_start_ghz against 32 fref), because the calibration's decks leave out the
+detector, pump and CMOS dividers and read the frequency 4 to 8 ns after start-up while the
+amplitude is still settling. The loop then carries a frequency error that the model does not
+have. The model must take the oscillator's slow settling and the divider load before it can stand
+for the whole loop; until then the agreement figure of CI compares it with the settling run only.
