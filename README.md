@@ -202,7 +202,7 @@ Both create the Python environment in `.venv` from `requirements.txt` on first u
 | `make logic` | the logic's cocotb bench and reset test |
 | `make rtl` | yosys reads the logic, and fails on a latch or a warning |
 | `make plots` | the vco and amplitude benches and the model bench at tt, with the tuning, phase-noise, cold-start and design-space plots |
-| `make loop-corners` | the whole transistor loop at every corner and reference, outside CI (about 2.7 CPU-hours) |
+| `make loop-corners` | the whole transistor loop at every corner and reference, outside CI (about 3.4 CPU-hours, JOBS runs at a time) |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make tests` | the unit tests of the measurement code, the model and the logic's helpers |
 | `make signoff` | `signoff run signoff/pll.toml`, every row at every corner |

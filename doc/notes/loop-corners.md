@@ -16,10 +16,9 @@ python3 -m model.loop loop --whole      # the same inside a signoff command benc
 
 `make loop` runs the first line at tt, 125 MHz and draws doc/lock_tt.png from the folder it
 writes. `make loop-corners` runs benches/loop_corners.sh, which runs the loop at tt, 125 MHz and at
-tt, ss and ff at 122 and 128 MHz, and the bypass at tt, two at a time, and prints the figures of
-each run. A run costs about 1100 to 1300 s of CPU here (1109 s at tt, 125 MHz, of which 1002 s is
-the 100 cycles on transistors), so the eight runs cost about 2.7 CPU hours and take about
-1.4 hours on two cores.
+tt, ss and ff at 122 and 128 MHz, and the bypass at tt, JOBS at a time (four by default), and
+prints the figures of each run. A run costs 1200 to 1650 s of CPU with every core busy, so the
+eight runs cost about 3.4 CPU-hours.
 
 ## Results
 
