@@ -77,7 +77,10 @@ slower. The settling run keeps the phase detector, pump, filter and bandgap on t
 behavioural oscillator and divider fitted to that run's own calibration at the corner, and ten
 reference cycles on transistors alone, started in lock, give the count, the sign of the
 correction and the power. Each figure names its run in the bench's log. The whole transistor loop
-is `make loop` (tt) and `make loop-corners` (every corner), recorded in `doc/notes/loop-corners.md`.
+is `make loop` (tt) and `make loop-corners` (every corner), recorded in `doc/notes/loop-corners.md`. There
+the whole transistor loop locked at tt, ss and ff at 122 and 128 MHz and in bypass (lock error 11 to
+44 ps, count 0, sign 1), while the model differed from it by 25.7 to 30.5% of the step response,
+because the whole loop's oscillator starts 5 to 13 MHz from its calibrated f(vctrl).
 
 The model rows are estimates of the loop model (`model/loop_model.py`), fitted at each corner to
 block simulations that the model bench makes in its own run. Random jitter and phase noise are
