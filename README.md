@@ -100,7 +100,7 @@ estimates from device noise and simulated sensitivities, with the reference take
 | amp_top_margin_bypass | at least 0 mV | 147 mV | tt | 147 to 162 | amplitude | schematic |
 | bypass_stress | at most 1.98 V | 1.34 V | ff | 1.20 to 1.34 | amplitude | schematic |
 | supply_pushing | at most 0.6 MHz/V | 0.089 MHz/V | tt | | supply | schematic |
-| start_settle | at most 3.0 us | **3.51 us** | ss | 1.90 to 3.51 | startup | schematic, pending |
+| start_settle | at most 3.0 us | **5.9 us** | ss | 1.90 to 5.9 | startup | schematic, pending |
 | static_phase_error | at most 50 ps | 32.0 ps | ss, 1.3 V, sample 4 | 0.07 to 32.0 (90 runs) | pump | schematic |
 | offset_supply | within 25 fs/mV | **-52.2 fs/mV** | ss, 1.3 V, sample 4 | -52.2 to 10.3 (30 runs) | pump | schematic, pending |
 | fb_sensitivity | at most 20 fs/mV | 15.3 fs/mV | ss | 10.3 to 15.3 | divider | schematic |
@@ -155,7 +155,9 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 - The pump's null offset moves up to -52 fs per mV of vdd18 at ss for two of ten mismatch
   samples, against 25 in the budget, because the up source has only 0.31 V of headroom at ss and
   1.3 V (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
-- vreg settles 3.5 us after en at ss, 0.4 us after START ends (`vco_core-start-switches.md`).
+- At ss vreg has not settled to 1% of its operating point within 6 us of en, so the start-up
+  bench gives 5.9 us, the end of its run (`vco_core-start-switches.md`). The CI run read 3.51 us,
+  before the bench checked the end of the run.
 - The retimed feedback edge moves 0.9 to 1.3 ps per mV of vreg, so the feedback path's supply
   share rests on the regulator's 43 to 50 dB at 1 MHz (`fb_retime-vreg-sensitivity.md`).
 - The crossings fail in places: the divider chain stops at slow and cold, and the vco decks stop

@@ -30,7 +30,7 @@ of the DAC gate.
 | Corner | vreg | vbank | latest bias node | which |
 |---|---|---|---|---|
 | tt | 2.34 us | 0.12 us | 1.95 us | bias_low |
-| ss | 3.51 us | 0.15 us | 3.11 us | bias_bank |
+| ss | not within 6 us (3.51 us read before the end check) | 0.15 us | 3.11 us | bias_bank |
 | ff | 1.90 us | 0.09 us | 1.71 us | bias_low |
 
 At ss two nodes miss the end of start (3.07 us after en):
@@ -41,4 +41,8 @@ At ss two nodes miss the end of start (3.07 us after en):
   so while vreg still ramps at ss the tap sits about 1% high. Its frequency effect is below
   0.01 of a band step, but it is outside the 1% band until 3.11 us.
 
-The startup bench prints the latest of these as settle_us.
+The startup bench prints the latest of these as settle_us. It first read the last time a node
+crossed its band edge, which gave 3.51 us for vreg at ss although vreg was still 1.5 mV outside
+its band at the end of the 6 us run. The bench now takes the end of the run as the settling of
+any node that ends outside its band, so ss reads 5.9 us: vreg has not settled to 1% of its
+operating point within 6 us there (startup bench, schematic, tt 2.34, ss 5.9, ff 1.90 us).
