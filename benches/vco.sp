@@ -44,15 +44,15 @@ let ivco_band = vector(16)
 * the amplitude trim leaves the tank. The top code's amplitude is scaled with the tail
 * current Iu*(10 + code) to a first code, and one run there refines it.
 let step_time = 1/(52*4.8e9)
-let stop_time = 5.5e-9 + 21/(0.93*3.8e9)
+let stop_time = 4.0e-9 + 21/(0.93*3.8e9)
 set step_value = "$&step_time"
 set stop_value = "$&stop_time"
 tran $step_value $stop_value 0 $step_value
 let vd = v(vco_p) - v(vco_n)
-meas tran edge_first when vd=0 rise=1 td=5n
-meas tran edge_last when vd=0 rise=21 td=5n
-meas tran swing_high max v(vco_p) from=5n
-meas tran swing_low min v(vco_p) from=5n
+meas tran edge_first when vd=0 rise=1 td=3.5n
+meas tran edge_last when vd=0 rise=21 td=3.5n
+meas tran swing_high max v(vco_p) from=3.5n
+meas tran swing_low min v(vco_p) from=3.5n
 let const.single[1] = 20/(edge_last - edge_first)
 let amp_now = (swing_high - swing_low)/2
 let trim_op = floor(41*0.45/amp_now - 10 + 0.5)
@@ -79,8 +79,8 @@ foreach pass 1 2
   alter vtrim4 dc = $&level
   if $pass eq 1
     tran $step_value $stop_value 0 $step_value
-    meas tran swing_high max v(vco_p) from=5n
-    meas tran swing_low min v(vco_p) from=5n
+    meas tran swing_high max v(vco_p) from=3.5n
+    meas tran swing_low min v(vco_p) from=3.5n
     let amp_now = (swing_high - swing_low)/2
     let trim_op = floor((10 + $trim_value)*0.45/amp_now - 10 + 0.5)
     set trim_value = "$&trim_op"
@@ -90,7 +90,7 @@ end
 * BAND TABLE
 * Every band at 0.9, 0.5 and 1.3 V. The step is 1/52 of the previous band's period
 * less 4%, so every run keeps at least 50 steps a cycle, and the frequency is counted
-* over 20 cycles from 5 ns.
+* over 20 cycles from 3.5 ns, once the amplitude is within 0.1% of its final value.
 set f_prev = "5.0e9"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let code_now = $code
@@ -103,7 +103,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = floor(code_now/8)*$vdd_value
   alter vband3 dc = $&level
   let step_time = 1/(52*1.04*$f_prev)
-  let stop_time = 5.5e-9 + 21/(0.93*$f_prev)
+  let stop_time = 4.0e-9 + 21/(0.93*$f_prev)
   let const.step_band[$code] = step_time
   let const.stop_band[$code] = stop_time
   set step_value = "$&step_time"
@@ -112,9 +112,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vctrl_set dc = $vctrl_value
     tran $step_value $stop_value 0 $step_value
     let vd = v(vco_p) - v(vco_n)
-    meas tran edge_first when vd=0 rise=1 td=5n
-    meas tran edge_last when vd=0 rise=21 td=5n
-    meas tran supply avg i(vsense_ct) from=5n
+    meas tran edge_first when vd=0 rise=1 td=3.5n
+    meas tran edge_last when vd=0 rise=21 td=3.5n
+    meas tran supply avg i(vsense_ct) from=3.5n
     let f_run = 20/(edge_last - edge_first)
     if $vctrl_value eq 0.9
       let const.fmid_band[$code] = f_run
@@ -165,8 +165,8 @@ foreach vctrl_value 0.45 0.55 0.85 0.95 1.25 1.35
   alter vctrl_set dc = $vctrl_value
   tran $step_value $stop_value 0 $step_value
   let vd = v(vco_p) - v(vco_n)
-  meas tran edge_first when vd=0 rise=1 td=5n
-  meas tran edge_last when vd=0 rise=21 td=5n
+  meas tran edge_first when vd=0 rise=1 td=3.5n
+  meas tran edge_last when vd=0 rise=21 td=3.5n
   let f_run = 20/(edge_last - edge_first)
   let slot = floor(($vctrl_value - 0.45)*10 + 0.5)
   set slot_value = "$&slot"
@@ -180,8 +180,8 @@ alter vctrl_set dc = 0.9
 alter vreg dc = 1.40
 tran $step_value $stop_value 0 $step_value
 let vd = v(vco_p) - v(vco_n)
-meas tran edge_first when vd=0 rise=1 td=5n
-meas tran edge_last when vd=0 rise=21 td=5n
+meas tran edge_first when vd=0 rise=1 td=3.5n
+meas tran edge_last when vd=0 rise=21 td=3.5n
 let const.single[2] = 20/(edge_last - edge_first)
 alter vreg dc = 1.35
 
@@ -189,8 +189,8 @@ let level = $vdd_value + 0.05
 alter vdd18_bank dc = $&level
 tran $step_value $stop_value 0 $step_value
 let vd = v(vco_p) - v(vco_n)
-meas tran edge_first when vd=0 rise=1 td=5n
-meas tran edge_last when vd=0 rise=21 td=5n
+meas tran edge_first when vd=0 rise=1 td=3.5n
+meas tran edge_last when vd=0 rise=21 td=3.5n
 let const.single[3] = 20/(edge_last - edge_first)
 alter vdd18_bank dc = $vdd_value
 

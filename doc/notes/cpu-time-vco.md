@@ -1,10 +1,10 @@
 # CPU time of the vco benches
 
-The oscillator is measured by two decks on one circuit, benches/vco_fixture.spice, which holds the supplies, the control voltage through the real loop filter, the logic inputs, the oscillator, its loads and the start kick. benches/vco.sp (bench vco) takes the tuning figures, and benches/vco_amplitude.sp (bench amplitude) takes the top-code amplitude against the trip and the stress in bypass. The band fault reruns band_overlap at every corner, so it now runs the tuning deck alone.
+The oscillator is measured by two decks on one circuit, benches/vco_fixture.spice, which holds the supplies, the control voltage through the real loop filter, the logic inputs, the oscillator, its loads and the start kick. benches/vco.sp (bench vco) takes the tuning figures, and benches/vco_amplitude.sp (bench amplitude) takes the top-code amplitude against the trip and the stress in bypass. The band fault is judged on band_overlap_typical, so it reruns the tuning deck alone at tt.
 
 ## Tuning deck
 
-One run is two operating points and 58 transients of 11 to 12 ns: the trim estimate, 16 bands at three control voltages, six gain points and two pushing steps. The steps are 1/52 of a period, and every run restarts from the operating point and counts 20 cycles from 5 ns.
+One run is two operating points and 58 transients of 9.5 to 10.5 ns: the trim estimate, 16 bands at three control voltages, six gain points and two pushing steps. The steps are 1/52 of a period, and every run restarts from the operating point and counts 20 cycles from 3.5 ns. The count started at 5 ns until the CI run grew past its CPU aim. One scratch run of band 7 at the top code (tt, schematic) shows why 3.5 ns is enough: the amplitude is within 0.05% of its final value from 3.5 ns, and the 20-cycle frequency from 3.5 ns reads 0.25 MHz above the one from 5 ns, while the frequency still drifts by about 1 MHz between 5 and 13 ns. At tt the deck from 3.5 ns took 228 s of user CPU and moved band_high from 4.4921 to 4.4925 GHz, band_overlap from 103.87 to 103.99%, band_reach from 1.0076 to 1.0056 steps, kvco_ratio from 1.1312 to 1.1329 and push_bank from 0.903 to 0.822 MHz/V (push_bank is the difference of two runs 50 mV apart, about 0.04 MHz in 4 GHz, so it is the figure that the start of the count moves most).
 
 ## Amplitude deck
 
