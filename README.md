@@ -66,7 +66,7 @@ feedback and the phase window.
 ## Results
 
 All figures come from one `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone
-(43.5 minutes on 8 cores, 185 CPU-minutes in all), on the schematics, since no layout is drawn yet.
+(31.3 minutes on 8 cores, 133 CPU-minutes in all), on the schematics, since no layout is drawn yet.
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff
 (1.89 V, -40 C, low). The verdict of that run is SIGNOFF OPEN: every failure stands in
 `signoff/pending`.
@@ -90,11 +90,11 @@ estimates from device noise and simulated sensitivities, with the reference take
 |---|---|---|---|---|---|---|
 | band_low | at most 3.90 GHz | 3.687 GHz | ss | 3.677 to 3.687 | vco | schematic |
 | band_high | at least 4.10 GHz | 4.432 GHz | ss | 4.432 to 4.534 | vco | schematic |
-| band_overlap | at least 25% | 94.9% | ss | 94.9 to 111.2 | vco | schematic |
-| band_reach | at least 0.8 step | 0.902 step | ss | 0.902 to 1.022 | vco | schematic |
-| kvco_ratio | at most 1.4 | 1.258 | ss | 1.131 to 1.258 | vco | schematic |
-| push_vreg | at most 30 MHz/V | 11.7 MHz/V | ss | 2.4 to 11.7 | vco | schematic |
-| push_bank | at most 3 MHz/V | 0.90 MHz/V | tt | 0.74 to 0.90 | vco | schematic |
+| band_overlap | at least 25% | 94.8% | ss | 94.8 to 111.5 | vco | schematic |
+| band_reach | at least 0.8 step | 0.902 step | ss | 0.902 to 1.021 | vco | schematic |
+| kvco_ratio | at most 1.4 | 1.271 | ss | 1.133 to 1.271 | vco | schematic |
+| push_vreg | at most 30 MHz/V | 11.8 MHz/V | ss | 2.4 to 11.8 | vco | schematic |
+| push_bank | at most 3 MHz/V | 0.89 MHz/V | ff | 0.62 to 0.89 | vco | schematic |
 | startup_gm | at least 19 mS | 20.6 mS | ss | 20.6 to 28.0 | vco | schematic |
 | amp_top_margin (Q = 10) | at least 0 mV | 142 mV | tt | 142 to 147 | amplitude | schematic |
 | amp_top_margin_bypass | at least 0 mV | 147 mV | tt | 147 to 162 | amplitude | schematic |
@@ -127,7 +127,7 @@ estimates from device noise and simulated sensitivities, with the reference take
 | start | at least 500 ps | 675 ps | ss, 122 MHz | 675 to 707 (6 runs) | loop | settling run |
 | count | 0 | 0 | every run | | loop | ten cycles on transistors |
 | sign | 1 | 1 | every run | | loop | ten cycles on transistors |
-| model_agreement | at most 20% | 19.0% | ss, 128 MHz | 7.3 to 19.0 (7 runs) | loop | model against the settling run |
+| model_agreement | at most 20% | 19.0% | ss, 128 MHz | 7.9 to 19.0 (7 runs) | loop | model against the settling run |
 | lock_bypassed | at most 100 ps | 31.2 ps | tt, 125 MHz | | bypass | settling run |
 | power | at most 36 mW | 12.8 mW | tt, 125 MHz | | loop | ten cycles on transistors |
 | power_stretch | at most 20 mW | 12.8 mW | tt, 125 MHz | | loop | ten cycles on transistors |
@@ -156,8 +156,7 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   samples, against 25 in the budget, because the up source has only 0.31 V of headroom at ss and
   1.3 V (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
 - At ss vreg has not settled to 1% of its operating point within 6 us of en, so the start-up
-  bench gives 5.9 us, the end of its run (`vco_core-start-switches.md`). The CI run read 3.51 us,
-  before the bench checked the end of the run.
+  bench gives 5.9 us, the end of its run (`vco_core-start-switches.md`).
 - The retimed feedback edge moves 0.9 to 1.3 ps per mV of vreg, so the feedback path's supply
   share rests on the regulator's 43 to 50 dB at 1 MHz (`fb_retime-vreg-sensitivity.md`).
 - The crossings fail in places: the divider chain stops at slow and cold, and the vco decks stop
@@ -173,16 +172,17 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 
 | Bench | Runs in CI | CPU here | Note |
 |---|---|---|---|
-| loop (two-run method) | 7 | 49.2 min | 5.2 to 7.7 min a run |
-| model | 3 | 21.2 min | |
-| pump | 90 | 19.8 min | 10 mismatch samples at 3 control voltages and 3 corners |
-| vco and amplitude | 3 and 3 | 21.5 min | |
-| supply | 1 | 14.4 min | tt only; the longest single run |
-| detect, divider, ldo, lockwin, startup, logic, bypass | | 20.9 min | |
-| faults | 3 | about 36 min | the model and vco benches at three corners, and the logic bench |
+| loop (two-run method) | 7 | 43.1 min | 5.3 to 6.6 min a run |
+| model | 3 | 20.5 min | |
+| pump | 90 | 17.6 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco and amplitude | 3 and 3 | 17.1 min | |
+| supply | 1 | 12.2 min | tt only; the longest single run |
+| detect, divider, ldo, lockwin, startup, logic, bypass | | 17.6 min | |
+| faults | 3 | 9.8 min | the vco and model benches at tt, and the logic bench |
 
-The whole run is over the 150 CPU-minutes and 40 minutes that CI aims at
-(`doc/notes/cpu-time-ci.md`, which also gives each bench's time points).
+The whole CI run took 133 CPU-minutes and 31.3 minutes on 8 cores, inside the 150 CPU-minutes
+and 40 minutes that it aims at (`doc/notes/cpu-time-ci.md`, which also gives each bench's time
+points).
 
 ## Getting started
 

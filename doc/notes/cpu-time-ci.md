@@ -1,36 +1,44 @@
 # CPU time of the CI sign-off run
 
-One `.ci/run` on a clean clone with an empty HOME, on 8 cores, took 43.5 minutes of wall time and
-184.7 CPU-minutes (user and system time of every child, from /usr/bin/time). Four crossing runs
-of the vco and amplitude benches shared the machine for its first minutes. The verdict was SIGNOFF
-OPEN. The spec check took 1754 s and the three faults 835 s after it.
+One `.ci/run` on a clean clone with an empty HOME, on 8 cores, took 31.3 minutes of wall time and
+133.3 CPU-minutes (user 7914 s and system 84 s of every child, from /usr/bin/time). The verdict was
+SIGNOFF OPEN. The spec check took 1514 s and the three faults 341 s after it.
 
 The table gives each bench's runs. The time of a run is read from its run folder (first file to
 last), which on a busy machine is a little more than its CPU time, because every ngspice run has
-one thread. Time points are the transient rows that ngspice wrote.
+one thread. Time points are the transient rows that ngspice wrote at tt (for vco, detect and amplitude from this run, the others from the run before).
 
 | Bench | Runs | Minutes, all runs | Longest run | Time points a run |
 |---|---|---|---|---|
-| loop (two-run method) | 7 | 49.2 | 464 s | 17,600 in the ten cycles on transistors |
-| model | 3 | 21.2 | 446 s | |
-| pump | 90 | 19.8 | 34 s | |
-| vco | 3 | 15.8 | 325 s | 143,900 |
-| supply | 1 | 14.4 | 865 s | 293,200 |
-| detect | 3 | 7.4 | 152 s | 320,000 |
-| amplitude | 3 | 5.7 | 120 s | 51,900 |
-| bypass | 1 | 5.7 | 340 s | |
-| divider | 3 | 3.5 | 80 s | 22,200 |
-| ldo | 3 | 2.3 | 51 s | 4,400 |
-| lockwin | 3 | 1.1 | 25 s | 59,700 |
-| logic | 1 | 0.7 | 43 s | |
-| startup | 3 | 0.2 | 5 s | 3,100 |
-| fault bank_bits_swapped (vco at three corners) | 3 | about 14 | | |
-| fault loop_filter_c1_width (model at three corners) | 3 | 21.4 | 436 s | |
-| fault lock_window_restart (logic) | 1 | about 1 | | |
+| loop (two-run method) | 7 | 43.1 | 415 s | 17,600 in the ten cycles on transistors |
+| model | 3 | 20.5 | 437 s | |
+| pump | 90 | 17.6 | 31 s | |
+| vco | 3 | 12.0 | 243 s | 124,400 |
+| supply | 1 | 12.2 | 730 s | 293,200 |
+| bypass | 1 | 5.3 | 318 s | |
+| amplitude | 3 | 5.1 | 108 s | 51,900 |
+| detect | 3 | 4.9 | 99 s | 200,000 |
+| divider | 3 | 2.9 | 65 s | 22,200 |
+| ldo | 3 | 2.4 | 58 s | 4,400 |
+| lockwin | 3 | 1.2 | 25 s | 59,700 |
+| logic | 1 | 0.6 | 36 s | |
+| startup | 3 | 0.3 | 6 s | 3,100 |
+| fault bank_bits_swapped (vco at tt) | 1 | 3.6 | | |
+| fault loop_filter_c1_width (model at tt) | 1 | 5.7 | | |
+| fault lock_window_restart (logic) | 1 | 0.5 | | |
 
-The run is over the 150 CPU-minutes and 40 minutes that CI aims at. On 2 cores of this machine's
-speed it would take about 95 minutes, and on 8 cores of a machine 2.5 times slower about 60 to 75
-minutes, both inside the 120-minute limit, with the supply bench the longest single run (about
-36 minutes there against its limit of 45). The largest items to cut next are the loop bench's ten
-cycles on transistors (130 to 170 s of each run), the fault on the model bench (the whole bench at
-three corners) and the pump bench's fine-step supply runs at 1.3 V (about 15 s of each of 30 runs).
+The run before this one took 43.5 minutes and 184.7 CPU-minutes. Three changes brought it down:
+
+- The two circuit faults are judged on rows that repeat band_overlap and phase_margin at tt
+  alone (band_overlap_typical and phase_margin_typical), so each reruns one corner of its bench
+  instead of three. The faults took 36 CPU-minutes before and 9.8 now.
+- The vco bench counts its 20 cycles from 3.5 ns instead of 5 ns (`cpu-time-vco.md`).
+- The detector bench's trip ramps take 0.6 us instead of 1.2 us (`cpu-time-amp_detect.md`).
+
+The rest of the drop is less contention: the same decks cost 15 to 45% more CPU time when every
+core is busy, and the run now spends less of its time with eight simulations at once.
+
+On 2 cores of this machine's speed the run would take about 70 minutes, and on 8 cores of a
+machine 2.5 times slower about 45 to 55 minutes, both inside the 120-minute limit. The supply
+bench is the longest single run (12 minutes here, about 31 minutes on the slower machine against
+its limit of 45), then the model and loop runs (7 minutes here, about 18 there, against 45 and 60).
