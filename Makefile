@@ -1,16 +1,19 @@
 # squall-lc: benches, loop, logic, model, tests and sign-off
 
 CONFIG := signoff/pll.toml
+CORE_CONFIG := signoff/vco_core.toml
 CROSSINGS := benches/crossings.toml
 BENCH ?= vco
 CORNER ?= tt
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 
 # The command benches call python3, so the environment's interpreter comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl bench loop bypass logic plots tests signoff test loop-corners crossings clean
+.PHONY: all build rtl layout extract layout-plot bench loop bypass logic plots tests signoff test loop-corners crossings clean
 
 all: loop
 
@@ -22,12 +25,30 @@ $(VENV)/ready: requirements.txt
 
 # BUILD
 # The logic is read by yosys, which fails on a latch or any warning.
-build: $(VENV)/ready rtl
+build: $(VENV)/ready rtl extract
 	signoff validate $(CONFIG)
+	signoff validate $(CORE_CONFIG)
 	$(PYTHON) -m compileall -q model
 
 rtl:
 	yosys -q -e '.*' -s rtl/check.ys
+
+# LAYOUT
+# Magic draws the VCO core from the kit's generators. signoff extracts it, and the extracted
+# varactor fingers are merged into m instances, because ngspice is many times slower on them one
+# by one. The merged netlist is the one both configurations simulate.
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl </dev/null
+
+extract: $(VENV)/ready layout
+	mkdir -p build/work build/extracted_merged
+	grep -v '^extracted' $(CORE_CONFIG) > build/work/vco_core_extract.toml
+	signoff extract build/work/vco_core_extract.toml vco_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/vco_core.spice build/extracted_merged/vco_core.spice 100
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/vco_core.gds doc/vco_core_layout.png
 
 # ONE BENCH AT ONE CORNER
 bench: build
@@ -68,6 +89,7 @@ tests: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 test: tests signoff

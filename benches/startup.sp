@@ -44,8 +44,14 @@ xldo vreg vbg en start bypass vdd18 0 ldo
 * differential mode, so the tank cannot oscillate. The cross pair then carries the tail
 * current from vreg as in operation, and every bias network of the core is the real one.
 xcoil tank tank vreg coil
-xcore tank tank vreg vctrl drive0 drive1 drive2 drive3 trim0 trim1 trim2 trim3 trim4 iref_tail iref_string start vdd18 0 vco_core
+xcore tank tank vctrl drive0 drive1 drive2 drive3 trim0 trim1 trim2 trim3 trim4 dac_gate bias_high bias_low bias_bank 0 vco_core
+xvco_bias vreg iref_tail iref_string start dac_gate bias_high bias_low bias_bank drive0 drive1 drive2 drive3 vdd18 0 vco_bias
 xbank band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank start vdd18 0 bank_driver
+
+* OPERATING POINT
+* The first iterations lift the varactor bias nets far enough for the kit varactor's cosh to
+* overflow, so the op starts them near their settled values.
+.nodeset v(bias_high)=1.5 v(bias_bank)=1.15 v(bias_low)=0.75 v(dac_gate)=0.65 v(iref_string)=1.5
 
 * WIRE LOADS
 cw_vbg vbg 0 15f         $ wire, bandgap to regulator and pump
@@ -61,10 +67,10 @@ option method=trap
 op
 let vreg_final_v = v(vreg)
 let vbank_final_v = v(vbank)
-let high_final_v = v(xcore.bias_high)
-let bank_final_v = v(xcore.bias_bank)
-let low_final_v = v(xcore.bias_low)
-let gate_final_v = v(xcore.dac_gate)
+let high_final_v = v(bias_high)
+let bank_final_v = v(bias_bank)
+let low_final_v = v(bias_low)
+let gate_final_v = v(dac_gate)
 let supply_ma = -1000*i(vsup)
 set final_vreg = "$&vreg_final_v"
 set final_vbank = "$&vbank_final_v"
@@ -80,10 +86,10 @@ set final_gate = "$&gate_final_v"
 tran 2n 6u
 let band_vreg = abs(v(vreg) - $final_vreg) - 0.01*$final_vreg
 let band_vbank = abs(v(vbank) - $final_vbank) - 0.01*$final_vbank
-let band_high = abs(v(xcore.bias_high) - $final_high) - 0.01*$final_high
-let band_bank = abs(v(xcore.bias_bank) - $final_bank) - 0.01*$final_bank
-let band_low = abs(v(xcore.bias_low) - $final_low) - 0.01*$final_low
-let band_gate = abs(v(xcore.dac_gate) - $final_gate) - 0.01*$final_gate
+let band_high = abs(v(bias_high) - $final_high) - 0.01*$final_high
+let band_bank = abs(v(bias_bank) - $final_bank) - 0.01*$final_bank
+let band_low = abs(v(bias_low) - $final_low) - 0.01*$final_low
+let band_gate = abs(v(dac_gate) - $final_gate) - 0.01*$final_gate
 meas tran t_vreg when band_vreg=0 cross=last
 meas tran t_vbank when band_vbank=0 cross=last
 meas tran t_high when band_high=0 cross=last
@@ -135,7 +141,7 @@ let supply_ma = op1.supply_ma
 * vreg, vbank, bias_high, bias_bank, bias_low, dac_gate, vbg, vctrl.
 set wr_singlescale
 set wr_vecnames
-wrdata startup_waves.txt v(vreg) v(vbank) v(xcore.bias_high) v(xcore.bias_bank) v(xcore.bias_low) v(xcore.dac_gate) v(vbg) v(vctrl)
+wrdata startup_waves.txt v(vreg) v(vbank) v(bias_high) v(bias_bank) v(bias_low) v(dac_gate) v(vbg) v(vctrl)
 
 print vreg_settle_us vbank_settle_us bias_settle_us settle_us
 print high_settle_us bank_bias_settle_us low_settle_us gate_settle_us

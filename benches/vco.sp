@@ -2,20 +2,70 @@ VCO core, coil, bank drivers and tail bias with the divider, buffer and detector
 
 .include $ROOT/benches/vco_fixture.spice
 
+* COILS ALONE
+* The fixture's coil and one at Q = 10, each driven alone for the start-up margin.
+xcoil_alone coil_alone_p coil_alone_n coil_alone_ct coil qfix={qfix_set}
+xcoil_q10 coil_q10_p coil_q10_n coil_q10_ct coil qfix=10
+vcoil_alone coil_alone_ct 0 1.35
+vcoil_q10 coil_q10_ct 0 1.35
+itest vco_n vco_p dc 0 ac 1
+itest_alone coil_alone_n coil_alone_p dc 0 ac 1
+itest_q10 coil_q10_n coil_q10_p dc 0 ac 1
+
+* TAIL OFF
+* Closed only for the start-up margin's second AC run.
+stail_off dac_gate 0 tail_off 0 tail_switch
+vtail_off tail_off 0 dc 0
+.model tail_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13
+
 .control
 set num_threads=1
 option method=trap
 
 setplot const
-let single = vector(8)
+let single = vector(9)
 
-* START-UP GM
-* Operating point at the top trim code, tank balanced.
+* TOP TRIM CODE
 op
 let vdd_now = v(vdd18)
 set vdd_value = "$&vdd_now"
-let const.single[0] = 1000*@m.xcore.xcross_p.msky130_fd_pr__nfet_01v8_lvt[gm]
 let const.single[6] = 1000*i(vsense_ct)
+
+* START-UP MARGIN
+* AC runs at the top trim code, band 15 and 0.5 V, the most capacitance, with the tank balanced.
+* The tank's admittance less the fixture coil's own leaves the core and its loads. A second run
+* with the tail's gate grounded leaves their loss without the pair's gain. The pair's negative
+* conductance at the tank's resonance is set against the whole tank loss with the coil at Q = 10.
+alter vband3 dc = $vdd_value
+alter vctrl_set dc = 0.5
+ac lin 121 2.5e9 5.5e9
+let y_tank = 1/(v(vco_p) - v(vco_n))
+let y_coil = 1/(v(coil_alone_p) - v(coil_alone_n))
+let y_q10 = 1/(v(coil_q10_p) - v(coil_q10_n))
+let b_tank = imag(y_tank)
+let g_active = real(y_tank) - real(y_coil)
+let g_q10 = real(y_q10)
+meas ac f_resonance when b_tank=0 cross=1
+meas ac g_active_at find g_active at=f_resonance
+meas ac g_q10_at find g_q10 at=f_resonance
+let const.single[0] = g_active_at
+let const.single[4] = g_q10_at
+let const.single[5] = f_resonance
+set f_res = "$&f_resonance"
+alter vtail_off dc = 1
+ac lin 121 2.5e9 5.5e9
+let g_rest = real(1/(v(vco_p) - v(vco_n))) - real(1/(v(coil_alone_p) - v(coil_alone_n)))
+meas ac g_rest_at find g_rest at=$f_res
+let const.single[8] = g_rest_at
+alter vtail_off dc = 0
+setplot const
+let g_pair = single[8] - single[0]
+let single[4] = g_pair/(single[4] + single[8])
+let single[0] = 1000*g_pair
+let single[5] = 1e-9*single[5]
+let single[8] = 1000*single[8]
+alter vband3 dc = 0
+alter vctrl_set dc = 0.9
 
 * BOTTOM TRIM CODE
 alter vtrim0 dc = 0
@@ -258,7 +308,10 @@ end
 
 let push_vreg_mhz_v = 1e-6*abs(single[2] - lock_fmid)/0.05
 let push_bank_mhz_v = 1e-6*abs(single[3] - lock_fmid)/0.05
-let startup_gm_ms = single[0]
+let core_conductance_ms = single[0]
+let tank_loss_ms = single[8]
+let startup_margin = single[4]
+let margin_f_ghz = single[5]
 
 let tail_top_ma = single[6]
 let tail_bottom_ma = single[7]
@@ -319,7 +372,8 @@ let f13_b15_ghz = 1e-9*fmax_band[15]
 
 print f_low_ghz f_high_ghz overlap_pct band_reach_step
 print kvco_05_mhz_v kvco_09_mhz_v kvco_13_mhz_v kvco_ratio
-print push_vreg_mhz_v push_bank_mhz_v startup_gm_ms
+print push_vreg_mhz_v push_bank_mhz_v
+print startup_margin core_conductance_ms tank_loss_ms margin_f_ghz
 print tail_top_ma tail_bottom_ma
 print lock_band trim_table vco_ma f_search_shift_mhz
 print f09_b00_ghz f09_b01_ghz f09_b02_ghz f09_b03_ghz f09_b04_ghz f09_b05_ghz f09_b06_ghz f09_b07_ghz

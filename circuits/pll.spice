@@ -20,7 +20,8 @@ xwindow up dn lock_clear phase_wide vdd18 vss lock_window
 
 * OSCILLATOR
 xcoil vco_p vco_n vreg coil
-xcore vco_p vco_n vreg vctrl drive0 drive1 drive2 drive3 trim0 trim1 trim2 trim3 trim4 iref_tail iref_string start vdd18 vss vco_core
+xcore vco_p vco_n vctrl drive0 drive1 drive2 drive3 trim0 trim1 trim2 trim3 trim4 dac_gate bias_high bias_low bias_bank vss vco_core
+xvco_bias vreg iref_tail iref_string start dac_gate bias_high bias_low bias_bank drive0 drive1 drive2 drive3 vdd18 vss vco_bias
 xbank band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank start vdd18 vss bank_driver
 xpeak vco_p vco_n vpeak vthresh vbg vreg vdd18 vss peak_detector
 xcomparator vpeak vthresh amp_low vdd18 vss amp_comparator

@@ -278,7 +278,7 @@ class Bench:
         from model import cold_start, plots
         name = self.corner.name
         plots.phase_noise(self.noise_result, self.noise_grid, self.free_running, ROOT / f"doc/phase_noise_{name}.png",
-                          f"{name}, {self.corner.fref / 1e6:g} MHz")
+                          f"{name}, {self.corner.fref / 1e6:g} MHz", self.corner.source)
         cold_start.plot(self.cold_trace, ROOT / f"doc/cold_start_{name}.png")
         print(f"model: wrote doc/phase_noise_{name}.png and doc/cold_start_{name}.png")
 
@@ -303,7 +303,8 @@ def main(argv=None):
     bench = Bench(settings)
     bench.plots = plots
     print(f"model: corner {settings.corner.name}; every figure of this bench is a model estimate, "
-          "from the loop model fitted to simulations of the schematics at this corner", flush=True)
+          f"from the loop model fitted to simulations of the blocks ({settings.corner.source}) at this corner",
+          flush=True)
     status = 0
     try:
         for part in PARTS + (["write_plots"] if plots else []):

@@ -390,7 +390,7 @@ PHASE_STEP = 25e-12      # oscillator phase steps, s
 PHASE_RAMP = 200e-12
 LEADS = (0.2, 0.45, 0.7, 0.95, 1.2)   # each phase step's lead on the fb edge it aims at, ns
 TANK_AMPLITUDE = 0.45
-DIVIDER_DROPS = ("bandgap", "ldo", "beta_bias", "charge_pump", "vco_core", "coil", "bank_driver",
+DIVIDER_DROPS = ("bandgap", "ldo", "beta_bias", "charge_pump", "vco_core", "vco_bias", "coil", "bank_driver",
                  "peak_detector", "amp_comparator", "cml_buffer")
 
 
@@ -647,7 +647,7 @@ PUSH_TIME = 8e-9
 PUSH_READ = 4e-9
 PUSH_AT = 2e-9
 PUSH_SUPPLIES = {        # path: instances of circuits/pll.spice whose vdd18 it carries
-    "bias": ("xbias", "xcore"),
+    "bias": ("xbias", "xvco_bias"),
     "bank": ("xbank",),
     "buffer": ("xbuffer",),
     "detector": ("xpeak", "xcomparator"),
@@ -655,7 +655,7 @@ PUSH_SUPPLIES = {        # path: instances of circuits/pll.spice whose vdd18 it 
 # small currents forced into bias nodes of the core give the frequency per volt of each
 INJECTIONS = {"dac_gate": 20e-9, "bias_high": 100e-9, "bias_bank": 100e-9, "bias_low": 100e-9}
 PUSH_DROPS = ("ldo", "pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime")
-BIAS_PROBES = ("i(vsense)", "v(xpll.xcore.bias_high)", "v(xpll.xcore.bias_low)", "v(xpll.xcore.bias_bank)")
+BIAS_PROBES = ("i(vsense)", "v(xpll.bias_high)", "v(xpll.bias_low)", "v(xpll.bias_bank)")
 BUFFER_PROBE = "v(xpll.xbuffer.input_bias)"
 
 
@@ -765,7 +765,7 @@ def pushing(corner, runner, band, trim, vctrl):
         "vsupply vdd18 0 dc {vdd}",
         ".param " + " ".join(f"dc_{name}=0 fast_{name}=0" for name in sources),
         ".param " + " ".join(f"inject_{node}=0" for node in INJECTIONS),
-        *[f"iinject_{node} 0 xpll.xcore.{node} dc {{inject_{node}}}" for node in INJECTIONS],
+        *[f"iinject_{node} 0 xpll.{node} dc {{inject_{node}}}" for node in INJECTIONS],
         *[f"v{name} {name} 0 pwl(0 {{{nominal[name]}+dc_{name}}} {PUSH_AT} {{{nominal[name]}+dc_{name}}} "
           f"{PUSH_AT + 100e-12} {{{nominal[name]}+dc_{name}+fast_{name}}})" for name in sources],
         "vcrystal vddx 0 dc {vdd}",
@@ -787,7 +787,7 @@ def pushing(corner, runner, band, trim, vctrl):
     # vreg has no filter, and a fast step of it rings the tank's amplitude for longer than the run
     cases = [None] + [("dc", name) for name in sources] + [("fast", name) for name in sources[1:]]
     cases += [("inject", node) for node in INJECTIONS]
-    probes = " ".join(f"v(xpll.xcore.{node})" for node in INJECTIONS)
+    probes = " ".join(f"v(xpll.{node})" for node in INJECTIONS)
     for index, case in enumerate(cases):
         deck += [f"alterparam {kind}_{name}={PUSH_STEP if case == (kind, name) else 0}"
                  for name in sources for kind in ("dc", "fast")]
@@ -807,7 +807,7 @@ def pushing(corner, runner, band, trim, vctrl):
         result[name[4:]] = (dc[name], (frequencies[1 + count + k] - base) / PUSH_STEP)
     first = 2 * count
     for k, node in enumerate(INJECTIONS):
-        probe = f"v(xpll.xcore.{node})"
+        probe = f"v(xpll.{node})"
         data = runs[first + k]
         keep = data["time"] >= PUSH_READ
         moved = float(np.mean(data[probe][keep]) - np.mean(runs[0][probe][runs[0]["time"] >= PUSH_READ]))
@@ -881,19 +881,53 @@ def on_grid(phases, values, count):
     return np.interp(grid, phases, values, period=1.0)
 
 
-def cross_device(corner):
-    """Model and sizes of the cross-pair device xcross_p from the netlist that is simulated."""
+def core_devices(corner):
+    """Device lines of vco_core in the netlist that is simulated, continuation lines joined."""
     text = Path(corner.netlist).read_text()
-    match = re.search(r"^\.subckt vco_core\b.*?^\.ends", text, re.S | re.M | re.I)
+    match = re.search(r"^\.subckt vco_core\b.*?^\.ends[^\n]*", text, re.S | re.M | re.I)
     if not match:
         raise SimulationError(f"{corner.netlist} holds no vco_core")
-    line = re.search(r"^xcross_p\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*(.*?)(?:\$.*)?$", match.group(0), re.M | re.I)
-    if not line:
-        raise SimulationError("vco_core has no device xcross_p")
-    drain, gate, source, bulk, model, sizes = line.groups()
-    if (drain, gate) != ("vco_p", "vco_n"):
-        raise SimulationError(f"xcross_p connects {drain} and {gate}, where vco_p and vco_n are expected")
-    return model, sizes.strip()
+    joined = re.sub(r"\n\+", " ", match.group(0))
+    return joined.splitlines()
+
+
+def is_cross(line):
+    """A cross-pair device: gate on one tank node, one end on the other, in schematic or extracted form."""
+    fields = line.split("$")[0].split()
+    if len(fields) < 6 or fields[0][0].lower() not in "xm" or "nfet" not in fields[5].lower():
+        return False
+    drain, gate, source = (field.lower() for field in fields[1:4])
+    tank = {"vco_p", "vco_n"}
+    if gate not in tank:
+        return False
+    other = (tank - {gate}).pop()
+    return (drain == other) != (source == other)
+
+
+def cross_device(corner):
+    """Model and sizes of one side of the cross pair, summed over its fingers, from the simulated netlist."""
+    sides = {}
+    for line in core_devices(corner):
+        if is_cross(line):
+            fields = line.split("$")[0].split()
+            sides.setdefault(fields[2].lower(), []).append(fields)
+    if set(sides) != {"vco_p", "vco_n"}:
+        raise SimulationError("vco_core has no cross pair between vco_p and vco_n")
+    fields = sides["vco_n"]
+    models = {entry[5] for entry in fields}
+    if len(models) != 1:
+        raise SimulationError(f"the cross pair uses more than one model: {sorted(models)}")
+    width = fingers = 0.0
+    lengths = set()
+    for entry in fields:
+        values = dict(item.lower().split("=", 1) for item in entry[6:] if "=" in item)
+        count = float(values.get("m", 1)) * float(values.get("mult", 1))
+        width += float(values["w"]) * count
+        fingers += float(values.get("nf", 1)) * count
+        lengths.add(round(float(values["l"]), 4))
+    if len(lengths) != 1:
+        raise SimulationError(f"the cross pair has more than one length: {sorted(lengths)}")
+    return models.pop(), f"w={width:.4g} l={lengths.pop():.4g} nf={int(round(fingers))}"
 
 
 def isf_run(corner, runner, band, trim, vctrl, period):
@@ -1015,14 +1049,10 @@ def noise_density(folder, name, freqs):
 
 def quiet_core(corner):
     """vco_core from the netlist that is simulated, without its cross pair, as vco_core_quiet."""
-    text = Path(corner.netlist).read_text()
-    match = re.search(r"^\.subckt vco_core\b.*?^\.ends[^\n]*", text, re.S | re.M | re.I)
-    if not match:
-        raise SimulationError(f"{corner.netlist} holds no vco_core")
-    lines = match.group(0).splitlines()
-    kept = [line for line in lines if not re.match(r"xcross_[pn]\s", line, re.I)]
-    if len(lines) - len(kept) != 2:
-        raise SimulationError("vco_core does not hold exactly the devices xcross_p and xcross_n")
+    lines = core_devices(corner)
+    kept = [line for line in lines if not is_cross(line)]
+    if len(lines) - len(kept) < 2:
+        raise SimulationError("vco_core holds no cross pair to take out")
     kept[0] = re.sub(r"^\.subckt vco_core", ".subckt vco_core_quiet", kept[0], flags=re.I)
     kept[-1] = ".ends vco_core_quiet"
     return "\n".join(kept)

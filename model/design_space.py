@@ -413,27 +413,27 @@ def read_bench_log(path):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 continue
-    missing = [key for key in ("f_low_ghz", "f_high_ghz", "startup_gm_ms") if key not in figures]
+    missing = [key for key in ("f_low_ghz", "f_high_ghz", "core_conductance_ms") if key not in figures]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
     return figures
 
 
 def bench_figures(logs, f_low=None, f_high=None, gm=None):
-    """Lowest reach, highest reach, least start-up gm and least top-code amplitude (mV, or None)."""
+    """Lowest reach, highest reach, least negative conductance of the core and least top-code amplitude (mV, or None)."""
     lows, highs, gms, amplitudes = [], [], [], []
     for log in logs:
         figures = read_bench_log(log)
         lows.append(figures["f_low_ghz"])
         highs.append(figures["f_high_ghz"])
-        gms.append(figures["startup_gm_ms"])
+        gms.append(figures["core_conductance_ms"])
         if "amp_top_mv" in figures:
             amplitudes.append(figures["amp_top_mv"])
     for values, given in ((lows, f_low), (highs, f_high), (gms, gm)):
         if given is not None:
             values.append(float(given))
     if not (lows and highs and gms):
-        raise ValueError("the vco bench's reach and start-up gm are needed, from --bench-log or the values")
+        raise ValueError("the vco bench's reach and core conductance are needed, from --bench-log or the values")
     return min(lows), max(highs), min(gms), (min(amplitudes) if amplitudes else None)
 
 
@@ -480,7 +480,7 @@ def main(argv=None):
                         help="run.log or run folder of a vco bench run; repeat for each corner")
     parser.add_argument("--bench-f-low-ghz", type=float)
     parser.add_argument("--bench-f-high-ghz", type=float)
-    parser.add_argument("--bench-gm-ms", type=float)
+    parser.add_argument("--bench-conductance-ms", type=float)
     parser.add_argument("--tail-ma", type=float, default=TAIL_TOP * 1e3, help="top tail code at tt")
     parser.add_argument("--tail-ss-ma", type=float, help="top tail code at ss (default: as at tt)")
     parser.add_argument("--work", type=Path, help="folder for the device runs (a temporary one by default)")
@@ -488,7 +488,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     bench_low, bench_high, bench_gm, bench_amplitude = bench_figures(args.bench_log, args.bench_f_low_ghz,
-                                                    args.bench_f_high_ghz, args.bench_gm_ms)
+                                                    args.bench_f_high_ghz, args.bench_conductance_ms)
     core = read_core()
     l_half, cox = read_coil()
     with tempfile.TemporaryDirectory() as scratch:
@@ -519,7 +519,8 @@ def main(argv=None):
         "pred_startup_gm_ss_ms": gm_ss * 1e3,
         "tail_ma": design.tail * 1e3,
         "tail_ss_ma": tail_ss * 1e3,
-        "bench_startup_gm_ms": bench_gm,
+        "pred_half_gm_tt_ms": float(design.gm(width)) * 0.5e3,
+        "bench_core_conductance_ms": bench_gm,
         "pred_g_tank_max_ms": float(design.g_tank(width, network.c_max)) * 1e3,
         "pred_g_tank_max_no_pair_ms": float(design.g_tank(width, network.c_max, pair=False)) * 1e3,
         "pred_amp_top_mv": float(design.amplitude(width, network.c_max)) * 1e3,

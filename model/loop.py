@@ -18,7 +18,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 # of their CPU time and do not load the tank. The settling run keeps only what sets vctrl: the
 # detector, the pump with its bandgap, and the filter.
 OSCILLATOR_DROPS = {"pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"}
-SETTLING_DROPS = {"ldo", "beta_bias", "vco_core", "coil", "bank_driver", "peak_detector", "amp_comparator",
+SETTLING_DROPS = {"ldo", "beta_bias", "vco_core", "vco_bias", "coil", "bank_driver", "peak_detector", "amp_comparator",
                   "cml_div2", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime", "cml_buffer"}
 
 # One thread a run, and the kit's model cards need HSPICE compatibility.
@@ -49,8 +49,8 @@ WHOLE_CAP = 400          # largest count of reference cycles of the whole loop
 LOCK_WINDOW = 20         # cycles of the lock error and its slope
 
 RUN_SETTLE = "settling run, behavioural oscillator and dividers fitted at this corner"
-RUN_LOCKED = "ten reference cycles on transistors (schematic), started in lock"
-RUN_WHOLE = "whole transistor loop (schematic)"
+RUN_LOCKED = "ten reference cycles on transistors ({source}), started in lock"
+RUN_WHOLE = "whole transistor loop ({source})"
 RUN_MODEL = "loop model (EdgeLoop) with this corner's block parameters"
 
 
@@ -67,6 +67,18 @@ class Corner:
         except KeyError as missing:
             raise SystemExit(f"loop: {missing} is not set; run through signoff sim or signoff run")
         self.tref = 1.0 / self.fref
+        self.source = netlist_source(self.netlist)
+
+
+def netlist_source(netlist):
+    """What the VCO core of the simulated netlist comes from: its schematic keeps the device names."""
+    text = Path(netlist).read_text()
+    core = re.search(r"^\.subckt vco_core\b.*?^\.ends", text, re.S | re.M | re.I)
+    if not core:
+        raise SystemExit(f"loop: {netlist} holds no vco_core")
+    if re.search(r"^xcross_p\s", core.group(0), re.M | re.I):
+        return "schematic"
+    return "extracted VCO core, other blocks schematic"
 
 
 # DECK PIECES
@@ -394,6 +406,9 @@ def transistor_deck(corner, band, trim, vctrl, ref_first, t_stop, vreg_bypass, p
         # ff, 128 MHz dn came up high. Both sides start disarmed and idle (x low, y high), so each
         # fires only after its input has been low.
         f".ic v(xpll.xpfd.y_up)={high} v(xpll.xpfd.y_dn)={high} v(xpll.xpfd.x_up)=0 v(xpll.xpfd.x_dn)=0",
+        # The retimer's first two flops have no reset. They start at the value that the divider's
+        # reset state (div4 high) clocks into them, so no feedback edge leaves during the reset.
+        f".ic v(xpll.xretime.q1)={high} v(xpll.xretime.q2)={high}",
     ]
     body += codes(band, trim, high)
     body += [
@@ -828,24 +843,25 @@ def run(kind, whole):
         cycles = predicted_cycles(params, band, trim, v_lock, corner)
         print(f"whole_cycles = {cycles}")
         data = transistor_run(corner, band, trim, v_lock, fb_first, lag, TARGET_ERROR, cycles, bypass, "whole")
-        figures = transistor_figures(corner, data, kvco_sign, RUN_WHOLE)
+        run_whole = RUN_WHOLE.format(source=corner.source)
+        figures = transistor_figures(corner, data, kvco_sign, run_whole)
         errors = figures["errors"]
         np.savetxt(corner.dir / "phase_error.csv", np.column_stack([figures["fb"], errors]),
                    delimiter=",", header="t_fb_s,error_s", comments="")
         np.savetxt(corner.dir / "vctrl.csv", np.column_stack([data["time"], data["v(vctrl)"]]),
                    delimiter=",", header="t_s,vctrl_v", comments="")
-        (corner.dir / "lock_source.txt").write_text(f"{RUN_WHOLE}, {corner.name}\n")
+        (corner.dir / "lock_source.txt").write_text(f"{run_whole}, {corner.name}\n")
         for name in ("initial_error_ps", "lock_error_ps", "lock_slope_ps_cycle"):
-            print(f"{name}: {RUN_WHOLE}")
+            print(f"{name}: {run_whole}")
         print(f"initial_error_ps = {abs(errors[0]) * 1e12:.1f}")
         print(f"lock_error_ps = {measure.lock_error(errors, LOCK_WINDOW) * 1e12:.2f}")
         print(f"lock_slope_ps_cycle = {measure.error_slope(errors, LOCK_WINDOW) * 1e12:.3f}")
         if kind == "loop":
             release = whole_start(data, curve, v_lock, fb_first, delay, corner.vdd)
-            model_agreement(corner, params, band, trim, data, release, RUN_WHOLE)
+            model_agreement(corner, params, band, trim, data, release, run_whole)
     else:
         data = transistor_run(corner, band, trim, v_lock, fb_first, lag, LOCK_OFFSET, LOCK_CYCLES, bypass, "locked")
-        figures = transistor_figures(corner, data, kvco_sign, RUN_LOCKED)
+        figures = transistor_figures(corner, data, kvco_sign, RUN_LOCKED.format(source=corner.source))
         settle, release = settling_run(corner, curve, figures["delay"], loads["c_oscillator"], lag, bypass)
         if kind == "loop":
             blocks = block_parameters(corner, loads)

@@ -38,6 +38,17 @@ def lock(run_dir, out):
     figure.savefig(out, dpi=90)
 
 
+def core_source(run_dir):
+    """Schematic or extracted, from the VCO core in the cells that the run simulated."""
+    cells = Path(run_dir) / "cells.spice"
+    if not cells.is_file():
+        raise SystemExit(f"plots: no {cells} to tell where the core came from")
+    core = re.search(r"^\.subckt vco_core\b.*?^\.ends", cells.read_text(), re.S | re.M | re.I)
+    if not core:
+        raise SystemExit(f"plots: {cells} holds no vco_core")
+    return "schematic" if re.search(r"^xcross_p\s", core.group(0), re.M | re.I) else "extracted core"
+
+
 def tuning(run_dir, out):
     """Reads the lines 'fVV_bNN_ghz = F' (vctrl VV tenths of a volt) that the vco bench prints."""
     log = Path(run_dir) / "run.log"
@@ -55,14 +66,14 @@ def tuning(run_dir, out):
     axes.axhspan(3.90, 4.10, color="grey", alpha=0.15)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning curves, 16 bands, schematic, tt", fontsize=10)
+    axes.set_title(f"Tuning curves, 16 bands, {core_source(run_dir)}, tt", fontsize=10)
     axes.legend(fontsize=6, ncol=4, title="band", title_fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
 
-def phase_noise(result, free_f, free_running, out, where):
+def phase_noise(result, free_f, free_running, out, where, source):
     """Closed-loop phase noise by source, with the free-running oscillator's own terms dashed."""
     figure, axes = plt.subplots(figsize=(6, 4.2))
     axes.semilogx(result.f, result.l_out, color="black", linewidth=1.6, label="total, closed loop")
@@ -73,7 +84,7 @@ def phase_noise(result, free_f, free_running, out, where):
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
     axes.set_ylim(max(-180, float(np.min(result.l_out)) - 40), float(np.max(result.l_out)) + 30)
-    axes.set_title(f"Phase noise by source, model estimate from schematic blocks, {where}\n"
+    axes.set_title(f"Phase noise by source, model estimate from blocks ({source}), {where}\n"
                    f"{result.jitter * 1e12:.3f} ps rms from 10 kHz to 40 MHz", fontsize=9)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(True, which="both", linewidth=0.3)

@@ -286,3 +286,44 @@ def test_offset_per_volt():
         characterise.offset_per_volt(0.0, 1e-18, -slope, 0.02)
     with pytest.raises(ValueError):
         characterise.offset_per_volt(0.0, 1e-18, slope, 0.0)
+
+
+# CROSS PAIR IN THE SIMULATED NETLIST
+
+CORE_NETLIST = """.subckt vco_core vco_p vco_n vctrl tail_x vss
+X0 tail vco_n vco_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=18
+X1 vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=18
+X2 vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt
++ w=2 l=0.15 m=36
+X3 tail dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=11.75 l=0.5 m=20
+X4 vco_p analog_p sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81
+C0 vco_p vss 12f
+.ends vco_core
+"""
+
+
+class Netlist:
+    def __init__(self, path):
+        self.netlist = str(path)
+
+
+def test_cross_pair_found_by_its_connections(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(CORE_NETLIST)
+    model, sizes = characterise.cross_device(Netlist(path))
+    assert model == "sky130_fd_pr__nfet_01v8_lvt"
+    assert sizes == "w=72 l=0.15 nf=36"
+
+    quiet = characterise.quiet_core(Netlist(path))
+    assert quiet.startswith(".subckt vco_core_quiet") and quiet.endswith(".ends vco_core_quiet")
+    assert "X0 " not in quiet and "X2 " not in quiet and "X3 " in quiet and "C0 " in quiet
+
+
+def test_cross_pair_missing(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(CORE_NETLIST.replace("vco_n vco_p tail", "vco_n dac_gate tail"))
+    with pytest.raises(SimulationError):
+        characterise.cross_device(Netlist(path))
+    path.write_text("* no core\n")
+    with pytest.raises(SimulationError):
+        characterise.quiet_core(Netlist(path))

@@ -113,13 +113,13 @@ def test_bench_figures_pick_the_extremes_in_either_order(tmp_path):
     for folder, low, high, gm in ((first, 3.670, 4.472, 24.2), (second, 3.677, 4.420, 20.4)):
         folder.mkdir()
         (folder / "run.log").write_text(
-            f"f_low_ghz = {low}\nf_high_ghz = {high}\nstartup_gm_ms = {gm}\namp_top_mv = 552\n")
+            f"f_low_ghz = {low}\nf_high_ghz = {high}\ncore_conductance_ms = {gm}\namp_top_mv = 552\n")
     for order in ([first, second], [second, first]):
         assert ds.bench_figures(order) == (3.670, 4.472, 20.4, 552)
 
     with pytest.raises(FileNotFoundError):
         ds.read_bench_log(tmp_path / "missing")
-    (tmp_path / "short.log").write_text("f_low_ghz = 3.6\nf_high_ghz = garbled\nstartup_gm_ms = 20\n")
+    (tmp_path / "short.log").write_text("f_low_ghz = 3.6\nf_high_ghz = garbled\ncore_conductance_ms = 20\n")
     with pytest.raises(ValueError):
         ds.read_bench_log(tmp_path / "short.log")
     with pytest.raises(ValueError):
