@@ -2,20 +2,20 @@
 + trim0 trim1 trim2 trim3 trim4 dac_gate bias_high bias_low bias_bank vss
 
 * CROSS PAIR
-xcross_p vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=36 ad=10.4 as=11 pd=82.4 ps=87   $ gm 20 mS at the top code, ss and 125 C
+xcross_p vco_p vco_n tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=36 ad=10.4 as=11 pd=82.4 ps=87   $ a wider pair raises push_vreg faster than the start-up margin
 xcross_n vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=36 ad=10.4 as=11 pd=82.4 ps=87
 
 * TAIL DAC
-* I = Iu*(10 + code) with Iu about 120 uA, 5.9 x the reference diode's width. The top code is kept
-* near 4.9 mA at tt, above the 4.5 mA plan, because start-up gm at ss needs it. Every
-* mirror device is 0.5 um long for flicker.
-xtail_fixed tail dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=235 l=0.5 nf=20 ad=34.1 as=37.5 pd=241 ps=265   $ 10 units
-xtail_unit0 tail_drain0 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=23.5 l=0.5 nf=2 ad=3.41 as=6.81 pd=24.1 ps=48.2   $ 120 uA at a 0.55 V tail
-xtail_unit1 tail_drain1 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=47 l=0.5 nf=4 ad=6.81 as=10.2 pd=48.2 ps=72.2
-xtail_unit2 tail_drain2 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=94 l=0.5 nf=8 ad=13.6 as=17 pd=96.3 ps=120
-xtail_unit3 tail_drain3 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=188 l=0.5 nf=16 ad=27.3 as=30.7 pd=193 ps=217
-xtail_unit4 tail_drain4 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=376 l=0.5 nf=32 ad=54.5 as=57.9 pd=385 ps=409
-xtail_switch0 tail trim0 tail_drain0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 25 mV at 120 uA
+* I = Iu*(10 + code) with Iu about 145 uA, 7.1 x the reference diode's width. The top code is
+* near 5.9 mA at tt, above the 4.5 mA plan, because the start-up margin at ss needs it with the
+* drawn core's loss. Every mirror device is 0.5 um long for flicker.
+xtail_fixed tail dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=282 l=0.5 nf=20 ad=40.92 as=45 pd=289.2 ps=318   $ 10 units
+xtail_unit0 tail_drain0 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=28.2 l=0.5 nf=2 ad=4.092 as=8.172 pd=28.92 ps=57.84   $ 145 uA at a 0.55 V tail
+xtail_unit1 tail_drain1 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=56.4 l=0.5 nf=4 ad=8.172 as=12.24 pd=57.84 ps=86.64
+xtail_unit2 tail_drain2 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=112.8 l=0.5 nf=8 ad=16.32 as=20.4 pd=115.6 ps=144
+xtail_unit3 tail_drain3 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=225.6 l=0.5 nf=16 ad=32.76 as=36.84 pd=231.6 ps=260.4
+xtail_unit4 tail_drain4 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=451.2 l=0.5 nf=32 ad=65.4 as=69.48 pd=462 ps=490.8
+xtail_switch0 tail trim0 tail_drain0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 30 mV at 145 uA
 xtail_switch1 tail trim1 tail_drain1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xtail_switch2 tail trim2 tail_drain2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 xtail_switch3 tail trim3 tail_drain3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9

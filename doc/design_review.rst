@@ -219,3 +219,55 @@ its cause. Figures are from the schematic.
        load-tracking replica and cascoded amplifiers.
      - Rows ``fb_vreg_sensitivity`` (at most 1300 fs/mV) and ``ldo_psrr_fb`` (at least 42 dB);
        the model adds the path with its phase in ``supply_jitter``; ``doc/attempts/fb_vreg_sensitivity-*.md``.
+
+Review of the drawn core
+------------------------
+
+The split of the VCO core into a drawn cell and the schematic block ``vco_bias``, the removal of
+the fixed tank MIM, and the new start-up figure were reviewed before the extracted core entered the
+loop. The reviewer worked the cases on the schematics with ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Without its wire capacitors and the fixed MIM, the schematic core runs at 4.12 GHz at tt, band
+       15 and 0.5 V, so band_low fails wherever the schematic core is still simulated.
+     - High
+     - Every configuration that simulates the core (``signoff/pll.toml`` and
+       ``benches/crossings.toml``) takes the extracted netlist through the cell's layout key. The
+       design-space script still has no wiring term, so it predicts the reach high.
+     - Rows ``band_low`` and ``band_high`` on the extracted core; ``make crossings``.
+   * - D2
+     - The first start-up figure divided the net conductance of the core and its loads by the loss of
+       the coil alone, so the varactors' and loads' loss counted against the pair instead of with the
+       tank. At ss the pair's gm/2 over the whole tank loss was 2.84 where that figure read 4.02.
+     - Medium
+     - A second AC run with the tail's gate grounded gives the loss of everything but the pair. The
+       pair's negative conductance is set against that loss plus the coil's at Q = 10.
+     - Row ``startup_margin`` (at least 3) on the vco bench at every corner. No known-answer test
+       of the reduction on an ideal tank was written.
+   * - D3
+     - Extracted as separate fingers, the core's 892 varactors made a 1 ns transient run for more
+       than 150 s of CPU time.
+     - Medium
+     - ``layout/merge_parallel.py`` merges parallel fingers into m instances and stops the build
+       when the merged core holds more than 100 devices.
+     - ``tests/test_merge_parallel.py``.
+   * - D4
+     - The merge summed junction areas and perimeters as written, so a flipped finger's drain area
+       was credited to its source net.
+     - Low
+     - A flipped finger's areas and perimeters are swapped before they are summed.
+     - ``tests/test_merge_parallel.py``.
+   * - D5
+     - The loop bench still named its transistor runs "schematic" with the extracted core in them.
+     - Low
+     - The loop and model benches and the plots read the core's source from the simulated netlist.
+     - The loop bench's printed run names and the plot titles.

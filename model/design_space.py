@@ -22,7 +22,7 @@ F_LOW = 3.65e9
 F_HIGH = 4.40e9
 F_CHAR = 4.0e9                 # frequency of the admittance runs
 VREG = 1.35
-TAIL_TOP = 4.89e-3             # top DAC code at tt
+TAIL_TOP = 5.84e-3             # top DAC code at tt, vco bench
 V_TANK_MIN = 0.45              # single-ended amplitude the top code must exceed
 STARTUP_FACTOR = 3             # n in gm >= n g_tank,max
 Q_COIL = 10                    # coil Q at 125 C, the worst case for amplitude and start-up
@@ -398,8 +398,11 @@ def build_design(core, devices, l_half, cox, load=LOAD_C):
 
 # BENCH FIGURES
 
-def read_bench_log(path):
-    """name = value figures of a vco bench run.log."""
+VCO_KEYS = ("f_low_ghz", "f_high_ghz", "core_conductance_ms")
+
+
+def read_bench_log(path, required=VCO_KEYS):
+    """name = value figures of a bench run.log, with the required names present."""
     path = Path(path)
     if path.is_dir():
         path = path / "run.log"
@@ -413,7 +416,7 @@ def read_bench_log(path):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 continue
-    missing = [key for key in ("f_low_ghz", "f_high_ghz", "core_conductance_ms") if key not in figures]
+    missing = [key for key in required if key not in figures]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
     return figures
@@ -423,10 +426,13 @@ def bench_figures(logs, f_low=None, f_high=None, gm=None):
     """Lowest reach, highest reach, least negative conductance of the core and least top-code amplitude (mV, or None)."""
     lows, highs, gms, amplitudes = [], [], [], []
     for log in logs:
-        figures = read_bench_log(log)
-        lows.append(figures["f_low_ghz"])
-        highs.append(figures["f_high_ghz"])
-        gms.append(figures["core_conductance_ms"])
+        figures = read_bench_log(log, required=())
+        if all(key in figures for key in VCO_KEYS):
+            lows.append(figures["f_low_ghz"])
+            highs.append(figures["f_high_ghz"])
+            gms.append(figures["core_conductance_ms"])
+        elif "amp_top_mv" not in figures:
+            raise ValueError(f"{log} holds neither the vco bench's figures nor amp_top_mv")
         if "amp_top_mv" in figures:
             amplitudes.append(figures["amp_top_mv"])
     for values, given in ((lows, f_low), (highs, f_high), (gms, gm)):

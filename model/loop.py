@@ -21,6 +21,11 @@ OSCILLATOR_DROPS = {"pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_di
 SETTLING_DROPS = {"ldo", "beta_bias", "vco_core", "vco_bias", "coil", "bank_driver", "peak_detector", "amp_comparator",
                   "cml_div2", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime", "cml_buffer"}
 
+# The whole loop's operating point with the extracted core needs a start near the varactor bias
+# nets' settled values and a 1 Tohm shunt on every node (doc/notes/loop-retimer-start.md).
+BIAS_NODESET = (".nodeset v(xpll.bias_high)=1.5 v(xpll.bias_bank)=1.15 v(xpll.bias_low)=0.75 "
+                "v(xpll.dac_gate)=0.65 v(xpll.iref_string)=1.5")
+
 # One thread a run, and the kit's model cards need HSPICE compatibility.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
@@ -377,6 +382,7 @@ def transistor_deck(corner, band, trim, vctrl, ref_first, t_stop, vreg_bypass, p
     """
     tref = corner.tref
     high = corner.vdd
+    vreg_level = high if vreg_bypass else 1.35
     if ref_first is None:
         reference = f"vrefsource refsource 0 dc {high}"
     else:
@@ -406,14 +412,18 @@ def transistor_deck(corner, band, trim, vctrl, ref_first, t_stop, vreg_bypass, p
         # ff, 128 MHz dn came up high. Both sides start disarmed and idle (x low, y high), so each
         # fires only after its input has been low.
         f".ic v(xpll.xpfd.y_up)={high} v(xpll.xpfd.y_dn)={high} v(xpll.xpfd.x_up)=0 v(xpll.xpfd.x_dn)=0",
-        # The retimer's first two flops have no reset. They start at the value that the divider's
-        # reset state (div4 high) clocks into them, so no feedback edge leaves during the reset.
-        f".ic v(xpll.xretime.q1)={high} v(xpll.xretime.q2)={high}",
+        # The retimer's flops have no reset. Each starts, master and slave, in the state that the
+        # divider's reset (div4 high) clocks into it, so no feedback edge leaves during the reset.
+        *[f".ic v(xpll.xretime.{flop}.m1)={high} v(xpll.xretime.{flop}.m2)=0 v(xpll.xretime.{flop}.s1)=0 "
+          f"v(xpll.xretime.{out})={high}" for flop, out in (("xff1", "q1"), ("xff2", "q2"))],
+        f".ic v(xpll.xretime.xff3.m1)=0 v(xpll.xretime.xff3.m2)={vreg_level} "
+        f"v(xpll.xretime.xff3.s1)={vreg_level} v(xpll.xretime.q3)=0",
+        BIAS_NODESET,
     ]
     body += codes(band, trim, high)
     body += [
         f".save {vectors}",
-        ".options method=trap",
+        ".options method=trap rshunt=1e12",
         ".control",
         "set filetype=binary",
         f"tran 5p {t_stop} 0 {MAX_STEP}",

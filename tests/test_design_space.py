@@ -98,9 +98,9 @@ def test_boundaries_meet_their_conditions():
     design.network = ds.Network(design.network.c_max, design.network.c_min, 0.0)
     c_var = 1.2e-12
     f = ds.tank_frequency(design.parasitic(width) + c_var, 1e-9)
-    expected = 2 * 4.89e-3 * 10 * 2 * math.pi * f * 1e-9 / math.pi
+    expected = 2 * ds.TAIL_TOP * 10 * 2 * math.pi * f * 1e-9 / math.pi
     assert design.amplitude(width, c_var) == pytest.approx(expected, rel=1e-9)
-    assert 0.7 < expected < 0.85
+    assert 0.8 < expected < 1.05
 
     # more width, more gm and more capacitance: start-up eases and the tuning limits fall
     assert design.startup_limit(80.0) > startup

@@ -7,7 +7,8 @@ a 4-bit bank of MOS varactor pairs, fed from the IP's own low-dropout regulator.
 in SystemVerilog starts the blocks, trims the tail current, searches the band and watches lock.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, in `circuits/`, and the
-logic is in `rtl/`. The coil is a pi model outside any drawn cell.
+logic is in `rtl/`. The VCO core is also drawn (`layout/vco_core.tcl`), and every bench simulates
+its extracted netlist. The coil is a pi model outside the drawn cell.
 
 The technique that sets the design apart is the oscillator's analog tuning. Two varactor pairs with
 their wells on vctrl sit behind coupling capacitors, with their gates biased at two different
@@ -45,8 +46,9 @@ ref +-----+ up/dn +-------------+ vctrl     +-------------------+---------------
 | pfd | circuits/pfd.spice | vdd18 | tristate phase-frequency detector with matched input buffers |
 | lock_window | circuits/lock_window.spice | vdd18 | latches when up and dn differ by more than about 1 ns, for the lock detector |
 | charge_pump | circuits/charge_pump.spice | vdd18 | current steering, Icp = vbg/R, replica-biased dump buffer, preset to 0.9 V |
-| loop_filter | circuits/loop_filter.spice | | R of 42 kohm and C1 of 12 pF; the varactor wells on vctrl (0.5 pF) serve as C2 |
-| vco_core | circuits/vco_core.spice | vreg | cross pair, filtered tail DAC, analog pairs, 4-bit bank, start switches |
+| loop_filter | circuits/loop_filter.spice | | R of 42 kohm and C1 of 24 pF; the varactor wells, the pump and the core's vctrl wiring (about 1 pF) serve as C2 |
+| vco_core | circuits/vco_core.spice, layout/vco_core.tcl | vreg | drawn: cross pair, tail DAC, analog pairs and 4-bit bank with their coupling caps and gate-bias resistors |
+| vco_bias | circuits/vco_bias.spice | vdd18 | the core's bias string and tap filters, DAC gate filter, decoupling and start switches |
 | coil | circuits/coil.spice | | pi model, Q of 12, 11 and 10 at -40, 27 and 125 C |
 | bank_driver | circuits/bank_driver.spice | RC-filtered vdd18 | drives the bank to the rails |
 | peak_detector | circuits/peak_detector.spice | vreg | tank amplitude and its threshold, set from vbg through a follower |
@@ -156,7 +158,7 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   samples, against 25 in the budget, because the up source has only 0.31 V of headroom at ss and
   1.3 V (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
 - At ss vreg has not settled to 1% of its operating point within 6 us of en, so the start-up
-  bench gives 5.9 us, the end of its run (`vco_core-start-switches.md`).
+  bench gives 5.9 us, the end of its run (`ldo-startup.md`).
 - The retimed feedback edge moves 0.9 to 1.3 ps per mV of vreg, so the feedback path's supply
   share rests on the regulator's 43 to 50 dB at 1 MHz (`fb_retime-vreg-sensitivity.md`).
 - The crossings fail in places: the divider chain stops at slow and cold, and the vco decks stop
@@ -165,8 +167,9 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   it searches the bands (`vco_core-amplitude-to-frequency.md`).
 - The ldo's output noise at 100 kHz is above its budget of 100 nV/rtHz (`ldo-noise.md`); the
   model bench puts its share of the jitter under 0.01 ps at tt.
-- The design-space script of the reference method predicts a range 2 to 3.5% lower than the vco
-  bench measures (`model-design-space.md`).
+- The design-space script of the reference method has no term for the drawn core's wiring, so it
+  predicts the range 10 to 22% higher than the vco bench measures on the extracted core
+  (`model-design-space.md`).
 
 ## CPU time
 
@@ -187,7 +190,7 @@ points).
 ## Getting started
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice, Icarus
-Verilog, yosys, make, Python 3 and the SKY130 kit under `PDK_ROOT`; cocotb comes from
+Verilog, yosys, Magic, make, Python 3 and the SKY130 kit under `PDK_ROOT`; cocotb comes from
 `requirements.txt`. The last line that `signoff` prints decides: only SIGNOFF
 PASS is signed off, and SIGNOFF OPEN means every failure is on the pending list.
 
@@ -195,7 +198,7 @@ On a fresh machine these two commands do all the set-up:
 
 ```
 make loop     # the whole closed loop at tt on transistors, with doc/lock_tt.png
-make test     # unit tests, then signoff run signoff/pll.toml on every row and corner
+make test     # unit tests, then signoff run on signoff/vco_core.toml and signoff/pll.toml
 ```
 
 Both create the Python environment in `.venv` from `requirements.txt` on first use. Other targets:
@@ -210,7 +213,10 @@ Both create the Python environment in `.venv` from `requirements.txt` on first u
 | `make loop-corners` | the whole transistor loop at every corner and reference, outside CI (about 3.4 CPU-hours, JOBS runs at a time) |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make tests` | the unit tests of the measurement code, the model and the logic's helpers |
-| `make signoff` | `signoff run signoff/pll.toml`, every row at every corner |
+| `make layout` | Magic draws the VCO core into build/layout/vco_core.gds |
+| `make extract` | signoff extracts the core, and the parallel fingers are merged into build/extracted_merged |
+| `make layout-plot` | doc/vco_core_layout.png from the built GDS |
+| `make signoff` | `signoff run` on signoff/vco_core.toml (the drawn core alone) and on signoff/pll.toml (every row at every corner) |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and every
 part of the specification that is not built yet.

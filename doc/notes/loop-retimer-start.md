@@ -1,21 +1,28 @@
-# Loop: retimer flops started in an arbitrary state
+# Loop: retimer flops and operating point at the start of a transistor run
 
-With the extracted core in the loop, the open run of the loop bench at ff and 128 MHz found the
-phase detector's dn side high before the first feedback edge, and a start of the two unreset
-retimer flops at zero then gave a feedback edge at 1.8 ns at tt, inside the divider reset.
+With the extracted core in the loop, the open run of the loop benches failed in two ways.
+
+- At ff and 128 MHz the oscillator never started, and no feedback edge came within the run. The
+  deck's operating point had failed (gmin and source stepping both stopped on a singular matrix
+  at a varactor's inner node), and the transient's own start left vreg at 0.9 V and the varactor
+  taps far from their values.
+- In the regulator-bypassed run at tt a feedback edge came at 0.87 ns, inside the divider reset,
+  and set the phase detector's dn side before any reference edge. Starting only the outputs of
+  the retimer's first two flops high did not prevent it.
 
 ## Cause
 
-The first two flops of fb_retime have no reset. The deck's operating point leaves them wherever
-the solver lands, which moved when the core's extracted capacitance changed the oscillator's
-start. The divider's reset holds div4 high, so a flop that starts low clocks a high in a few
-nanoseconds, and fb rises during the reset with no reference edge after it. The detector then
-sits in its dn state when the pump is released.
+The extracted core's varactors are harder on the operating point than the schematic's, and the
+loop deck had no shunt on its nodes, where the model bench's decks have one. The three retimer
+flops have no reset. An initial condition on a flop's output alone leaves its master latch free,
+and the master's arbitrary state reaches the output on the first clock edge.
 
 ## Fix
 
-The loop decks start both flops high (`.ic` on q1 and q2), the value that the divider's reset
-state clocks into them, so the retimer holds its reset value from time zero and the first
-feedback edge comes after the reset at every corner. The open run still stops on a feedback
-edge inside the reset. In the product the logic holds rst_b low for many reference cycles with
-the oscillator running, which flushes the flops the same way.
+The transistor deck of the loop benches shunts every node with 1 Tohm (`rshunt`, as the model
+bench's decks do) and starts the varactor bias nets near their settled values with `.nodeset`.
+It starts each retimer flop whole (master, slave and output) in the state that the divider's
+reset clocks into it: the two flops on vdd18 high and the one on vreg low. The first feedback
+edge then comes after the reset. The open run still stops on a feedback edge inside the reset.
+In the product the logic holds rst_b low for many reference cycles with the oscillator running,
+which flushes the flops the same way.

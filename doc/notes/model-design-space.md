@@ -22,3 +22,22 @@ Prediction from `python3 -m model.design_space` (kit device data, schematic devi
 | Amplitude at the top code, Q = 10 | 548 mV (tt) | 552 mV (tt) |
 
 Start-up gm and amplitude agree within 1%. The predicted reach lies 2 to 3.5% below the bench at both ends, which is about 70 fF a side (6%) more capacitance than the oscillating tank shows. The likeliest cause is the cross pair, which the script has not separated from the rest. Its small-signal capacitance at the balanced point is 168 fF a side, and in large-signal operation each device spends part of the cycle off with little gate capacitance. The method has no term for this, so the sized point plots just above the crossing of the two tuning-range limits (1243 fF against 1175 and 1185 fF) and the script prints sized_point_valid = 0. The bench, which carries the large-signal behaviour, shows the core covering the band plan at every corner. The valid region is narrow, about 60 to 75 um at this varactor ratio of 2.0, so the pair's width has little room to move either way.
+
+## On the extracted core
+
+Since the core is drawn, its schematic holds no wire capacitors and no fixed tank MIM, and the
+script reads its parasitic capacitance from that schematic, so it no longer sees the wiring that
+the extraction adds. `make plots` (tt, vco and amplitude benches on the extracted core, top code
+5.84 mA):
+
+| Figure | Prediction | vco or amplitude bench, extracted core |
+|---|---|---|
+| Lowest frequency, band 15 at 0.5 V | 4.122 GHz | 3.741 GHz |
+| Highest frequency, band 0 at 1.3 V | 5.430 GHz | 4.451 GHz |
+| Half the pair's gm, top code | 12.99 mS | 11.69 mS of negative conductance across the tank |
+| Amplitude at the top code, Q = 10 | 676 mV | 670 mV |
+
+The reach is now predicted 10 to 22% high, about 1 pF a side of wiring and MIM top-plate
+capacitance that the method has no term for. The bench's negative conductance is the pair's gm/2
+less its output conductance, so it sits below the predicted gm/2. The amplitude still agrees
+within 1%.
