@@ -225,7 +225,7 @@ Review of the drawn core
 
 The split of the VCO core into a drawn cell and the schematic block ``vco_bias``, the removal of
 the fixed tank MIM, and the new start-up figure were reviewed before the extracted core entered the
-loop. The reviewer worked the cases on the schematics with ngspice.
+loop. The cases were worked on the schematics with ngspice.
 
 .. list-table::
    :header-rows: 1

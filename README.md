@@ -65,44 +65,74 @@ in `benches/`. The logic (`doc/logic.md`) is clocked at 62.5 MHz, the reference 
 flop outside the logic, and its lock detector judges both the count difference of reference and
 feedback and the phase window.
 
+## Layout
+
+The VCO core is the one drawn block (`doc/notes/vco_core-layout.md`). `layout/vco_core.tcl` places
+the kit's device generators in Magic and draws every wire at coordinates it computes from the
+sizes in `circuits/vco_core.spice`: the cross pair interdigitated A B B A at the top edge with the
+coil ports on metal5, the tail DAC centred on the axis below it, both in substrate rings, and one
+tile a bank bit in binary order with the n half mirroring the p half. `make layout` writes
+`build/layout/vco_core.gds`, and `make extract` extracts it through signoff and merges the parallel
+varactor fingers into m instances (`layout/merge_parallel.py`), which is the netlist every bench
+simulates. `signoff/vco_core.toml` signs the core off alone, in the CI run above:
+
+| Check | Result |
+|---|---|
+| LVS | matches; area 19,274 um2 (100.0 x 192.7 um), reported, not bound |
+| pex | 3,038 fF of wiring capacitance, 359 and 355 fF of it on vco_p and vco_n |
+| core_band_high | 4.414 GHz worst (ff) on the extracted core with the coil's pi model, against at least 4.10 |
+| layout fault | bank bits 0 and 1 on each other's drive lanes (`tests/faults/vco_core_drive_lanes.patch`), caught by lvs |
+| DRC | the kit's KLayout deck is clean; Magic's full rules mark licon.16 on each of the 660 fingers of the kit's cap_var_lvt generator, which a lone generator finger also gets, so it stands in `signoff/pending` as a tool row with `tests/test_layout_drc.py` in its place |
+
+The extraction lowered the oscillator's gain, so the loop filter was re-centred on the measured
+gain (C1 from 12 to 24 pF, `doc/notes/loop_filter-extracted-core.md`), and the tail DAC's unit
+was widened by 1.2 for the start-up margin (`doc/notes/vco_core-startup-margin.md`).
+
+![VCO core layout](doc/vco_core_layout.png)
+
 ## Results
 
-All figures come from one `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone
-(31.3 minutes on 8 cores, 133 CPU-minutes in all), on the schematics, since no layout is drawn yet.
-The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff
-(1.89 V, -40 C, low). The verdict of that run is SIGNOFF OPEN: every failure stands in
-`signoff/pending`.
+All figures come from one `.ci/run` on a clean clone of the commit that drew the core (35.4
+minutes on 8 cores, 146 CPU-minutes in all), which ran `signoff run signoff/vco_core.toml` and
+`signoff run signoff/pll.toml`. Every bench that holds the VCO core simulates its extracted netlist
+(`build/extracted_merged/vco_core.spice`); every other block is its schematic. The corners are tt
+(1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The
+verdict of both runs is SIGNOFF OPEN: every failure stands in `signoff/pending`.
 
 The closed loop is judged by the two-run method of the specification in CI, because the whole
 transistor loop takes 18 to 28 CPU-minutes a run here and over an hour on a machine 2.5 times
 slower. The settling run keeps the phase detector, pump, filter and bandgap on transistors with a
 behavioural oscillator and divider fitted to that run's own calibration at the corner, and ten
-reference cycles on transistors alone, started in lock, give the count, the sign of the
-correction and the power. Each figure names its run in the bench's log. The whole transistor loop
-is `make loop` (tt) and `make loop-corners` (every corner), recorded in `doc/notes/loop-corners.md`. There
-the whole transistor loop locked at tt, ss and ff at 122 and 128 MHz and in bypass (lock error 11 to
-44 ps, count 0, sign 1), while the model differed from it by 25.7 to 30.5% of the step response,
-because the whole loop's oscillator starts 5 to 13 MHz from its calibrated f(vctrl).
+reference cycles on transistors alone (with the extracted core), started in lock, give the count,
+the sign of the correction and the power. Each figure names its run in the bench's log. The whole
+transistor loop is `make loop` (tt) and `make loop-corners` (every corner), recorded in
+`doc/notes/loop-corners.md`. Those corner runs were made on the schematic core, before the core was
+drawn, and were not repeated on the extracted core: there the whole transistor loop locked at tt,
+ss and ff at 122 and 128 MHz and in bypass (lock error 11 to 44 ps, count 0, sign 1), while the
+model differed from it by 25.7 to 30.5% of the step response, because the whole loop's oscillator
+starts 5 to 13 MHz from its calibrated f(vctrl).
 
 The model rows are estimates of the loop model (`model/loop_model.py`), fitted at each corner to
-block simulations that the model bench makes in its own run. Random jitter and phase noise are
-estimates from device noise and simulated sensitivities, with the reference taken as noiseless.
+block simulations that the model bench makes in its own run, with the extracted core. Random
+jitter and phase noise are estimates from device noise and simulated sensitivities, with the
+reference taken as noiseless.
 
 | Row | Limit | Worst | Where | Range | Bench | Source |
 |---|---|---|---|---|---|---|
-| band_low | at most 3.90 GHz | 3.687 GHz | ss | 3.677 to 3.687 | vco | schematic |
-| band_high | at least 4.10 GHz | 4.432 GHz | ss | 4.432 to 4.534 | vco | schematic |
-| band_overlap | at least 25% | 94.8% | ss | 94.8 to 111.5 | vco | schematic |
-| band_reach | at least 0.8 step | 0.902 step | ss | 0.902 to 1.021 | vco | schematic |
-| kvco_ratio | at most 1.4 | 1.271 | ss | 1.133 to 1.271 | vco | schematic |
-| push_vreg | at most 30 MHz/V | 11.8 MHz/V | ss | 2.4 to 11.8 | vco | schematic |
-| push_bank | at most 3 MHz/V | 0.89 MHz/V | ff | 0.62 to 0.89 | vco | schematic |
-| startup_gm | at least 19 mS | 20.6 mS | ss | 20.6 to 28.0 | vco | schematic |
-| amp_top_margin (Q = 10) | at least 0 mV | 142 mV | tt | 142 to 147 | amplitude | schematic |
-| amp_top_margin_bypass | at least 0 mV | 147 mV | tt | 147 to 162 | amplitude | schematic |
-| bypass_stress | at most 1.98 V | 1.34 V | ff | 1.20 to 1.34 | amplitude | schematic |
-| supply_pushing | at most 0.6 MHz/V | 0.089 MHz/V | tt | | supply | schematic |
-| start_settle | at most 3.0 us | **5.9 us** | ss | 1.90 to 5.9 | startup | schematic, pending |
+| core_band_high (vco_core.toml) | at least 4.10 GHz | 4.414 GHz | ff | 4.414 to 4.481 | core | extracted core |
+| band_low | at most 3.90 GHz | 3.791 GHz | ss | 3.701 to 3.791 | vco | extracted core |
+| band_high | at least 4.10 GHz | 4.414 GHz | ff | 4.414 to 4.481 | vco | extracted core |
+| band_overlap | at least 25% | 95.5% | ss | 95.5 to 105.1 | vco | extracted core |
+| band_reach | at least 0.8 step | 0.942 step | ss | 0.942 to 1.032 | vco | extracted core |
+| kvco_ratio | at most 1.4 | 1.196 | ss | 1.184 to 1.196 | vco | extracted core |
+| push_vreg | at most 30 MHz/V | 27.5 MHz/V | ss | 4.2 to 27.5 | vco | extracted core |
+| push_bank | at most 3 MHz/V | 0.80 MHz/V | ff | 0.29 to 0.80 | vco | extracted core |
+| startup_margin | at least 3 | 3.12 | ss | 3.12 to 4.64 | vco | extracted core |
+| amp_top_margin (Q = 10) | at least 0 mV | 262 mV | ff | 262 to 270 | amplitude | extracted core |
+| amp_top_margin_bypass | at least 0 mV | 279 mV | tt | 279 to 290 | amplitude | extracted core |
+| bypass_stress | at most 1.98 V | 1.35 V | ff | 1.22 to 1.35 | amplitude | extracted core |
+| supply_pushing | at most 0.6 MHz/V | 0.129 MHz/V | tt | | supply | extracted core |
+| start_settle | at most 3.0 us | **5.9 us** | ss | 1.90 to 5.9 | startup | extracted core, pending |
 | static_phase_error | at most 50 ps | 32.0 ps | ss, 1.3 V, sample 4 | 0.07 to 32.0 (90 runs) | pump | schematic |
 | offset_supply | within 25 fs/mV | **-52.2 fs/mV** | ss, 1.3 V, sample 4 | -52.2 to 10.3 (30 runs) | pump | schematic, pending |
 | fb_sensitivity | at most 20 fs/mV | 15.3 fs/mV | ss | 10.3 to 15.3 | divider | schematic |
@@ -114,40 +144,41 @@ estimates from device noise and simulated sensitivities, with the reference take
 | buffer_current | at most 3 mA | 2.82 mA | ff | 1.65 to 2.82 | detect | schematic |
 | detect_settle | at most 100 ns | 8.6 ns | ss | 7.0 to 8.6 | detect | schematic |
 | lock_window thresholds | 500 to 2500 ps | 688 ps | ff | 688 to 1516 | lockwin | schematic |
-| reference_spur | at most -40 dBc | -75.6 dBc | ss | -79.3 to -75.6 | model | model |
-| bandwidth | 1.2 to 3.0 MHz | 1.353 MHz | ss | 1.353 to 2.328 | model | model |
-| phase_margin | at least 55 deg | 59.1 deg | ff | 59.1 to 63.0 | model | model |
-| jitter | at most 1.5 ps | 0.81 ps | tt | 0.69 (ff) to 1.05 (ss) printed | model | model |
-| supply_jitter | at most 4 ps | 0.35 ps | ff | 0.26 to 0.35 | model | model |
-| cold_start | at most 40 us | 29.1 us | ff | 28.0 to 29.1 | model | model with the RTL |
-| phase_noise (stretch) | at most -110 dBc/Hz | -112.8 dBc/Hz | tt | -107.0 (ff) to -112.8 printed | model | model |
-| lock_typical | at most 100 ps | 30.8 ps | tt, 125 MHz | | loop | settling run |
-| start_typical | at least 500 ps | 695 ps | tt, 125 MHz | | loop | settling run |
-| count_typical | 0 | 0 | tt, 125 MHz | | loop | ten cycles on transistors |
-| sign_typical | 1 | 1 | tt, 125 MHz | | loop | ten cycles on transistors |
-| lock | at most 100 ps | 38.6 ps | ss, 128 MHz | 27.9 to 38.6 (6 runs) | loop | settling run |
-| start | at least 500 ps | 675 ps | ss, 122 MHz | 675 to 707 (6 runs) | loop | settling run |
-| count | 0 | 0 | every run | | loop | ten cycles on transistors |
-| sign | 1 | 1 | every run | | loop | ten cycles on transistors |
-| model_agreement | at most 20% | 19.0% | ss, 128 MHz | 7.9 to 19.0 (7 runs) | loop | model against the settling run |
-| lock_bypassed | at most 100 ps | 31.2 ps | tt, 125 MHz | | bypass | settling run |
-| power | at most 36 mW | 12.8 mW | tt, 125 MHz | | loop | ten cycles on transistors |
-| power_stretch | at most 20 mW | 12.8 mW | tt, 125 MHz | | loop | ten cycles on transistors |
+| reference_spur | at most -40 dBc | -82.3 dBc | ss | -86.3 to -82.3 | model | model, extracted core |
+| bandwidth | 1.2 to 3.0 MHz | 1.277 MHz | ss | 1.277 to 1.906 | model | model, extracted core |
+| phase_margin | at least 55 deg | 55.8 deg | ss | 55.8 to 56.6 | model | model, extracted core |
+| jitter | at most 1.5 ps | 0.77 ps | tt | 0.61 (ff) to 0.99 (ss) printed | model | model, extracted core |
+| supply_jitter | at most 4 ps | 0.65 ps | tt | 0.42 to 0.65 | model | model, extracted core |
+| cold_start | at most 40 us | 30.1 us | ff | 28.9 to 30.1 | model | model with the RTL, extracted core |
+| phase_noise (stretch) | at most -110 dBc/Hz | -111.7 dBc/Hz | tt | -109.3 (ss) to -113.8 (ff) printed | model | model, extracted core |
+| lock_typical | at most 100 ps | 17.2 ps | tt, 125 MHz | | loop | settling run |
+| start_typical | at least 500 ps | 693 ps | tt, 125 MHz | | loop | settling run |
+| count_typical | 0 | 0 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
+| sign_typical | 1 | 1 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
+| lock | at most 100 ps | 82.7 ps | ss, 122 MHz | 4.3 to 82.7 (6 runs) | loop | settling run |
+| start | at least 500 ps | 674 ps | ss, 128 MHz | 674 to 703 (6 runs) | loop | settling run |
+| count | 0 | 0 | every run | | loop | ten cycles on transistors, extracted core |
+| sign | 1 | 1 | every run | | loop | ten cycles on transistors, extracted core |
+| model_agreement | at most 20% | 17.0% | ss, 122 MHz | 5.4 to 17.0 (6 runs) | loop | model against the settling run |
+| lock_bypassed | at most 100 ps | 25.8 ps | tt, 125 MHz | | bypass | settling run |
+| power | at most 36 mW | 12.2 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
+| power_stretch | at most 20 mW | 12.2 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
 | logic_bench | 0 failures | 0 | 37 cases | | logic | RTL in Icarus around the model |
 | logic_cases | at least 5 | 37 | | | logic | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL in Icarus |
 | logic_railed | 0 failures | 0 | | | logic | RTL in Icarus around the model |
 
 The rows of the logic's OpenROAD flow (flow_violations, setup_slack, hold_slack) are not measured,
-because the flow script is not built yet. The jitter at tt is mostly the pump's (0.76 ps of
-0.81), and the supply jitter adds the buffer, bias, feedback-edge and regulator paths with their
+because the flow script is not built yet. The jitter at tt is mostly the pump's (0.71 ps of
+0.77), and the supply jitter adds the buffer, bias, feedback-edge and regulator paths with their
 phases (`doc/supply-jitter-budget.md`). The lock slope over the last 20 cycles of the settling
-runs is -0.03 to 0.24 ps a cycle. In bypass at ff the largest terminal voltage of the core is
-1.34 V (the tail node against the gate of an off trim switch), well inside the 1.98 V that the
-thin-oxide devices allow, so the bypass mode may be used at every corner of the specification.
+runs is -0.27 to 0.57 ps a cycle; at ss and 122 MHz the error still decays with the filter's
+R·C1 at the end of the run (`loop_filter-extracted-core.md`). In bypass at ff the largest terminal
+voltage of the core is 1.35 V, well inside the 1.98 V that the thin-oxide devices allow, so the
+bypass mode may be used at every corner of the specification.
 
-The plots are `doc/tuning_tt.png` (vco bench, tt), `doc/lock_tt.png` (whole transistor loop, tt,
-125 MHz), `doc/phase_noise_tt.png` (phase noise by source, model bench, tt),
+The plots are `doc/tuning_tt.png` (vco bench, tt, extracted core), `doc/lock_tt.png` (whole
+transistor loop, tt, 125 MHz, extracted core, `make loop`), `doc/vco_core_layout.png` (`make layout-plot`), `doc/phase_noise_tt.png` (phase noise by source, model bench, tt),
 `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold start, tt) and
 `doc/design_space.png` (the valid region of varactor capacitance against cross-pair width, by
 `model/design_space.py`).
@@ -175,17 +206,17 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 
 | Bench | Runs in CI | CPU here | Note |
 |---|---|---|---|
-| loop (two-run method) | 7 | 43.1 min | 5.3 to 6.6 min a run |
-| model | 3 | 20.5 min | |
-| pump | 90 | 17.6 min | 10 mismatch samples at 3 control voltages and 3 corners |
-| vco and amplitude | 3 and 3 | 17.1 min | |
-| supply | 1 | 12.2 min | tt only; the longest single run |
-| detect, divider, ldo, lockwin, startup, logic, bypass | | 17.6 min | |
-| faults | 3 | 9.8 min | the vco and model benches at tt, and the logic bench |
+| loop (two-run method) | 7 | 40.8 min | 4.9 to 6.8 min a run |
+| model | 3 | 19.9 min | 6.3 to 7.2 min a run |
+| pump | 90 | 18.2 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco and amplitude | 3 and 3 | 20.1 min | |
+| supply | 1 | 13.9 min | tt only; the longest single run |
+| detect, divider, ldo, lockwin, startup, logic, bypass | | 19.2 min | |
+| core (vco_core.toml) | 3 | 0.9 min | the checks of `signoff run signoff/vco_core.toml` printed 49 s in all |
+| faults | 4 | 11.8 min | the vco and model benches at tt, the logic bench, and lvs of the core |
 
-The whole CI run took 133 CPU-minutes and 31.3 minutes on 8 cores, inside the 150 CPU-minutes
-and 40 minutes that it aims at (`doc/notes/cpu-time-ci.md`, which also gives each bench's time
-points).
+The whole CI run took 146 CPU-minutes and 35.4 minutes on 8 cores, inside the 150 CPU-minutes
+and 40 minutes that it aims at (`doc/notes/cpu-time-ci.md`).
 
 ## Getting started
 

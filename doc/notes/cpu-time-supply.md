@@ -15,3 +15,6 @@ shared with other simulations:
 This is close to three times the 5 CPU-minutes aimed at, partly because two or three other simulations shared the machine. The long run cannot be shortened much, because
 the fit needs one whole ripple period after the frequency has settled from the kick (about
 0.2 us). The step could only grow by dropping below 52 steps a cycle.
+
+With the extracted core the run took 13.9 minutes in the CI run of the commit that drew the core
+(10.7 on the schematic), against the bench's limit of 45 minutes.

@@ -23,3 +23,7 @@ signoff sim, user CPU, schematic, two runs side by side on a machine shared with
 | ff | 267 s | 91 s | 358 s | 359 s |
 
 The two decks together take up to 50 s a corner more than the single deck, for the runs that the amplitude deck repeats. The band fault saves 54 to 92 s a corner, and the amplitude bench can run beside the tuning bench.
+
+With the extracted core (CI run of the commit that drew the core) the deck takes 4.4 to 4.5
+minutes a corner, from about 3.3 on the schematic. The two AC runs of the start-up margin add about
+a second.

@@ -50,3 +50,7 @@ detector, pump and CMOS dividers and read the frequency 4 to 8 ns after start-up
 amplitude is still settling. The loop then carries a frequency error that the model does not
 have. The model must take the oscillator's slow settling and the divider load before it can stand
 for the whole loop; until then the agreement figure of CI compares it with the settling run only.
+
+These corner runs were made on the schematic core, before the core was drawn, and have not been
+repeated on the extracted core (about 3.4 CPU-hours). Only the tt run of `make loop` was repeated
+there (`doc/lock_tt.png`).
