@@ -55,9 +55,12 @@ bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CLOSED LOOP AT TT WITH ITS PLOTS
+# The plot is drawn from every run that wrote its phase errors, and the target still ends with
+# signoff's status, so a missed row shows in the plot and fails the target.
 loop: build
-	LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt --at fref=125e6 --out build/signoff/pll.sim.loop
-	$(PYTHON) -m model.plots lock build/signoff/pll.sim.loop/spec/loop/tt_fref_125000000.0 doc/lock_tt.png
+	LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt --at fref=125e6 --out build/signoff/pll.sim.loop; \
+	status=$$?; \
+	$(PYTHON) -m model.plots lock build/signoff/pll.sim.loop/spec/loop/tt_fref_125000000.0 doc/lock_tt.png && exit $$status
 
 bypass: build
 	signoff sim $(CONFIG) bypass --corner tt --out build/signoff/pll.sim.bypass

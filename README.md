@@ -110,7 +110,9 @@ transistor loop is `make loop` (tt) and `make loop-corners` (every corner), reco
 drawn, and were not repeated on the extracted core: there the whole transistor loop locked at tt,
 ss and ff at 122 and 128 MHz and in bypass (lock error 11 to 44 ps, count 0, sign 1), while the
 model differed from it by 25.7 to 30.5% of the step response, because the whole loop's oscillator
-starts 5 to 13 MHz from its calibrated f(vctrl).
+starts 5 to 13 MHz from its calibrated f(vctrl). On the extracted core with C1 of 24 pF, `make
+loop` at tt misses: the error is still 210 ps after the 85 cycles that the model predicts, and the
+model differs from the run by 40.7% (`doc/notes/loop-whole-extracted.md`).
 
 The model rows are estimates of the loop model (`model/loop_model.py`), fitted at each corner to
 block simulations that the model bench makes in its own run, with the extracted core. Random
@@ -178,10 +180,11 @@ voltage of the core is 1.35 V, well inside the 1.98 V that the thin-oxide device
 bypass mode may be used at every corner of the specification.
 
 The plots are `doc/tuning_tt.png` (vco bench, tt, extracted core), `doc/lock_tt.png` (whole
-transistor loop, tt, 125 MHz, extracted core, `make loop`), `doc/vco_core_layout.png` (`make layout-plot`), `doc/phase_noise_tt.png` (phase noise by source, model bench, tt),
-`doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold start, tt) and
-`doc/design_space.png` (the valid region of varactor capacitance against cross-pair width, by
-`model/design_space.py`).
+transistor loop, tt, 125 MHz, extracted core, `make loop`, a run that misses lock),
+`doc/vco_core_layout.png` (`make layout-plot`), `doc/phase_noise_tt.png` (phase noise by source,
+model bench, tt), `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold
+start, tt) and `doc/design_space.png` (the valid region of varactor capacitance against cross-pair
+width, by `model/design_space.py`).
 
 Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 
@@ -198,6 +201,11 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   it searches the bands (`vco_core-amplitude-to-frequency.md`).
 - The ldo's output noise at 100 kHz is above its budget of 100 nV/rtHz (`ldo-noise.md`); the
   model bench puts its share of the jitter under 0.01 ps at tt.
+- The whole transistor loop's oscillator runs about 10 MHz faster at a given vctrl than the
+  calibration decks show, so `make loop` starts with a frequency step that C1 corrects slowly,
+  and it misses lock at tt on the extracted core (`loop-whole-extracted.md`).
+- The phase margin (55.8 degrees at ss against 55) and the lock error (82.7 ps at ss and 122 MHz
+  against 100) hold with little margin on the extracted core (`loop_filter-extracted-core.md`).
 - The design-space script of the reference method has no term for the drawn core's wiring, so it
   predicts the range 10 to 22% higher than the vco bench measures on the extracted core
   (`model-design-space.md`).
@@ -228,7 +236,7 @@ PASS is signed off, and SIGNOFF OPEN means every failure is on the pending list.
 On a fresh machine these two commands do all the set-up:
 
 ```
-make loop     # the whole closed loop at tt on transistors, with doc/lock_tt.png
+make loop     # the whole closed loop at tt on transistors, with doc/lock_tt.png (misses lock, see Results)
 make test     # unit tests, then signoff run on signoff/vco_core.toml and signoff/pll.toml
 ```
 
