@@ -9,7 +9,7 @@ xoff_dc dc en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 * CORE MIRROR
 xmp_a ea pg vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 2.4 uA, long for match and noise
 xmp_b eb pg vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xmp_out vbg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 9.6 uA, drives the regulator filter cap at start
+xmp_out vbg pg vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=2 m=6 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 14.4 uA, charges the regulator's 3 pF filter load within the start wait
 
 * PNP PAIR AND RESISTORS
 xq_a vss vss ea sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -17,7 +17,7 @@ xq_b vss vss qb sky130_fd_pr__pnp_05v5_W0p68L0p68 m=8  $ 8:1 area
 xr_ptat eb qb vss sky130_fd_pr__res_high_po w=1 l=180  $ 59 k, 1 uA in each pnp
 xr_a ea vss vss sky130_fd_pr__res_high_po w=1 l=1570  $ 510 k, sets zero slope at 27 C
 xr_b eb vss vss sky130_fd_pr__res_high_po w=1 l=1570
-xr_out vbg vss vss sky130_fd_pr__res_high_po w=1 l=382  $ 124 k, trims vbg to 1.200 V at tt
+xr_out vbg vss vss sky130_fd_pr__res_high_po w=1 l=254.3  $ 83 k, trims vbg to 1.200 V at tt
 cw_pg pg vss 10f  $ wire
 cw_ea ea vss 4f  $ wire
 cw_eb eb vss 4f  $ wire

@@ -14,7 +14,9 @@ xinv_st_n start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 
 * REFERENCE FILTER
 * Two RC sections of 8.5 M and 1 pF each put the corner near 6 kHz and give 30 dB against
-* bandgap noise at 100 kHz. Start closes both gates, so the bandgap charges only the 2 pF.
+* bandgap noise at 100 kHz. Start shorts all four segments, with the joints filt_a and filt_c.
+* Each joint holds the poly capacitance of a whole segment. Left open, the joints still lagged
+* vref by 27 mV at ss when start fell, so they held vbg low and pulled vref down afterwards.
 xr_filt_a vbg filt_a vss sky130_fd_pr__res_high_po w=0.35 l=4580  $ 4.25 M a segment
 xr_filt_b filt_a filt_mid vss sky130_fd_pr__res_high_po w=0.35 l=4580
 xr_filt_c filt_mid filt_c vss sky130_fd_pr__res_high_po w=0.35 l=4580
@@ -25,6 +27,10 @@ xsw1_n vbg start filt_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xsw1_p vbg start_b filt_mid vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2_n filt_mid start vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2_p filt_mid start_b vref vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw3_n filt_a start filt_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw3_p filt_a start_b filt_mid vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw4_n filt_c start filt_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ to filt_mid, so no more well junction sits on vref
+xsw4_p filt_c start_b filt_mid vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_vref vref vss 5f  $ wire
 
 * BIAS

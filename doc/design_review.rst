@@ -113,8 +113,8 @@ Four more cases were found by reading the plan. Each was checked against the des
        the 192-cycle START wait ends and the first search windows count nothing.
      - High
      - The ``start`` input of the ldo closes switches across both filter resistors during START.
-     - ldo bench figure ``vreg_settle_us`` (1.97, 2.63 and 1.40 us from en at tt, ss and ff, against
-       the 3.07 us wait); the model bench's cold start takes the start-up bench's waveforms at
+     - ldo bench figure ``vreg_settle_us`` (1.62, 2.14 and 1.14 us from en at tt, ss and ff, against
+       the 3.07 us wait, ``doc/attempts/start_settle-2.md``); the model bench's cold start takes the start-up bench's waveforms at
        each corner (row ``cold_start``).
    * - R2
      - One flop sampling div4 with the 2 GHz clock has no safe phase, because the divider delay spreads
@@ -183,8 +183,9 @@ its cause. Figures are from the schematic.
      - High
      - Switches across the bank rail's filter, the bias filters and the new tail filter close while
        start is high, as in the ldo.
-     - Start-up bench from en at each corner, row ``start_settle`` (open at ss, see
-       ``signoff/pending``); the model bench feeds its waveforms to the cold start.
+     - Start-up bench from en at each corner, row ``start_settle`` (2.28, 2.59 and 1.90 us at tt, ss
+       and ff once start also shorts the reference filter's joints, ``doc/attempts/start_settle-2.md``);
+       the model bench feeds its waveforms to the cold start.
    * - R8
      - The detector's trip followed vreg, so in bypass at ff with Q = 10 the top code stayed under
        the trip and TRIM ended in cal_fail, and the gates saw up to 2.45 V.
