@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 # The command benches call python3, so the environment's interpreter comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl layout extract layout-plot bench loop bypass logic plots tests signoff test loop-corners crossings clean
+.PHONY: all build rtl layout extract layout-plot bench loop bypass logic flow flow-plot plots tests signoff test loop-corners crossings logic-gates datasheet clean
 
 all: loop
 
@@ -68,6 +68,20 @@ bypass: build
 logic: build
 	signoff sim $(CONFIG) logic --out build/signoff/pll.sim.logic
 
+# LOGIC THROUGH THE STOCK FLOW
+# The script empties its own folders under build/flow, runs the flow there and times the routed
+# block one corner at a time. The plot is drawn from the last run's GDS, made first if missing.
+FLOW_GDS := build/flow/results/sky130hd/pll_logic/base/6_final.gds
+
+flow:
+	python3 flow/run.py
+
+$(FLOW_GDS):
+	python3 flow/run.py
+
+flow-plot: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) doc/logic_layout.png 800
+
 # PLOTS
 # The model bench writes doc/phase_noise_tt.png and doc/cold_start_tt.png only when MODEL_BENCH_PLOTS is 1.
 plots: build
@@ -87,6 +101,18 @@ loop-corners: build
 crossings: build
 	bash benches/crossings.sh build/crossings
 
+# The logic bench's cases and reset test on the flow's routed netlist, with the kit's functional
+# cell models. UNIT_DELAY puts 1 ps between a clock edge and the flops' outputs, and the bench reads
+# the outputs that long after each edge. The result is recorded in doc/notes/logic-gate-level.md.
+GATE_NETLIST ?= build/flow/results/sky130hd/pll_logic/base/6_final.v
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+logic-gates: $(VENV)/ready
+	@test -f $(GATE_NETLIST) || { echo "logic-gates: no netlist at $(GATE_NETLIST), run make flow first" >&2; exit 1; }
+	SIGNOFF_DIR=build/gates/run $(PYTHON) -m model.logic_bench --netlist $(GATE_NETLIST) \
+	  --cells $(CELL_MODELS)/primitives.v --cells $(CELL_MODELS)/sky130_fd_sc_hd.v \
+	  --define FUNCTIONAL --define 'UNIT_DELAY=#0.001' --output-delay-ps 1
+
 # TESTS AND SIGN-OFF
 tests: build
 	$(PYTHON) -m pytest -q tests
@@ -96,6 +122,12 @@ signoff: build
 	signoff run $(CONFIG)
 
 test: tests signoff
+
+# DATASHEET
+# doc/datasheet.md is made from the run folders of make signoff. DATASHEET_FLAGS=--partial writes
+# it while inputs are missing, and lists them in it.
+datasheet: $(VENV)/ready
+	$(PYTHON) doc/datasheet.py $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build $(VENV)

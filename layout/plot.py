@@ -30,7 +30,7 @@ def add_text(layout, cell, text, x, y, height):
     return region.bbox().width() * layout.dbu
 
 
-def main(gds_path, png_path):
+def main(gds_path, png_path, pixels_wide=WIDTH):
     layout = db.Layout()
     layout.read(gds_path)
     top = layout.top_cell()
@@ -69,9 +69,9 @@ def main(gds_path, png_path):
 
     full = top.dbbox().enlarged(MARGIN, MARGIN)
     view.zoom_box(full)
-    pixels_high = int(WIDTH * full.height() / full.width())
-    view.save_image_with_options(png_path, WIDTH, pixels_high, 0, 0, 0, full, False)
+    pixels_high = int(pixels_wide * full.height() / full.width())
+    view.save_image_with_options(png_path, pixels_wide, pixels_high, 0, 0, 0, full, False)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:4]))
