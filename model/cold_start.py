@@ -27,6 +27,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """What Icarus compiles as pll_logic, and the settings that the cases' harness reads."""
+
+    sources: tuple
+    defines: tuple = ()       # (name, value) pairs
+    env: tuple = ()           # (name, value) pairs for the simulator's environment
+
+
+RTL_DESIGN = Design(tuple(ROOT / "rtl" / name for name in RTL))
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -40,30 +52,32 @@ def check_tools():
 
 
 # SIMULATION
-def build(build_dir, always=True):
+def build(build_dir, always=True, design=RTL_DESIGN):
     """Compile the logic for Icarus under cocotb; returns the runner."""
     from cocotb_tools.runner import get_runner
 
     check_tools()
     Path(build_dir).mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel=TOP, build_dir=build_dir,
-                 timescale=("1ps", "1ps"), always=always, log_file=Path(build_dir) / "build.log")
+    runner.build(sources=list(design.sources), defines=dict(design.defines), hdl_toplevel=TOP,
+                 build_dir=build_dir, timescale=("1ps", "1ps"), always=always,
+                 log_file=Path(build_dir) / "build.log")
     return runner
 
 
-def _simulate(folder, build_dir):
+def _simulate(folder, build_dir, design):
     # the runner hands sys.path to the simulator, which must find the test module from its own folder
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
 
     # the runner only tests what it built, so each process builds again and finds the image current
-    runner = build(build_dir, always=False)
+    runner = build(build_dir, always=False, design=design)
     runner.test(hdl_toplevel=TOP, test_module=TEST_MODULE, build_dir=build_dir, test_dir=folder,
-                results_xml=str(Path(folder) / "results.xml"), log_file=Path(folder) / "sim.log")
+                results_xml=str(Path(folder) / "results.xml"), log_file=Path(folder) / "sim.log",
+                extra_env=dict(design.env))
 
 
-def simulate(groups, build_dir):
+def simulate(groups, build_dir, design=RTL_DESIGN):
     """Run each group of cases in its own simulator, two at a time; returns every case's record.
 
     groups maps a folder to its list of case specifications. A case with no record, because its
@@ -74,7 +88,7 @@ def simulate(groups, build_dir):
         (folder / "results.jsonl").unlink(missing_ok=True)
         (folder / "cases.pkl").write_bytes(pickle.dumps(specs))
     with ProcessPoolExecutor(max_workers=2) as pool:
-        jobs = {folder: pool.submit(_simulate, folder, build_dir) for folder in groups}
+        jobs = {folder: pool.submit(_simulate, folder, build_dir, design) for folder in groups}
         errors = {}
         for folder, job in jobs.items():
             try:

@@ -91,12 +91,21 @@ def cases():
 
 
 # RESET TEST
-def reset_test(folder, rtl=ROOT / "rtl"):
-    """Icarus run of the reset testbench; returns the count of outputs with an x or z bit."""
+def reset_test(folder, rtl=ROOT / "rtl", design=None):
+    """Icarus run of the reset testbench; returns the count of outputs with an x or z bit.
+
+    design, when given, replaces the RTL in rtl by its sources and defines.
+    """
     cold_start.check_tools()
     image = folder / "reset_tb.vvp"
-    sources = [str(Path(rtl) / name) for name in cold_start.RTL] + [str(RESET_BENCH)]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *sources],
+    if design is None:
+        sources = [str(Path(rtl) / name) for name in cold_start.RTL]
+        defines = []
+    else:
+        sources = [str(source) for source in design.sources]
+        defines = [f"-D{name}={value}" for name, value in design.defines]
+    sources.append(str(RESET_BENCH))
+    compiled = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(image), "-s", "reset_tb", *sources],
                               capture_output=True, text=True)
     (folder / "reset_build.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
@@ -112,19 +121,49 @@ def reset_test(folder, rtl=ROOT / "rtl"):
     return int(match.group(1))
 
 
+# GATE LEVEL
+def gate_design(netlist, cells, defines, output_delay_ps):
+    """The netlist after its cell models, with the harness settings of a gate-level run.
+
+    The harness reads the state from the status register, because a netlist keeps no sequencer,
+    and reads the outputs output_delay_ps after each rising edge of the clock.
+    """
+    for path in (netlist, *cells):
+        if not Path(path).is_file():
+            raise SystemExit(f"logic: {path} does not exist")
+    if not cells:
+        raise SystemExit("logic: a netlist needs its cell models (--cells)")
+    if output_delay_ps < 1:
+        raise SystemExit("logic: the outputs of a netlist are read at least 1 ps after the clock")
+    pairs = tuple(tuple(define.split("=", 1)) if "=" in define else (define, 1) for define in defines)
+    env = (("LOGIC_STATE_SOURCE", "status"), ("LOGIC_OUTPUT_DELAY_PS", str(output_delay_ps)))
+    sources = tuple(Path(path).resolve() for path in (*cells, netlist))
+    return cold_start.Design(sources, pairs, env)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.logic_bench",
                                      description="cocotb bench of the logic around the loop model, and its reset test")
     parser.add_argument("--cases", default="", help="run only these cases, comma separated")
+    parser.add_argument("--netlist", type=Path, help="gate-level netlist of pll_logic to run in place of the RTL")
+    parser.add_argument("--cells", type=Path, action="append", default=[],
+                        help="cell models compiled with the netlist, repeated for each file")
+    parser.add_argument("--define", action="append", default=[], help="NAME or NAME=VALUE for Icarus")
+    parser.add_argument("--output-delay-ps", type=int, default=1,
+                        help="clock-to-output delay of the netlist's flops, after which the outputs are read")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = cold_start.cpu_seconds()
 
-    unknown = reset_test(folder)
+    if (args.cells or args.define) and not args.netlist:
+        raise SystemExit("logic: --cells and --define go with --netlist")
+    design = gate_design(args.netlist, args.cells, args.define, args.output_delay_ps) if args.netlist else None
+    unknown = reset_test(folder, design=design)
 
     build_dir = folder / "sim_build"
-    cold_start.build(build_dir)
+    design = design or cold_start.RTL_DESIGN
+    cold_start.build(build_dir, design=design)
     specs = cases()
     if args.cases:
         wanted = args.cases.split(",")
@@ -134,7 +173,7 @@ def main(argv=None):
         specs = [spec for spec in specs if spec["name"] in wanted]
     # Two simulators share the cases, interleaved so that the long ones split evenly.
     groups = {folder / "group_a": specs[0::2], folder / "group_b": specs[1::2]}
-    records = cold_start.simulate(groups, build_dir)
+    records = cold_start.simulate(groups, build_dir, design)
     order = {spec["name"]: index for index, spec in enumerate(specs)}
     records.sort(key=lambda record: order[record["name"]])
 

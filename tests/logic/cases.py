@@ -117,13 +117,18 @@ async def case_calibration_fails(dut, spec):
     result.check(outputs["locked"] == 0 and not visited(loop, "LOCKED"), "lock reported")
     result.check(outputs["cal_fail"] == 1, f"no cal_fail, state {state_name(outputs['state'])}")
     if outputs["cal_fail"]:
-        failed_in = [state_name(code) for _, code in loop.state_history[-2:-1]]
+        # The state before FAIL is looked up once cal_fail has held, because a state read from the
+        # status register (gate level) shows FAIL a cycle after cal_fail rises.
+        await loop.run_for(2e-6)
+        held = loop.outputs["cal_fail"] == 1
+        codes = [state_name(code) for _, code in loop.state_history]
+        first_fail = codes.index("FAIL") if "FAIL" in codes else 0
+        failed_in = codes[max(first_fail - 1, 0):first_fail]
         result.figures["failed_after"] = failed_in[0] if failed_in else "?"
         expected = spec.get("fails_after")
         if expected:
             result.check(failed_in == [expected], f"failed after {failed_in}, expected {expected}")
-        await loop.run_for(2e-6)
-        result.check(loop.outputs["cal_fail"] == 1, "cal_fail did not hold")
+        result.check(held, "cal_fail did not hold")
     return result, loop
 
 

@@ -1,6 +1,7 @@
 import bisect
 import heapq
 import math
+import os
 
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
@@ -26,6 +27,25 @@ PS = 1e-12
 TRACE_EVERY = 64          # reference edges between periodic trace rows
 LOCK_ERROR = 100e-12      # phase error that still counts as settling
 WINDOW_THRESHOLD = 1e-9   # phase error that sets the lock_window latch
+
+
+# GATE-LEVEL RUNS
+def harness_settings(environ):
+    """Where the state is read, and how long after a rising edge the outputs are read.
+
+    A netlist keeps no sequencer to look into, so its state is read from the status register,
+    which the bus addresses whenever it is idle. Its flops switch a unit delay after the clock.
+    """
+    source = environ.get("LOGIC_STATE_SOURCE", "sequencer")
+    if source not in ("sequencer", "status"):
+        raise ValueError(f"LOGIC_STATE_SOURCE is {source!r}, expected sequencer or status")
+    delay = int(environ.get("LOGIC_OUTPUT_DELAY_PS", "0"))
+    if delay < 0:
+        raise ValueError(f"LOGIC_OUTPUT_DELAY_PS is {delay}, expected 0 or more")
+    return source, delay
+
+
+STATE_SOURCE, OUTPUT_DELAY_PS = harness_settings(os.environ)
 
 
 def ps(t):
@@ -72,6 +92,10 @@ class ClosedLoop:
         self.outputs = {}
         self.state_history = []
         self.read_only = False
+        self.status_state = STATE_SOURCE == "status"
+        self.bus_address = CONTROL
+        self.sampled_address = CONTROL
+        self.state = 0
 
     # SIMULATOR SIDE
     def _push(self, t_ps, name, value):
@@ -98,9 +122,20 @@ class ClosedLoop:
             if not value.is_resolvable:
                 raise AssertionError(f"output {name} is unknown ({value}) at {self.now():.3f} us")
             values[name] = int(value)
-        state = dut.sequencer.state.value
-        values["state"] = int(state) if state.is_resolvable else -1
+        values["state"] = self._read_state()
         return values
+
+    def _read_state(self):
+        if not self.status_state:
+            state = self.dut.sequencer.state.value
+            return int(state) if state.is_resolvable else -1
+
+        # The status word is registered, so it trails the state by a cycle, as the outputs do. A
+        # cycle in which the bus read another address keeps the last state.
+        if self.sampled_address == STATUS:
+            word = self.dut.bus_read_data.value
+            self.state = int(word) & 0xF if word.is_resolvable else -1
+        return self.state
 
     def now(self):
         return get_sim_time("ps") * PS * 1e6
@@ -114,13 +149,16 @@ class ClosedLoop:
         dut.fb.value = 0
         dut.amp_low.value = 0
         dut.phase_wide.value = 0
-        dut.bus_address.value = 0
+        self.bus_address = STATUS if self.status_state else CONTROL
+        dut.bus_address.value = self.bus_address
         dut.bus_write_data.value = 0
         dut.bus_write_enable.value = 0
         dut.clk.value = 0
         self.clk = 0
         await Timer(1, unit="ns")
         dut.reset_n.value = 0
+        # the reset clears the read register, which then holds the status word of OFF
+        self.sampled_address = self.bus_address
         await Timer(1, unit="ns")
         self.model = EdgeLoop(self.params, band=8, trim=31, t0=get_sim_time("ps") * PS)
         # start-up waveforms run from the enable write
@@ -174,6 +212,7 @@ class ClosedLoop:
         if self.bus_queue:
             kind, address, data = self.bus_queue.pop(0)
             dut.bus_address.value = address
+            self.bus_address = address
             if kind == "write":
                 dut.bus_write_data.value = data
                 dut.bus_write_enable.value = 1
@@ -182,6 +221,9 @@ class ClosedLoop:
                     if self.f_offset is not None:
                         self.model.f_offset = Delayed(self.f_offset, self.t_enable)
             self.bus_active = (kind, address, data)
+        elif self.status_state:
+            dut.bus_address.value = STATUS
+            self.bus_address = STATUS
 
     def bus_idle(self):
         return not self.bus_queue and self.bus_active is None
@@ -218,11 +260,15 @@ class ClosedLoop:
             await self._advance_to(t_event)
             if name == "clk" and value == 0:
                 self._bus_step()
+            if name == "clk" and value == 1:
+                self.sampled_address = self.bus_address
             getattr(dut, name).value = value
         self.edges_seen += 1
         if self.clk == 0:
             return False
 
+        if OUTPUT_DELAY_PS:
+            await Timer(OUTPUT_DELAY_PS, unit="ps")
         await ReadOnly()
         self.read_only = True
         outputs = self._read_outputs()
