@@ -15,14 +15,15 @@ def case(name):
 
 def work_tree(root):
     """A run folder laid out as the flow leaves it, from the excerpts."""
+    # The DEF's header is kept as a text excerpt, so that no layout file is committed.
     places = {
-        "5_2_route.json": "logs", "6_report.log": "logs", "6_finish.rpt": "reports",
-        "6_final.def": "results",
+        "5_2_route.json": ("logs", "5_2_route.json"), "6_report.log": ("logs", "6_report.log"),
+        "6_finish.rpt": ("reports", "6_finish.rpt"), "die_area_excerpt.txt": ("results", "6_final.def"),
     }
-    for name, folder in places.items():
+    for name, (folder, placed) in places.items():
         target = root / folder / figures.DESIGN
         target.mkdir(parents=True, exist_ok=True)
-        shutil.copy(CASES / name, target / name)
+        shutil.copy(CASES / name, target / placed)
     (root / "timing").mkdir()
     for name in ("slow.log", "fast.log", "routed_checks.log"):
         shutil.copy(CASES / name, root / "timing" / name)
@@ -92,7 +93,7 @@ def test_routed_checks_missing_fail():
 def test_area_known_answer():
     assert figures.cell_count(case("6_report.log")) == 1548
     assert figures.design_area(case("6_report.log")) == 16057
-    assert figures.die_area(case("6_final.def")) == pytest.approx(187.095 ** 2)
+    assert figures.die_area(case("die_area_excerpt.txt")) == pytest.approx(187.095 ** 2)
 
 
 def test_cell_report_garbled_fails():
