@@ -6,7 +6,7 @@
 
 | Setting | Value |
 |---|---|
-| Netlist | build/flow/results/sky130hd/pll_logic/base/6_final.v (1,541 cells, 249 of them flops, md5 68096ba838014bbe7098dab51c27a331) |
+| Netlist | build/flow/results/sky130hd/pll_logic/base/6_final.v (1,548 cells, 249 of them flops, md5 93276ba1c9ee14ca93a394265aeaeddd, the netlist of the flow in the CI run of commit 6881460 and of `make flow` on the same commit) |
 | Cell models | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v and sky130_fd_sc_hd.v, unchanged |
 | Defines | FUNCTIONAL, UNIT_DELAY=#0.001 |
 | Simulator | Icarus 13 under cocotb 2.1, two simulators at a time as in the RTL bench |
@@ -26,7 +26,7 @@ The first gate-level run, on a netlist we synthesised with yosys before the flow
 
 ## Results
 
-Last run of `make logic-gates` on the netlist above: 37 cases, no failure, no unknown output in the reset test. It took 73.4 s of CPU and 41 s of wall time, and the RTL bench run right after it took 53.7 s and 28 s. Over three such pairs on the shared machine (load 3 to 4), the gate-level run took 73 to 80 s of CPU and 39 to 43 s of wall time, against 54 to 65 s and 28 to 33 s on RTL. Most of the CPU goes to the loop model and the harness in Python, so the netlist adds only 25 to 40%.
+Last run of `make logic-gates` on the netlist above: 37 cases, no failure, no unknown output in the reset test, every case with the same band, trim and lock time as in the table below. It took 70.1 s of CPU and 51 s of wall time, with the release run of the sign-off going on beside it. The table's figures come from the run before it on an earlier netlist of the same RTL (1,541 cells, from a flow run with other placement settings), which took 73.4 s of CPU and 41 s of wall time, and the RTL bench run right after that took 53.7 s and 28 s. Over three such pairs on the shared machine (load 3 to 4), the gate-level run took 73 to 80 s of CPU and 39 to 43 s of wall time, against 54 to 65 s and 28 to 33 s on RTL. Most of the CPU goes to the loop model and the harness in Python, so the netlist adds only 25 to 40%.
 
 | Case | Result | Band | Trim | Lock time (µs) | Other figures |
 |---|---|---|---|---|---|
