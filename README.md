@@ -8,14 +8,17 @@ in SystemVerilog starts the blocks, trims the tail current, searches the band an
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, in `circuits/`, and the
 logic is in `rtl/`. The VCO core is also drawn (`layout/vco_core.tcl`), and every bench simulates
-its extracted netlist. The coil is a pi model outside the drawn cell.
+its extracted netlist. The logic goes through the kit's stock OpenROAD flow (`flow/`). The coil is
+a pi model outside the drawn cell. The user's datasheet is `doc/datasheet.md`, generated from the
+sign-off runs by `doc/datasheet.py`.
 
 The technique that sets the design apart is the oscillator's analog tuning. Two varactor pairs with
 their wells on vctrl sit behind coupling capacitors, with their gates biased at two different
 voltages from a filtered string of their own, so neither vreg nor the bank sees them and their C-V
-slopes add to a nearly flat gain. Kvco stays within 1.26:1 over 0.5 to 1.3 V at every corner
-(vco bench, schematic), which holds the loop's bandwidth within 1.35 to 2.33 MHz and its margin
-above 59 degrees over every corner, control voltage and reference (model bench, estimates).
+slopes add to a nearly flat gain. On the extracted core Kvco stays within 1.20:1 over 0.5 to
+1.3 V at every corner (vco bench), which holds the loop's bandwidth within 1.28 to 1.91 MHz and its
+margin above 55.8 degrees over every corner, control voltage and reference (model bench,
+estimates, CI run below).
 
 ## Block diagram
 
@@ -90,14 +93,41 @@ was widened by 1.2 for the start-up margin (`doc/notes/vco_core-startup-margin.m
 
 ![VCO core layout](doc/vco_core_layout.png)
 
+The calibration logic is placed and routed by the kit's stock OpenROAD-flow-scripts on sky130hd
+(`doc/notes/flow.md`). `flow/run.py` runs the flow with `flow/config.mk` and the SDC
+`flow/pll_logic.sdc` (clk at 15.6 ns, fb at 7.0 ns, the Gray word's crossing bounded to one fb
+period, a 5% derate), then times the routed block in one OpenROAD session a corner, the slow
+Liberty (ss, 100 C, 1.60 V) alone and the fast (ff, -40 C, 1.95 V) alone, with the flow's SPEF.
+Its bench `flow` in `signoff/pll.toml` gave, in the CI run below:
+
+| Figure | Result |
+|---|---|
+| violations after routing (DRC, antenna, unrouted nets) | 0 (0, 0, 0) |
+| setup slack, slow and fast | 0.741 and 5.095 ns |
+| hold slack, slow and fast | 0.334 and 0.169 ns |
+| cells, without fill and tap cells | 1,548, of which 249 flip-flops |
+| cell area and die | 16,057 um2 in a die of 187.1 x 187.1 um (35,005 um2) |
+| power | 1.81 mW (slow) and 2.63 mW (fast), report_power with OpenSTA's default activity at the SDC's clock rates, so high |
+| wall and CPU time | 220 s and 303 s on 2 cores |
+
+The SPEF is the flow's single extraction, so neither corner is timed at its own RC extreme. Magic's
+DRC and LVS are not run on the routed logic; the router's DRC count and the antenna check stand in.
+The routed netlist runs the logic bench's 37 cases and its reset test again with the kit's
+functional cell models (`make logic-gates`, outside CI): all pass, with no unknown output
+(`doc/notes/logic-gate-level.md`).
+
+![Routed logic](doc/logic_layout.png)
+
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of the commit that drew the core (35.4
-minutes on 8 cores, 146 CPU-minutes in all), which ran `signoff run signoff/vco_core.toml` and
+All figures come from one `.ci/run` on a clean clone of commit 6881460 with an empty HOME (32.8
+minutes on 8 cores, 133 CPU-minutes in all), which ran `signoff run signoff/vco_core.toml` and
 `signoff run signoff/pll.toml`. Every bench that holds the VCO core simulates its extracted netlist
 (`build/extracted_merged/vco_core.spice`); every other block is its schematic. The corners are tt
 (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The
-verdict of both runs is SIGNOFF OPEN: every failure stands in `signoff/pending`.
+verdict of both runs is SIGNOFF OPEN: every failure stands in `signoff/pending`. In the PLL run 52
+of 53 spec items pass, the one open is offset_supply, and the three faults are caught. The
+datasheet is generated from the same two run folders.
 
 The closed loop is judged by the two-run method of the specification in CI, because the whole
 transistor loop takes 18 to 28 CPU-minutes a run here and over an hour on a machine 2.5 times
@@ -133,14 +163,14 @@ reference taken as noiseless.
 | amp_top_margin (Q = 10) | at least 0 mV | 262 mV | ff | 262 to 270 | amplitude | extracted core |
 | amp_top_margin_bypass | at least 0 mV | 279 mV | tt | 279 to 290 | amplitude | extracted core |
 | bypass_stress | at most 1.98 V | 1.35 V | ff | 1.22 to 1.35 | amplitude | extracted core |
-| supply_pushing | at most 0.6 MHz/V | 0.129 MHz/V | tt | | supply | extracted core |
-| start_settle | at most 3.0 us | **5.9 us** | ss | 1.90 to 5.9 | startup | extracted core, pending |
+| supply_pushing | at most 0.6 MHz/V | 0.127 MHz/V | tt | | supply | extracted core |
+| start_settle | at most 3.0 us | 2.59 us | ss | 1.90 to 2.59 | startup | extracted core |
 | static_phase_error | at most 50 ps | 32.0 ps | ss, 1.3 V, sample 4 | 0.07 to 32.0 (90 runs) | pump | schematic |
 | offset_supply | within 25 fs/mV | **-52.2 fs/mV** | ss, 1.3 V, sample 4 | -52.2 to 10.3 (30 runs) | pump | schematic, pending |
 | fb_sensitivity | at most 20 fs/mV | 15.3 fs/mV | ss | 10.3 to 15.3 | divider | schematic |
 | fb_vreg_sensitivity | at most 1300 fs/mV | 1264 fs/mV | ss | 944 to 1264 | divider | schematic |
-| ldo_psrr | at least 30 dB | 43.0 dB | ff | 43.0 to 49.9 | ldo | schematic |
-| ldo_psrr_fb | at least 42 dB | 43.0 dB | ff | 43.0 to 49.9 | ldo | schematic |
+| ldo_psrr | at least 30 dB | 43.0 dB | ff | 43.0 to 50.0 | ldo | schematic |
+| ldo_psrr_fb | at least 42 dB | 43.0 dB | ff | 43.0 to 50.0 | ldo | schematic |
 | ldo_dropout | at most 0.20 V | 0.135 V | ff | 0.065 to 0.135 | ldo | schematic |
 | buffer_swing | at least 300 mV | 324 mV | ss | 324 to 441 | detect | schematic |
 | buffer_current | at most 3 mA | 2.82 mA | ff | 1.65 to 2.82 | detect | schematic |
@@ -153,25 +183,27 @@ reference taken as noiseless.
 | supply_jitter | at most 4 ps | 0.65 ps | tt | 0.42 to 0.65 | model | model, extracted core |
 | cold_start | at most 40 us | 30.1 us | ff | 28.9 to 30.1 | model | model with the RTL, extracted core |
 | phase_noise (stretch) | at most -110 dBc/Hz | -111.7 dBc/Hz | tt | -109.3 (ss) to -113.8 (ff) printed | model | model, extracted core |
-| lock_typical | at most 100 ps | 17.2 ps | tt, 125 MHz | | loop | settling run |
-| start_typical | at least 500 ps | 693 ps | tt, 125 MHz | | loop | settling run |
+| lock_typical | at most 100 ps | 17.0 ps | tt, 125 MHz | | loop | settling run |
+| start_typical | at least 500 ps | 683 ps | tt, 125 MHz | | loop | settling run |
 | count_typical | 0 | 0 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
 | sign_typical | 1 | 1 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
-| lock | at most 100 ps | 82.7 ps | ss, 122 MHz | 4.3 to 82.7 (6 runs) | loop | settling run |
-| start | at least 500 ps | 674 ps | ss, 128 MHz | 674 to 703 (6 runs) | loop | settling run |
+| lock | at most 100 ps | 82.6 ps | ss, 122 MHz | 3.8 to 82.6 (6 runs) | loop | settling run |
+| start | at least 500 ps | 674 ps | ss, 128 MHz | 674 to 699 (6 runs) | loop | settling run |
 | count | 0 | 0 | every run | | loop | ten cycles on transistors, extracted core |
 | sign | 1 | 1 | every run | | loop | ten cycles on transistors, extracted core |
-| model_agreement | at most 20% | 17.0% | ss, 122 MHz | 5.4 to 17.0 (6 runs) | loop | model against the settling run |
-| lock_bypassed | at most 100 ps | 25.8 ps | tt, 125 MHz | | bypass | settling run |
+| model_agreement | at most 20% | 17.2% | ss, 122 MHz | 5.5 to 17.2 (6 runs) | loop | model against the settling run |
+| lock_bypassed | at most 100 ps | 26.2 ps | tt, 125 MHz | | bypass | settling run |
 | power | at most 36 mW | 12.2 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
 | power_stretch | at most 20 mW | 12.2 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
 | logic_bench | 0 failures | 0 | 37 cases | | logic | RTL in Icarus around the model |
 | logic_cases | at least 5 | 37 | | | logic | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL in Icarus |
 | logic_railed | 0 failures | 0 | | | logic | RTL in Icarus around the model |
+| flow_violations | 0 | 0 | slow and fast | | flow | routed logic |
+| setup_slack | at least 0 ns | 0.741 ns | slow | 0.741 to 5.095 | flow | routed logic, 5% derate |
+| hold_slack | at least 0 ns | 0.169 ns | fast | 0.169 to 0.334 | flow | routed logic, 5% derate |
 
-The rows of the logic's OpenROAD flow (flow_violations, setup_slack, hold_slack) are not measured,
-because the flow script is not built yet. The jitter at tt is mostly the pump's (0.71 ps of
+The jitter at tt is mostly the pump's (0.71 ps of
 0.77), and the supply jitter adds the buffer, bias, feedback-edge and regulator paths with their
 phases (`doc/supply-jitter-budget.md`). The lock slope over the last 20 cycles of the settling
 runs is -0.27 to 0.57 ps a cycle; at ss and 122 MHz the error still decays with the filter's
@@ -181,7 +213,8 @@ bypass mode may be used at every corner of the specification.
 
 The plots are `doc/tuning_tt.png` (vco bench, tt, extracted core), `doc/lock_tt.png` (whole
 transistor loop, tt, 125 MHz, extracted core, `make loop`, a run that misses lock),
-`doc/vco_core_layout.png` (`make layout-plot`), `doc/phase_noise_tt.png` (phase noise by source,
+`doc/vco_core_layout.png` (`make layout-plot`), `doc/logic_layout.png` (`make flow-plot`, the
+routed logic of `make flow` on the same commit as the CI run), `doc/phase_noise_tt.png` (phase noise by source,
 model bench, tt), `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold
 start, tt) and `doc/design_space.png` (the valid region of varactor capacitance against cross-pair
 width, by `model/design_space.py`).
@@ -191,8 +224,8 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 - The pump's null offset moves up to -52 fs per mV of vdd18 at ss for two of ten mismatch
   samples, against 25 in the budget, because the up source has only 0.31 V of headroom at ss and
   1.3 V (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
-- At ss vreg has not settled to 1% of its operating point within 6 us of en, so the start-up
-  bench gives 5.9 us, the end of its run (`ldo-startup.md`).
+- The logic's timing uses the flow's single SPEF at both corners, not max RC at slow and min RC at
+  fast (`flow.md`).
 - The retimed feedback edge moves 0.9 to 1.3 ps per mV of vreg, so the feedback path's supply
   share rests on the regulator's 43 to 50 dB at 1 MHz (`fb_retime-vreg-sensitivity.md`).
 - The crossings fail in places: the divider chain stops at slow and cold, and the vco decks stop
@@ -204,26 +237,42 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 - The whole transistor loop's oscillator runs about 10 MHz faster at a given vctrl than the
   calibration decks show, so `make loop` starts with a frequency step that C1 corrects slowly,
   and it misses lock at tt on the extracted core (`loop-whole-extracted.md`).
-- The phase margin (55.8 degrees at ss against 55) and the lock error (82.7 ps at ss and 122 MHz
+- The phase margin (55.8 degrees at ss against 55) and the lock error (82.6 ps at ss and 122 MHz
   against 100) hold with little margin on the extracted core (`loop_filter-extracted-core.md`).
 - The design-space script of the reference method has no term for the drawn core's wiring, so it
   predicts the range 10 to 22% higher than the vco bench measures on the extracted core
   (`model-design-space.md`).
 
+## Release
+
+`signoff run signoff/vco_core.toml --release` and `signoff run signoff/pll.toml --release` were
+run once each, on the clean clone of commit 6881460 right after its CI run (35.3 minutes and 153
+CPU-minutes for the PLL). Both end SIGNOFF FAIL, so no release is cut. What keeps each open:
+
+| Configuration | Verdict | Open item | Reason |
+|---|---|---|---|
+| vco_core.toml | SIGNOFF FAIL | drc, licon.16 on the 660 varactor fingers | a tool row: Magic's full rules mark every finger of the kit's own cap_var_lvt generator, and a lone generator finger gets the same mark; the kit's KLayout deck passes the cell, and `tests/test_layout_drc.py` stands in |
+| pll.toml | SIGNOFF FAIL | spec, offset_supply | two of ten mismatch samples at ss and vctrl 1.3 V shift the pump's null offset by up to -52.2 fs/mV against 25, after seven recorded attempts (`doc/attempts/offset_supply-*.md`) |
+
+Every other item of both runs passed, with the same figures as the CI run. The pending list also
+holds `crossings`, the crossing runs of the specification's ranges that must be repeated on the
+extracted core; it names no check of either configuration, so it does not show in the verdicts.
+
 ## CPU time
 
 | Bench | Runs in CI | CPU here | Note |
 |---|---|---|---|
-| loop (two-run method) | 7 | 40.8 min | 4.9 to 6.8 min a run |
-| model | 3 | 19.9 min | 6.3 to 7.2 min a run |
-| pump | 90 | 18.2 min | 10 mismatch samples at 3 control voltages and 3 corners |
-| vco and amplitude | 3 and 3 | 20.1 min | |
-| supply | 1 | 13.9 min | tt only; the longest single run |
-| detect, divider, ldo, lockwin, startup, logic, bypass | | 19.2 min | |
-| core (vco_core.toml) | 3 | 0.9 min | the checks of `signoff run signoff/vco_core.toml` printed 49 s in all |
-| faults | 4 | 11.8 min | the vco and model benches at tt, the logic bench, and lvs of the core |
+| loop (two-run method) | 7 | 36.9 min | 4.7 to 6.1 min a run |
+| model | 3 | 17.8 min | 5.7 to 6.3 min a run |
+| pump | 90 | 15.4 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco and amplitude | 3 and 3 | 16.6 min | |
+| supply | 1 | 12.6 min | tt only; the longest single run |
+| flow | 1 | 5.1 min | 3.7 minutes of wall time on 2 cores |
+| detect, divider, ldo, lockwin, startup, logic, bypass | | 17.3 min | |
+| core (vco_core.toml) | 3 | 0.9 min | the checks of `signoff run signoff/vco_core.toml` printed 38 s in all |
+| faults | 4 | 10.8 min | the vco and model benches at tt, the logic bench, and lvs of the core |
 
-The whole CI run took 146 CPU-minutes and 35.4 minutes on 8 cores, inside the 150 CPU-minutes
+The whole CI run took 133 CPU-minutes and 32.8 minutes on 8 cores, inside the 150 CPU-minutes
 and 40 minutes that it aims at (`doc/notes/cpu-time-ci.md`).
 
 ## Getting started
@@ -244,7 +293,7 @@ Both create the Python environment in `.venv` from `requirements.txt` on first u
 
 | Target | What it runs |
 |---|---|
-| `make bench BENCH=vco CORNER=ss` | one bench at one corner (vco, amplitude, supply, startup, pump, divider, ldo, detect, lockwin, model, loop, bypass) |
+| `make bench BENCH=vco CORNER=ss` | one bench at one corner (vco, amplitude, supply, startup, pump, divider, ldo, detect, lockwin, model, loop, bypass, and flow and logic, which have no corner) |
 | `make bypass` | the closed loop at tt with the regulator bypassed, two-run method |
 | `make logic` | the logic's cocotb bench and reset test |
 | `make rtl` | yosys reads the logic, and fails on a latch or a warning |
@@ -255,6 +304,10 @@ Both create the Python environment in `.venv` from `requirements.txt` on first u
 | `make layout` | Magic draws the VCO core into build/layout/vco_core.gds |
 | `make extract` | signoff extracts the core, and the parallel fingers are merged into build/extracted_merged |
 | `make layout-plot` | doc/vco_core_layout.png from the built GDS |
+| `make flow` | the logic through the kit's stock OpenROAD flow into build/flow, timed at the slow and fast corners with a 5% derate |
+| `make flow-plot` | doc/logic_layout.png from the routed logic's GDS |
+| `make logic-gates` | the logic bench's cases and reset test on the routed netlist with the kit's cell models, outside CI (`doc/notes/logic-gate-level.md`) |
+| `make datasheet` | doc/datasheet.md from the run folders of `make signoff` |
 | `make signoff` | `signoff run` on signoff/vco_core.toml (the drawn core alone) and on signoff/pll.toml (every row at every corner) |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and every
