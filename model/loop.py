@@ -21,10 +21,6 @@ OSCILLATOR_DROPS = {"pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_di
 SETTLING_DROPS = {"ldo", "beta_bias", "vco_core", "vco_bias", "coil", "bank_driver", "peak_detector", "amp_comparator",
                   "cml_div2", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime", "cml_buffer"}
 
-# The whole loop's operating point with the extracted core needs a start near the varactor bias
-# nets' settled values and a 1 Tohm shunt on every node (doc/notes/loop-retimer-start.md).
-BIAS_NODESET = (".nodeset v(xpll.bias_high)=1.5 v(xpll.bias_bank)=1.15 v(xpll.bias_low)=0.75 "
-                "v(xpll.dac_gate)=0.65 v(xpll.iref_string)=1.5")
 
 # One thread a run, and the kit's model cards need HSPICE compatibility.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -34,6 +30,7 @@ MAX_STEP = 5e-12         # 50 steps an oscillator cycle
 T_OSC = 8e-9             # each calibration run of the oscillator
 T_READ = 4e-9            # frequency and detector margin are read from here to the end
 T_RESET = 4e-9           # oscillator start before the dividers run on transistors
+HOLD_END = 1e-9          # vctrl and C1 held at their start until here
 FIT_VCTRL = (0.5, 0.7, 0.9, 1.1, 1.3)
 VPRESET = 0.9
 TARGET_ERROR = 700e-12   # phase step of the settling run; the row asks for 500 ps or more
@@ -56,6 +53,7 @@ LOCK_WINDOW = 20         # cycles of the lock error and its slope
 RUN_SETTLE = "settling run, behavioural oscillator and dividers fitted at this corner"
 RUN_LOCKED = "ten reference cycles on transistors ({source}), started in lock"
 RUN_WHOLE = "whole transistor loop ({source})"
+RUN_OPEN = "open run on transistors ({source}), pump idle and vctrl at the calibrated lock voltage, read 4 to 8 ns"
 RUN_MODEL = "loop model (EdgeLoop) with this corner's block parameters"
 
 
@@ -285,6 +283,21 @@ class Oscillator:
             margin = float(np.mean(data["v(xpll.vpeak)"][keep] - data["v(xpll.vthresh)"][keep]))
             self.known[point] = (oscillator_frequency(data, T_READ), margin)
 
+    def operating_point(self, band, trim, vctrl):
+        """Every node voltage of the deck's operating point at one band, trim and vctrl."""
+        vdd = self.corner.vdd
+        body = [line for line in self.deck_body() if not line.startswith(".save")]
+        control = [".control", "set filetype=binary"]
+        control += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+        control += [f"alter vtrim{bit} dc = {vdd if (trim >> bit) & 1 else 0}" for bit in range(5)]
+        control += [f"alter vcontrol dc = {vctrl}", "op", "write operating_point.raw all", ".endc", ".end"]
+        deck = self.corner.dir / "operating_point.sp"
+        deck.write_text("\n".join(body + control) + "\n")
+        self.cpu += run_ngspice(deck, self.corner.dir / "operating_point.log", 0.0)
+        plot, = raw.read_plots(self.corner.dir / "operating_point.raw")
+        return {name[2:-1]: float(value[0]) for name, value in plot.items()
+                if name.startswith("v(xpll.") and "#" not in name}
+
     def trim(self, band, start=None):
         """Lowest code whose amplitude stays above the trip, stepped from start.
 
@@ -352,6 +365,7 @@ def calibrate(corner, names, vreg_bypass):
         v_lock = curve.lock_voltage(target)
     except ValueError as error:
         raise SystemExit(f"loop: band {band} at trim {trim} cannot lock, {error}")
+    corner.operating_point = oscillator.operating_point(band, trim, v_lock)
     print(f"trim0 = {trim0}")
     print(f"band = {band}")
     print(f"trim = {trim}")
@@ -365,15 +379,28 @@ def calibrate(corner, names, vreg_bypass):
     return band, trim, curve, v_lock
 
 
-def oscillator_frequency(data, t_from):
+def oscillator_frequency(data, t_from, t_to=np.inf):
     t = data["time"]
     diff = data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"]
-    keep = t >= t_from
+    keep = (t >= t_from) & (t <= t_to)
     edges = measure.crossings(t[keep], diff[keep], 0.0, "rise")
     return measure.frequency(edges)[0]
 
 
 # TRANSISTOR LOOP
+def operating_point_nodeset(corner, per_line=8):
+    """Nodesets from the calibration deck's operating point, for every node the two decks share.
+
+    Without them the extracted core's varactors stop gmin and source stepping at ff, and the
+    transient starts with vreg near 0.9 V and the oscillator dead.
+    """
+    nodes = sorted(corner.operating_point)
+    if not nodes:
+        raise SystemExit("loop: the calibration deck gave no operating point to start the loop from")
+    return [".nodeset " + " ".join(f"v({node})={corner.operating_point[node]:.5f}" for node in nodes[i:i + per_line])
+            for i in range(0, len(nodes), per_line)]
+
+
 def transistor_deck(corner, band, trim, vctrl, ref_first, t_stop, vreg_bypass, path):
     """Every block on transistors, vctrl and C1 started at vctrl and the pump live from the start.
 
@@ -388,7 +415,8 @@ def transistor_deck(corner, band, trim, vctrl, ref_first, t_stop, vreg_bypass, p
     else:
         reference = f"vrefsource refsource 0 pulse({high} 0 {ref_first} 100p 100p {tref / 2 - 100e-12} {tref})"
     vectors = ("v(ref) v(fb) v(vctrl) v(xpll.xfilter.zero) v(xpll.vco_p) v(xpll.vco_n) v(xpll.q_p) v(xpll.q_n)"
-               f" v(xpll.up) v(xpll.dn) {RETIME_FLOP} i(vsupply)")
+               f" v(xpll.up) v(xpll.dn) {RETIME_FLOP} i(vsupply) v(xpll.vreg) v(xpll.bias_high) v(xpll.bias_low)"
+               " v(xpll.bias_bank) v(xpll.vbank)")
     body = [preamble(corner, "* closed loop on transistors", (ROOT / "circuits/pll.spice").read_text())]
     body += [
         "vsupply vdd18 0 dc {vdd}",
@@ -407,7 +435,12 @@ def transistor_deck(corner, band, trim, vctrl, ref_first, t_stop, vreg_bypass, p
         level("pump_en", 1, high),
         f"vrst_b rst_b 0 pwl(0 0 {T_RESET} 0 {T_RESET + 100e-12} {high})",
         "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
-        f".ic v(vctrl)={vctrl:.5f} v(xpll.xfilter.zero)={vctrl:.5f}",
+        # vctrl is held at its start through 1 kohm until 1 ns, because an .ic there stops the
+        # operating point at ff on the extracted core's varactors
+        f"vhold hold 0 dc {vctrl:.5f}",
+        "shold hold vctrl hold_on 0 hold_switch",
+        f".model hold_switch sw vt={high / 2} vh=0 ron=1k roff=1e15",
+        f"vhold_on hold_on 0 pwl(0 {high} {HOLD_END} {high} {HOLD_END + 10e-12} 0)",
         # The detector's operating point is not unique, and the retimer's can leave fb high: at
         # ff, 128 MHz dn came up high. Both sides start disarmed and idle (x low, y high), so each
         # fires only after its input has been low.
@@ -418,12 +451,12 @@ def transistor_deck(corner, band, trim, vctrl, ref_first, t_stop, vreg_bypass, p
           f"v(xpll.xretime.{out})={high}" for flop, out in (("xff1", "q1"), ("xff2", "q2"))],
         f".ic v(xpll.xretime.xff3.m1)=0 v(xpll.xretime.xff3.m2)={vreg_level} "
         f"v(xpll.xretime.xff3.s1)={vreg_level} v(xpll.xretime.q3)=0",
-        BIAS_NODESET,
     ]
+    body += operating_point_nodeset(corner)
     body += codes(band, trim, high)
     body += [
         f".save {vectors}",
-        ".options method=trap rshunt=1e12",
+        ".options method=trap",
         ".control",
         "set filetype=binary",
         f"tran 5p {t_stop} 0 {MAX_STEP}",
@@ -467,7 +500,9 @@ def first_feedback(corner, band, trim, v_lock, bypass):
     if abs(drift) > 2e-3:
         raise SystemExit(f"loop: C1 moved {drift * 1e3:.1f} mV before the first feedback edge, "
                          "so the detector did not start idle")
-    return fb[0], ref[0] - t_source, divider_delay(data, fb[:1])
+    # the calibration decks read their frequency over the same window after the same kick
+    f_open = oscillator_frequency(data, T_READ, T_OSC)
+    return fb[0], ref[0] - t_source, divider_delay(data, fb[:1]), f_open
 
 
 def divider_delay(data, fb):
@@ -844,7 +879,11 @@ def run(kind, whole):
     bypass = kind == "bypass"
     band, trim, curve, v_lock = calibrate(corner, {}, bypass)
     kvco_sign = 1 if curve.kvco(v_lock) > 0 else -1
-    fb_first, lag, delay = first_feedback(corner, band, trim, v_lock, bypass)
+    fb_first, lag, delay, f_open = first_feedback(corner, band, trim, v_lock, bypass)
+    print(f"osc_offset_mhz: {RUN_OPEN.format(source=corner.source)}, less the calibration's fit at the lock voltage")
+    print(f"f_open_ghz = {f_open / 1e9:.5f}")
+    print(f"f_calibration_ghz = {curve(v_lock) / 1e9:.5f}")
+    print(f"osc_offset_mhz = {(f_open - curve(v_lock)) / 1e6:.2f}")
     loads = vctrl_loads(corner, v_lock)
 
     if whole:
