@@ -45,6 +45,8 @@ module pll_logic (
   logic [4:0] override_trim;
   logic [3:0] state_code;
   logic [9:0] last_count;
+  logic       amp_clear;
+  logic       amp_low_flag;
 
   function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
     gray_to_binary[9] = gray[9];
@@ -112,6 +114,7 @@ module pll_logic (
     .manual_trim   (manual_trim),
     .override_band (override_band),
     .override_trim (override_trim),
+    .amp_clear     (amp_clear),
     .amp_low       (amp_low_sync),
     .fb_count      (fb_count),
     .phase_wide    (phase_wide_sync),
@@ -125,6 +128,7 @@ module pll_logic (
     .lock_clear    (lock_clear),
     .locked        (locked),
     .cal_fail      (cal_fail),
+    .amp_low_flag  (amp_low_flag),
     .state_code    (state_code),
     .last_count    (last_count)
   );
@@ -143,9 +147,11 @@ module pll_logic (
     .manual_trim      (manual_trim),
     .override_band    (override_band),
     .override_trim    (override_trim),
+    .amp_clear        (amp_clear),
     .state_code       (state_code),
     .locked           (locked),
     .cal_fail         (cal_fail),
+    .amp_low_flag     (amp_low_flag),
     .result_band      (band),
     .result_trim      (trim),
     .result_count     (last_count)

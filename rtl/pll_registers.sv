@@ -16,11 +16,13 @@ module pll_registers (
   output logic        manual_trim,
   output logic [3:0]  override_band,
   output logic [4:0]  override_trim,
+  output logic        amp_clear,
 
   // STATUS AND RESULTS
   input  logic [3:0]  state_code,
   input  logic        locked,
   input  logic        cal_fail,
+  input  logic        amp_low_flag,
   input  logic [3:0]  result_band,
   input  logic [4:0]  result_trim,
   input  logic [9:0]  result_count
@@ -54,6 +56,9 @@ module pll_registers (
     end
   end
 
+  // The amp_low flag lives in the sequencer and clears on the edge that writes a 1 to it.
+  assign amp_clear = bus_write_enable && bus_address == STATUS && bus_write_data[10];
+
   // READS
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -62,7 +67,7 @@ module pll_registers (
       case (bus_address)
         CONTROL:  bus_read_data <= {28'd0, manual_trim, manual_band, bypass, enable};
         OVERRIDE: bus_read_data <= {19'd0, override_trim, 4'd0, override_band};
-        STATUS:   bus_read_data <= {22'd0, cal_fail, locked, 4'd0, state_code};
+        STATUS:   bus_read_data <= {21'd0, amp_low_flag, cal_fail, locked, 4'd0, state_code};
         RESULT:   bus_read_data <= {6'd0, result_count, 3'd0, result_trim, 4'd0, result_band};
         default:  bus_read_data <= '0;
       endcase

@@ -16,6 +16,7 @@ module pll_sequencer #(
   input  logic       manual_trim,
   input  logic [3:0] override_band,
   input  logic [4:0] override_trim,
+  input  logic       amp_clear,
 
   // SYNCHRONISED INPUTS
   input  logic       amp_low,
@@ -35,6 +36,7 @@ module pll_sequencer #(
   // STATUS
   output logic       locked,
   output logic       cal_fail,
+  output logic       amp_low_flag,
   output logic [3:0] state_code,
   output logic [9:0] last_count
 );
@@ -63,6 +65,9 @@ module pll_sequencer #(
   localparam logic [4:0] TRIM_BACK = 5'd4;
   localparam logic [3:0] BAND_MID  = 4'd8;
 
+  // The feedback gives about two edges a cycle, so 8 cycles without one is a stopped oscillator.
+  localparam logic [3:0] DEAD_CYCLES = 4'd8;
+
   localparam logic [8:0] START_LOAD  = 9'(START_CYCLES - 1);
   localparam logic [8:0] TRIM_LOAD   = 9'(TRIM_WAIT - 1);
   localparam logic [8:0] BAND_LOAD   = 9'(BAND_WAIT - 1);
@@ -82,6 +87,17 @@ module pll_sequencer #(
   logic [4:0] trim0_code;
   logic [3:0] band_code;
   logic [9:0] fb_start;
+
+  // overrides taken at state entry
+  state_t     state_previous;
+  logic       held_manual_band;
+  logic       held_manual_trim;
+  logic [3:0] held_band;
+  logic [4:0] held_trim;
+
+  // restart after a supply event
+  logic       lost;
+  logic [3:0] fb_idle;
 
   // band search
   logic [3:0] trial;
@@ -125,6 +141,13 @@ module pll_sequencer #(
   logic [3:0] chosen_band;
   logic [9:0] chosen_count;
   logic [3:0] next_trial_band;
+  logic       entered;
+  logic       state_manual_band;
+  logic       state_manual_trim;
+  logic [3:0] state_band;
+  logic [4:0] state_trim;
+  logic       fb_dead;
+  logic       restart;
 
   assign measured   = fb_count - fb_start;
   assign too_fast   = measured >= TARGET;
@@ -143,6 +166,18 @@ module pll_sequencer #(
 
   assign next_trial_band = (too_fast ? band_code : band_code & ~trial) | (trial >> 1);
 
+  // A state reads the bus's overrides in its first cycle and holds them to its end, so a write
+  // never moves band or trim inside a count window.
+  assign entered           = state != state_previous;
+  assign state_manual_band = entered ? manual_band : held_manual_band;
+  assign state_manual_trim = entered ? manual_trim : held_manual_trim;
+  assign state_band        = entered ? override_band : held_band;
+  assign state_trim        = entered ? override_trim : held_trim;
+
+  // Once lock is lost, dead feedback means a supply event, which a new search cannot mend.
+  assign fb_dead = fb_idle == DEAD_CYCLES;
+  assign restart = lost && fb_dead && state != START && state != FAIL;
+
   // SEQUENCER
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -154,6 +189,14 @@ module pll_sequencer #(
       trim0_code           <= TRIM_TOP;
       band_code            <= BAND_MID;
       fb_start             <= '0;
+      state_previous       <= OFF;
+      held_manual_band     <= 1'b0;
+      held_manual_trim     <= 1'b0;
+      held_band            <= BAND_MID;
+      held_trim            <= TRIM_TOP;
+      lost                 <= 1'b0;
+      fb_idle              <= '0;
+      amp_low_flag         <= 1'b0;
       trial                <= 4'b1000;
       kept_valid           <= 1'b0;
       rejected_valid       <= 1'b0;
@@ -183,6 +226,20 @@ module pll_sequencer #(
       lock_clear  <= 1'b0;
       if (timer != '0) timer <= timer - 1'b1;
 
+      state_previous   <= state;
+      held_manual_band <= state_manual_band;
+      held_manual_trim <= state_manual_trim;
+      held_band        <= state_band;
+      held_trim        <= state_trim;
+
+      if (fb_count != fb_previous) fb_idle <= '0;
+      else if (!fb_dead)           fb_idle <= fb_idle + 1'b1;
+
+      // amplitude warning, set while locked and cleared by a write of 1
+      if (!enable)                          amp_low_flag <= 1'b0;
+      else if (state == LOCKED && amp_low)  amp_low_flag <= 1'b1;
+      else if (amp_clear)                   amp_low_flag <= 1'b0;
+
       // window count of feedback edges
       if (state == SEARCH || state == RECOUNT) begin
         if (step == WAIT && timer_done) begin
@@ -197,6 +254,12 @@ module pll_sequencer #(
         state    <= OFF;
         locked   <= 1'b0;
         cal_fail <= 1'b0;
+        lost     <= 1'b0;
+      end else if (restart) begin
+        state     <= START;
+        timer     <= START_LOAD;
+        trim_code <= TRIM_TOP;
+        band_code <= BAND_MID;
       end else begin
         case (state)
           OFF: begin
@@ -206,8 +269,12 @@ module pll_sequencer #(
             band_code  <= BAND_MID;
           end
 
+          // After a supply event START holds while the feedback is dead, and its cycles count from
+          // the first feedback edge back, so that TRIM0 never judges a stopped oscillator.
           START: begin
-            if (timer_done) begin
+            if (lost && fb_dead) begin
+              timer <= START_LOAD;
+            end else if (timer_done) begin
               state      <= TRIM0;
               timer      <= TRIM_LOAD;
               first_step <= 1'b1;
@@ -216,13 +283,13 @@ module pll_sequencer #(
 
           // trim down from the start code until amp_low, then back off one code
           TRIM0, TRIM: begin
-            if (manual_trim || (timer_done && (amp_low || trim_code == '0))) begin
-              if (!manual_trim && amp_low && first_step) begin
+            if (state_manual_trim || (timer_done && (amp_low || trim_code == '0))) begin
+              if (!state_manual_trim && amp_low && first_step) begin
                 state    <= FAIL;
                 cal_fail <= 1'b1;
               end else if (state == TRIM0) begin
                 state          <= SEARCH;
-                trim0_code     <= manual_trim ? override_trim : (amp_low ? trim_code + 1'b1 : trim_code);
+                trim0_code     <= state_manual_trim ? state_trim : (amp_low ? trim_code + 1'b1 : trim_code);
                 trial          <= 4'b1000;
                 band_code      <= BAND_MID;
                 kept_valid     <= 1'b0;
@@ -236,7 +303,7 @@ module pll_sequencer #(
                 step            <= WAIT;
                 timer           <= BAND_LOAD;
               end
-              if (!manual_trim && amp_low) trim_code <= trim_code + 1'b1;
+              if (!state_manual_trim && amp_low) trim_code <= trim_code + 1'b1;
             end else if (timer_done) begin
               trim_code  <= trim_code - 1'b1;
               timer      <= TRIM_LOAD;
@@ -246,9 +313,9 @@ module pll_sequencer #(
 
           // binary search at the TRIM0 code, higher code is lower frequency
           SEARCH: begin
-            if (manual_band || step == CHOOSE) begin
-              if (!manual_band) band_code <= chosen_band;
-              if (!manual_band && distance(chosen_count) > TOLERANCE) begin
+            if (state_manual_band || step == CHOOSE) begin
+              if (!state_manual_band) band_code <= chosen_band;
+              if (!state_manual_band && distance(chosen_count) > TOLERANCE) begin
                 state    <= FAIL;
                 cal_fail <= 1'b1;
               end else begin
@@ -293,14 +360,14 @@ module pll_sequencer #(
           // the chosen band and its neighbours towards the target at the new trim
           RECOUNT: begin
             if (step == CHOOSE) begin
-              if (!manual_band && distance(band_count) > TOLERANCE) begin
+              if (!state_manual_band && distance(band_count) > TOLERANCE) begin
                 state    <= FAIL;
                 cal_fail <= 1'b1;
               end else begin
                 state    <= SETTLE;
                 released <= 1'b0;
               end
-            end else if (manual_band) begin
+            end else if (state_manual_band) begin
               step <= CHOOSE;
             end else if (count_done) begin
               if (!neighbour_phase) begin
@@ -351,6 +418,7 @@ module pll_sequencer #(
               if (timer_done && !moved && !drifted && !wide_now) begin
                 state                <= LOCKED;
                 locked               <= 1'b1;
+                lost                 <= 1'b0;
                 wide_seen            <= 1'b0;
                 lock_clear           <= 1'b1;
                 timer                <= LOCK_LOAD;
@@ -371,10 +439,11 @@ module pll_sequencer #(
 
           // The stored difference is kept for as long as lock lasts. A wide phase only lowers the
           // flag until a clean window, because the loop can ride out a transient that a new
-          // search would turn into a long outage.
+          // search would turn into a long outage. amp_low only sets its status flag here.
           LOCKED: begin
             if (drifted) begin
               locked         <= 1'b0;
+              lost           <= 1'b1;
               state          <= SEARCH;
               trim_code      <= trim0_code;
               trial          <= 4'b1000;
@@ -418,8 +487,8 @@ module pll_sequencer #(
       pump_en       <= 1'b0;
       divider_rst_b <= 1'b0;
     end else begin
-      band          <= manual_band ? override_band : band_code;
-      trim          <= manual_trim ? override_trim : trim_code;
+      band          <= state_manual_band ? state_band : band_code;
+      trim          <= state_manual_trim ? state_trim : trim_code;
       en            <= state != OFF;
       start         <= state == START;
       preset        <= !((state == SETTLE && released) || state == LOCKED);
