@@ -85,6 +85,13 @@ def cases():
     specs.append({"name": "reset_mid_search", "kind": "reset_mid_search", "params": design_params(125e6)})
     specs.append({"name": "manual_overrides", "kind": "manual", "params": design_params(125e6),
                   "band": 7, "trim": 14})
+    for stop in (5e-6, 30e-6):
+        specs.append({"name": f"oscillator_stop_{stop * 1e6:.0f}us", "kind": "oscillator_stop",
+                      "params": design_params(125e6), "stop_s": stop})
+    specs.append({"name": "override_mid_search", "kind": "override_mid_search", "params": design_params(125e6),
+                  "band": 8, "trim": 14, "new_band": 3, "new_trim": 30, "write_at_s": 1e-6})
+    specs.append({"name": "amp_low_while_locked", "kind": "amp_low_locked", "params": design_params(125e6),
+                  "high_s": 2e-6})
     for fref in SWEEP:
         specs.append({"name": f"sweep_{fref / 1e6:.2f}mhz", "kind": "lock", "params": design_params(fref)})
     return specs

@@ -272,6 +272,170 @@ async def case_manual(dut, spec):
     return result, loop
 
 
+async def read_word(loop, address, edges=16):
+    """The word at address through the bus, or None when no read came back within edges."""
+    count = len(loop.bus_reads)
+    loop.read(address)
+    for _ in range(edges):
+        await loop.run_edges(2)
+        if len(loop.bus_reads) > count:
+            return loop.bus_reads[count][1]
+    return None
+
+
+def status_bits(word):
+    return {"state": state_name(word & 0xF), "locked": word >> 8 & 1, "cal_fail": word >> 9 & 1,
+            "amp_low": word >> 10 & 1}
+
+
+async def case_oscillator_stop(dut, spec):
+    """The oscillator stands still while LOCKED, as when vreg collapses: START and a new lock, with no enable write."""
+    result = Result()
+    loop = await begin(dut, spec["params"])
+    if not await cold_start(loop, result):
+        return result, loop
+    writes = len(loop.bus_writes)
+    t_stop = loop.model.time + 0.5e-6
+    t_resume = t_stop + spec["stop_s"]
+    loop.stop_oscillator(t_stop, t_resume)
+    lost = await loop.run_for(t_resume - loop.model.time, stop=lambda o: o["locked"] == 0)
+    if not result.check(lost, "locked held with the oscillator stopped"):
+        return result, loop
+    result.figures["lost_after_us"] = round((loop.model.time - t_stop) * 1e6, 2)
+    before = len(loop.state_history)
+    restarted = await loop.run_for(t_resume - loop.model.time, stop=lambda o: state_name(o["state"]) == "START")
+    if result.check(restarted, f"state {state_name(loop.outputs['state'])} at the end of the stop, expected START"):
+        result.figures["start_after_us"] = round((loop.model.time - t_stop) * 1e6, 2)
+    await loop.run_for(t_resume - loop.model.time)
+
+    loop.t_locked = None
+    relocked = await loop.run_for(COLD_START_LIMIT, stop=finished)
+    states = [state_name(code) for _, code in loop.state_history[before:]]
+    result.figures["states"] = "-".join(dict.fromkeys(states))
+    result.check(loop.outputs["cal_fail"] == 0, f"cal_fail after the stop, states {states}")
+    result.check("FAIL" not in states, "FAIL on the way back to lock")
+    if result.check(relocked and loop.outputs["locked"] == 1,
+                    f"no lock {COLD_START_LIMIT * 1e6:.0f} us after the oscillator came back, "
+                    f"state {state_name(loop.outputs['state'])}"):
+        result.figures["relock_after_us"] = round((loop.t_locked - t_resume) * 1e6, 2)
+        await loop.run_for(LOCK_HOLD)
+        band, trim = loop.outputs["band"], loop.outputs["trim"]
+        error = settled_error(loop)
+        result.figures.update(band=band, trim=trim, error_ps=round(error * 1e12, 1))
+        result.check(loop.outputs["locked"] == 1, "locked fell after the new lock")
+        result.check(reaches(loop.params, band, trim), f"band {band} at trim {trim} does not reach the target")
+        result.check(error <= LOCK_ERROR, f"phase error {error * 1e12:.0f} ps after the new lock")
+    result.check(len(loop.bus_writes) == writes, f"bus writes after lock {loop.bus_writes[writes:]}")
+    return result, loop
+
+
+async def search_counts(loop, write_at=None, override=None):
+    """Counts of one band search as the result register gives them, with an override written write_at into SEARCH.
+
+    The result register is read each time the band moves in SEARCH and once SEARCH is left, when the
+    count of the window just ended is already there. Returns the counts, the codes driven in SEARCH
+    and the outputs after the last read.
+    """
+    entered = await loop.run_for(COLD_START_LIMIT, stop=lambda o: state_name(o["state"]) == "SEARCH")
+    if not entered:
+        return None, set(), loop.outputs
+    t_write = loop.model.time + write_at if write_at is not None else None
+    counts = []
+    codes = set()
+    band = loop.outputs["band"]
+    written = False
+    while state_name(loop.outputs["state"]) == "SEARCH":
+        codes.add((loop.outputs["band"], loop.outputs["trim"]))
+        if loop.outputs["band"] != band:
+            band = loop.outputs["band"]
+            counts.append(await read_word(loop, RESULT))
+            continue
+        if t_write is not None and not written and loop.model.time >= t_write:
+            loop.write(OVERRIDE, override)
+            written = True
+        await loop.run_edges(2)
+    counts.append(await read_word(loop, RESULT))
+    return [None if word is None else word >> 16 & 0x3FF for word in counts], codes, dict(loop.outputs)
+
+
+async def case_override_mid_search(dut, spec):
+    """With manual trim, a new trim written to the override inside a count window of SEARCH.
+
+    The counts must be those of the same search with no write, and the new trim must come with the
+    next state.
+    """
+    result = Result()
+    params = spec["params"]
+    first = spec["trim"] << 8 | spec["band"]
+    second = spec["new_trim"] << 8 | spec["new_band"]
+    control = ENABLE | MANUAL_TRIM
+
+    loop = await begin(dut, params, control=control, override=first)
+    expected, _, _ = await search_counts(loop)
+    if not result.check(expected is not None, "SEARCH never reached in the search left alone"):
+        return result, loop
+
+    loop = await begin(dut, params, control=control, override=first)
+    counts, codes, after = await search_counts(loop, spec["write_at_s"], second)
+    result.figures["counts"] = "/".join(str(count) for count in counts or [])
+    result.check(counts == expected, f"counts {counts}, {expected} with no write")
+    trims = {trim for _, trim in codes}
+    result.check(trims == {spec["trim"]}, f"trims {sorted(trims)} driven in SEARCH, expected {spec['trim']} alone")
+    result.check(after["trim"] == spec["new_trim"],
+                 f"trim {after['trim']} in {state_name(after['state'])} after SEARCH, expected {spec['new_trim']}")
+    await cold_start(loop, result)
+    result.check(loop.outputs["trim"] == spec["new_trim"], f"locked at trim {loop.outputs['trim']}")
+    return result, loop
+
+
+async def case_amp_low_locked(dut, spec):
+    """amp_low raised while LOCKED: status flag set and held, lock, state, band and trim kept."""
+    result = Result()
+    loop = await begin(dut, spec["params"])
+    if not await cold_start(loop, result):
+        return result, loop
+    word = await read_word(loop, STATUS)
+    result.check(word is not None and status_bits(word)["amp_low"] == 0,
+                 f"status {word} at lock, the trims' amp_low must leave the flag clear")
+    band, trim = loop.outputs["band"], loop.outputs["trim"]
+
+    def steady(outputs):
+        return (state_name(outputs["state"]) == "LOCKED" and outputs["locked"] == 1 and outputs["cal_fail"] == 0
+                and outputs["band"] == band and outputs["trim"] == trim)
+
+    loop.force_amp_low(1)
+    moved = await loop.run_for(spec["high_s"] / 2, stop=lambda o: not steady(o))
+    high = await read_word(loop, STATUS)
+    moved = moved or await loop.run_for(spec["high_s"] / 2, stop=lambda o: not steady(o))
+    loop.force_amp_low(None)
+    moved = moved or await loop.run_for(1e-6, stop=lambda o: not steady(o))
+    held = await read_word(loop, STATUS)
+    result.check(not moved, f"left lock with amp_low: state {state_name(loop.outputs['state'])}, "
+                 f"locked {loop.outputs['locked']}, band {loop.outputs['band']}, trim {loop.outputs['trim']}")
+    result.check(high is not None and status_bits(high) == {"state": "LOCKED", "locked": 1, "cal_fail": 0, "amp_low": 1},
+                 f"status {status_bits(high) if high is not None else None} with amp_low high")
+    result.check(held is not None and status_bits(held)["amp_low"] == 1, "the flag fell with amp_low")
+    error = settled_error(loop)
+    result.figures["error_ps"] = round(error * 1e12, 1)
+    result.check(error <= LOCK_ERROR, f"phase error {error * 1e12:.0f} ps after amp_low")
+
+    # a write of 1 clears the flag, and a clear of enable clears it too
+    loop.write(STATUS, 1 << 10)
+    cleared = await read_word(loop, STATUS)
+    result.check(cleared is not None and status_bits(cleared)["amp_low"] == 0, "the flag held after a write of 1")
+    loop.force_amp_low(1)
+    await loop.run_for(0.5e-6)
+    again = await read_word(loop, STATUS)
+    result.check(again is not None and status_bits(again)["amp_low"] == 1, "the flag did not set a second time")
+    loop.force_amp_low(None)
+    loop.write(CONTROL, 0)
+    await loop.run_edges(8)
+    off = await read_word(loop, STATUS)
+    result.check(off is not None and status_bits(off) == {"state": "OFF", "locked": 0, "cal_fail": 0, "amp_low": 0},
+                 f"status {status_bits(off) if off is not None else None} after enable was cleared")
+    return result, loop
+
+
 CASES = {
     "lock": case_lock,
     "cold_start": case_cold_start,
@@ -281,4 +445,7 @@ CASES = {
     "railed": case_railed,
     "reset_mid_search": case_reset_mid_search,
     "manual": case_manual,
+    "oscillator_stop": case_oscillator_stop,
+    "override_mid_search": case_override_mid_search,
+    "amp_low_locked": case_amp_low_locked,
 }

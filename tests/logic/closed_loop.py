@@ -56,6 +56,32 @@ def state_name(code):
     return STATES[code] if 0 <= code < len(STATES) else f"invalid {code}"
 
 
+class StoppingLoop(EdgeLoop):
+    """The edge loop with windows in which the oscillator stands still, as when vreg collapses.
+
+    A segment of the model that starts inside a window gains no phase, so the ends of a window fall
+    on the model's next event, at most one reference period late.
+    """
+
+    def __init__(self, *args, **options):
+        super().__init__(*args, **options)
+        self.stops = []
+
+    def stopped_at(self, t):
+        return any(start <= t < end for start, end in self.stops)
+
+    def _frequency_function(self):
+        if self.stopped_at(self.time):
+            return lambda v: 0.0
+        return super()._frequency_function()
+
+    def _offset_integral(self, t_start, dt):
+        return 0.0 if self.stopped_at(t_start) else super()._offset_integral(t_start, dt)
+
+    def _offset_at(self, t):
+        return 0.0 if self.stopped_at(t) else super()._offset_at(t)
+
+
 class ClosedLoop:
     """The logic in the simulator and the edge-by-edge loop model, advanced edge by edge together.
 
@@ -84,6 +110,9 @@ class ClosedLoop:
         self.bus_queue = []
         self.bus_active = None
         self.bus_reads = []
+        self.bus_writes = []
+        self.amp_forced = None
+        self.resume_pending = []
         self.edges_seen = 0
         self.t_enable = None
         self.t_release = None
@@ -160,12 +189,14 @@ class ClosedLoop:
         # the reset clears the read register, which then holds the status word of OFF
         self.sampled_address = self.bus_address
         await Timer(1, unit="ns")
-        self.model = EdgeLoop(self.params, band=8, trim=31, t0=get_sim_time("ps") * PS)
+        self.model = StoppingLoop(self.params, band=8, trim=31, t0=get_sim_time("ps") * PS)
         # start-up waveforms run from the enable write
         if self.f_offset is not None:
             self.model.f_offset = Delayed(self.f_offset, math.inf)
         self.model.preset = True
         self.model.pump_enable = False
+        self.amp_forced = None
+        self.resume_pending = []
         self.window_set = False
         self.clearing = False
         self.clear_end = -math.inf
@@ -186,8 +217,24 @@ class ClosedLoop:
         model.preset = bool(outputs["preset"])
         model.pump_enable = bool(outputs["pump_en"]) and not self.pump_forced_off
         if changed:
-            low = self.params.vco.amp_low(outputs["band"], outputs["trim"])
-            self._push(ps(t + self.comparator_delay), "amp_low", int(low))
+            self._push(ps(t + self.comparator_delay), "amp_low", self._amp_low(t))
+
+    def _amp_low(self, t):
+        if self.amp_forced is not None:
+            return int(self.amp_forced)
+        model = self.model
+        return int(self.params.vco.amp_low(model.band, model.trim) or model.stopped_at(t))
+
+    def stop_oscillator(self, t_start, t_end):
+        """No oscillator phase from t_start to t_end, and amp_low high meanwhile."""
+        self.model.stops.append((t_start, t_end))
+        self._push(max(ps(t_start + self.comparator_delay), get_sim_time("ps")), "amp_low", 1)
+        self.resume_pending.append(t_end)
+
+    def force_amp_low(self, value):
+        """Hold the comparator's output at value from the next events on, or follow the table again for None."""
+        self.amp_forced = value
+        self.drive("amp_low", self._amp_low(self.model.time))
 
     def drive(self, name, value):
         """Set an input with the next events, after the clock edge that was read last."""
@@ -214,6 +261,7 @@ class ClosedLoop:
             dut.bus_address.value = address
             self.bus_address = address
             if kind == "write":
+                self.bus_writes.append((get_sim_time("ps") * PS, address, data))
                 dut.bus_write_data.value = data
                 dut.bus_write_enable.value = 1
                 if address == CONTROL and data & ENABLE and self.t_enable is None:
@@ -250,6 +298,10 @@ class ClosedLoop:
             if divider_running:
                 self._push(ps(t_fb), "fb", 1)
                 self._push(ps(t_fb) + half, "fb", 0)
+        for t_end in [t for t in self.resume_pending if t <= t_ref]:
+            self.resume_pending.remove(t_end)
+            self._push(max(ps(t_end + self.comparator_delay), get_sim_time("ps")), "amp_low",
+                       self._amp_low(t_end))
         self._phase_window()
         self.clk ^= 1
         t_clock = ps(t_ref)
