@@ -51,18 +51,28 @@ All outputs are registered. Counts are taken over 128 logic cycles (256 referenc
 | State | Code | Outputs | Action | Exit |
 |---|---|---|---|---|
 | OFF | 0 | en, start, pump_en, rst_b low, preset high, band 8, trim 31 | none | enable set |
-| START | 1 | en, start, pump_en, rst_b, preset high | wait 192 cycles | TRIM0 |
+| START | 1 | en, start, pump_en, rst_b, preset high, band 8, trim 31 | wait 192 cycles; after a restart the 192 cycles count from the first feedback edge back | TRIM0 |
 | TRIM0 | 2 | band 8 | trim down one code a step from 31 until amp_low, then back off one code; code 0 is kept when amp_low never comes | SEARCH, or FAIL when amp_low is set at 31 |
 | SEARCH | 3 | preset high, trim at the TRIM0 code | binary search of the band on the sign of (count − 256); a count of 256 or more keeps the bit; then the nearer to 256 of the last band kept and the last band rejected, with band 0 counted when no trial was kept | TRIM, or FAIL when the chosen count is more than 2 off |
 | TRIM | 4 | chosen band | trim down from the TRIM0 code plus 4 (at most 31) as in TRIM0 | RECOUNT, or FAIL when amp_low is set at the first code |
 | RECOUNT | 5 | preset high | count the band at the new trim, then its neighbour towards the target; while the neighbour is nearer to 256 it is kept and the next one in the same direction is counted | SETTLE, or FAIL when the kept count is more than 2 off |
 | SETTLE | 6 | preset falls after a feedback edge | windows of 256 cycles (512 reference cycles) on the difference of the reference and feedback counts, each opened by lock_clear; a wide phase opens the next window at once | LOCKED when the difference stays within 1 of its value at the window start and no wide phase is seen; FAIL when no window has passed within 2048 cycles of release |
-| LOCKED | 7 | locked high while the phase is narrow, preset low | the difference at lock is stored and compared every cycle, with no restart; windows of 256 cycles go on, each opened by lock_clear | SEARCH, with locked low, once the difference has moved by 2 |
+| LOCKED | 7 | locked high while the phase is narrow, preset low | the difference at lock is stored and compared every cycle, with no restart; windows of 256 cycles go on, each opened by lock_clear; amp_low sets the amp_low status bit and does nothing else | SEARCH, with locked low, once the difference has moved by 2 |
 | FAIL | 8 | cal_fail high, preset high | none | OFF when enable is cleared |
 
 In LOCKED a wide phase lowers locked at once, and locked rises again at the end of the first window without one. The state stays LOCKED meanwhile, and only the count rule starts a new search. A phase excursion that the loop rides out (a reference or supply transient) is then reported as a loss of lock without costing the 20 µs of a new calibration, while a loop that slips cycles is searched again as before.
 
-Clearing enable takes every state to OFF and clears locked and cal_fail. The recount walks on past one neighbour because trim can move the band by up to two steps. With the manual band bit set, SEARCH and RECOUNT pass through at once and the override band is driven. With the manual trim bit set, TRIM0 and TRIM pass through and the override trim is driven.
+Clearing enable takes every state to OFF and clears locked, cal_fail and the amp_low status bit. The recount walks on past one neighbour because trim can move the band by up to two steps.
+
+### Restart after a supply event
+
+When vreg collapses the oscillator stops, the feedback count stands still and the count rule clears locked within a cycle or two. A new search would only count zero and end in FAIL, so the sequencer restarts instead. From a loss of lock until LOCKED is reached again, 8 cycles with no feedback edge take any state other than START and FAIL to START, with band 8 and trim 31. A loss of lock by a dead oscillator therefore shows SEARCH for about 8 cycles and then START.
+
+START holds for as long as the feedback stays dead, with start high, and its 192 cycles count from the first feedback edge back. The regulator, the bias and the whole calibration then run again as at a cold start, with no write of enable, however long the supply was away. Meanwhile the status register reads START with locked low and cal_fail low. A cold start is not affected, because only a loss of lock arms the restart.
+
+### Manual band and trim
+
+With the manual band bit set, SEARCH and RECOUNT pass through at once and the override band is driven. With the manual trim bit set, TRIM0 and TRIM pass through and the override trim is driven. Each state takes the two manual bits and the override register in its first cycle and holds them until it is left, so a write never moves band or trim inside a count window. A write lands at the next change of state. In LOCKED or FAIL that is the next loss of lock or a clear and set of enable.
 
 ## Phase window
 
@@ -91,10 +101,12 @@ The bench `benches/lock_window.sp` drives up and dn through kit inverters with t
 |---|---|---|---|---|
 | 0 | control | 0 enable, 1 ldo_bypass, 2 manual band, 3 manual trim | read, write | 0 |
 | 1 | override | 3:0 band, 12:8 trim | read, write | band 8, trim 31 |
-| 2 | status | 3:0 state code, 8 locked, 9 cal_fail | read | 0 |
+| 2 | status | 3:0 state code, 8 locked, 9 cal_fail, 10 amp_low | read; a write of 1 to bit 10 clears amp_low | 0 |
 | 3 | result | 3:0 band, 12:8 trim, 25:16 last count | read | band 8, trim 31, count 0 |
 
 Unused bits read as 0. A write lands on the rising edge of `clk` with `bus_write_enable` high, and a read returns the addressed word one cycle later.
+
+The amp_low bit is set when the synchronised comparator output is high in LOCKED. It changes nothing else, so the state, locked, band and trim stay as they were. The bit holds until a 1 is written to bit 10 of the status register or enable is cleared, and a read in the cycle after that write already returns 0. If amp_low is still high, the bit is set again on the next edge. TRIM0 and TRIM use amp_low for the trim and never set the bit. The synchroniser samples at 62.5 MHz, so a comparator pulse shorter than 16 ns can be missed.
 
 ## Checks
 
@@ -106,7 +118,7 @@ yosys -q -e '.*' -s rtl/check.ys
 
 The reset test, `tests/logic/reset_tb.sv`, asserts `reset_n` in Icarus and reads every output with reset asserted before any clock, with reset asserted and the clock running, and eight cycles after release. It prints `unknown_outputs`, the number of outputs with any x or z bit.
 
-The bench `python3 -m model.logic_bench` runs the reset test and then the cases below in Icarus under cocotb, with the edge-by-edge loop model closed around the logic at its design values (`design_params`). Reference edges of the model toggle `clk`, the model's feedback edges drive `fb` at their times rounded to 1 ps, `amp_low` follows the oscillator table 136 ns after each change of band or trim, and band, trim, preset and pump_en go back into the model at each rising edge. The lock_window cell is modelled from the model's paired phase errors: `phase_wide` is set once any feedback edge lies more than 1 ns from its reference edge since the last clear, and is cleared while `lock_clear` is high at a rising edge. The cases run in two simulators at once. A lock case passes when locked rises, the band's range over 0.5 to 1.3 V at the final trim contains 32·fref, and the last 20 phase errors are within 100 ps.
+The bench `python3 -m model.logic_bench` runs the reset test and then the cases below in Icarus under cocotb, with the edge-by-edge loop model closed around the logic at its design values (`design_params`). Reference edges of the model toggle `clk`, the model's feedback edges drive `fb` at their times rounded to 1 ps, `amp_low` follows the oscillator table 136 ns after each change of band or trim, and band, trim, preset and pump_en go back into the model at each rising edge. A case can stop the model's oscillator, which then gains no phase and gives no feedback edge, with amp_low high from 136 ns after the stop to 136 ns after its end. A case can also force amp_low at once. The lock_window cell is modelled from the model's paired phase errors: `phase_wide` is set once any feedback edge lies more than 1 ns from its reference edge since the last clear, and is cleared while `lock_clear` is high at a rising edge. The cases run in two simulators at once. A lock case passes when locked rises, the band's range over 0.5 to 1.3 V at the final trim contains 32·fref, and the last 20 phase errors are within 100 ps.
 
 | Case | Condition | Pass |
 |---|---|---|
@@ -121,20 +133,30 @@ The bench `python3 -m model.logic_bench` runs the reset test and then the cases 
 | amp_low_at_top | trip at 10 V | cal_fail after TRIM0 |
 | reset_mid_search | reset_n asserted 3 µs into SEARCH | every output at its reset value, control cleared, lock after a new enable |
 | manual_overrides | band 7, trim 14 and ldo_bypass through the bus | those codes driven, lock, override, status and result read back, then a calibrated lock on another band |
+| oscillator_stop_5us, oscillator_stop_30us | oscillator stopped for 5 or 30 µs, 0.5 µs after lock, and no bus write | locked falls, START before the oscillator comes back, no FAIL and no cal_fail, lock again on a band that reaches the target |
+| override_mid_search | manual trim with trim 14, then trim 30 written to the override 1 µs into SEARCH, inside its first count | the counts read from the result register equal those of the same search with no write, trim 14 alone is driven in SEARCH, trim 30 from the next state on, and lock |
+| amp_low_while_locked | amp_low forced high for 2 µs in LOCKED | state LOCKED, locked, band and trim kept and the phase error within 100 ps; status bit 10 clear at lock, set while amp_low is high and after it falls, cleared by a write of 1, set again by amp_low, and cleared with enable |
 
 The disturbance and railed cases hold each band's tuning curve flat outside the table's 0.3 to 1.5 V, because the design table extrapolates linearly and the design pump has no compliance limit, so the model loop would otherwise follow any offset (`doc/notes/logic-railed-loop-in-model.md`).
 
-The bench prints one line a case, then `failures`, `cases` and `unknown_outputs`. A simulation that does not run, or a case that leaves no result, is a failure and the command exits non-zero. The whole bench takes about 50 s of CPU, 28 s on two processes.
+The bench prints one line a case, then `failures`, `cases` and `unknown_outputs`. A simulation that does not run, or a case that leaves no result, is a failure and the command exits non-zero. The whole bench takes about 80 s of CPU on two processes.
 
-The logic fault, `tests/faults/lock_window_restart.patch`, makes LOCKED take its stored difference again every window. The railed loop then drifts by only 0.5 a window and stays in LOCKED, so `railed_beyond_band` fails. The phase window lowers the flag 0.8 µs after the ramp either way, which is why the case waits for SEARCH.
+The logic fault, `tests/faults/lock_window_restart.patch`, makes LOCKED take its stored difference again every window. The railed loop then drifts by only 0.5 a window and stays in LOCKED, so `railed_beyond_band` fails. The phase window lowers the flag 0.8 µs after the ramp either way, which is why the case waits for SEARCH. We applied the patch with `patch -p1` to a copy of the tree at the RTL of commit 1462d0e and ran `signoff sim signoff/pll.toml logic` there: railed_beyond_band failed (state LOCKED 40 µs after the ramp), `railed_failures = 1`, and the other 40 cases passed (85.0 s of CPU).
 
-Results of one run of the whole bench on the model (`python3 -m model.logic_bench`, 49 s of CPU): 37 cases, no failure, no unknown output. Lock times run from 25.3 to 30.9 µs (trim_shift_two_steps and amp_low_never are the longest, lock_128mhz and sweep_128.00mhz the shortest), against 25.3 to 30.8 µs before the phase window. With the pump disabled lock is never reported and cal_fail comes 2048 cycles after release. In the railed case locked falls 0.8 µs after the ramp and SEARCH follows 15.8 µs after it.
+Results of one run of the whole bench on the RTL of commit 1462d0e (`signoff sim signoff/pll.toml logic --out build/runs/logic`, 78.9 s of CPU and 104 s of wall time beside a flow run): 41 cases, no failure, no unknown output. Lock times run from 25.3 to 30.9 µs (trim_shift_two_steps and amp_low_never are the longest, lock_128mhz and sweep_128.00mhz the shortest), as on the RTL before the restart. With the pump disabled lock is never reported and cal_fail comes 2048 cycles after release. In the railed case locked falls 0.8 µs after the ramp and SEARCH follows 15.8 µs after it.
+
+In both oscillator stops locked falls 0.08 µs after the stop, START comes 0.21 µs after it, and lock returns 26.0 µs after the oscillator does, on band 8 and trim 11 as at the cold start. In override_mid_search the four counts of the search are 255, 268, 262 and 258 with and without the write, and the loop locks on band 6 at trim 30 in 23.5 µs. The four new cases on the RTL before the restart (commit d15059d, `python3 -m model.logic_bench --cases` in a copy of the tree with the new bench, 9.4 s of CPU) all failed: both stops ended in FAIL after SEARCH with cal_fail set, the write moved the counts to 252, 262, 256 and 253 with trims 14 and 30 driven in SEARCH, and the status register had no amp_low bit.
+
+manual_overrides locks in 28.2 µs, against 25.9 µs before. In the one cycle of OFF between its two starts the outputs now hold the override codes taken in LOCKED, so the model's divider phase and then the first count of RECOUNT differ, and RECOUNT counts one more neighbour.
 
 ## Known limits
 
 - The threshold spreads from 0.69 ns at ff to 1.52 ns at ss (schematic). The harness models it as 1 ns at every corner.
 - A loop that holds a static phase error above the threshold without drifting in count (a pump far out of balance, for example) stays in LOCKED with locked low and raises no cal_fail.
 - The transistor loop decks do not drive lock_clear yet, so the cell's latch is not exercised in the closed transistor loop.
+- A supply that never comes back leaves the logic in START with start high, locked low and no cal_fail. The host sees it only from the state code.
+- A supply event during a cold start, before the first lock, still ends in FAIL and needs a clear and set of enable. So can a supply event after a loss of lock that corrupts the counts of the new search without stopping the feedback for 8 cycles.
+- The restart keeps rst_b high, so a divider that came back stuck would hold START for good. The restart is simulated on the loop model only, with an oscillator that stops and starts at once, and not with the regulator, bias and divider on transistors.
 
 ## Cold start
 
