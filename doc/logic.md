@@ -57,7 +57,7 @@ All outputs are registered. Counts are taken over 128 logic cycles (256 referenc
 | TRIM | 4 | chosen band | trim down from the TRIM0 code plus 4 (at most 31) as in TRIM0 | RECOUNT, or FAIL when amp_low is set at the first code |
 | RECOUNT | 5 | preset high | count the band at the new trim, then its neighbour towards the target; while the neighbour is nearer to 256 it is kept and the next one in the same direction is counted | SETTLE, or FAIL when the kept count is more than 2 off |
 | SETTLE | 6 | preset falls after a feedback edge | windows of 256 cycles (512 reference cycles) on the difference of the reference and feedback counts, each opened by lock_clear; a wide phase opens the next window at once | LOCKED when the difference stays within 1 of its value at the window start and no wide phase is seen; FAIL when no window has passed within 2048 cycles of release |
-| LOCKED | 7 | locked high while the phase is narrow, preset low | the difference at lock is stored and compared every cycle, with no restart; windows of 256 cycles go on, each opened by lock_clear; amp_low sets the amp_low status bit and does nothing else | SEARCH, with locked low, once the difference has moved by 2 |
+| LOCKED | 7 | locked high while the phase is narrow, preset low | the difference at lock is stored and compared every cycle, with no restart; windows of 256 cycles go on, each opened by lock_clear; amp_low sets the amp_low status bit and does nothing else | SEARCH, with locked low, once the difference has moved by 2, and START 8 cycles later when the feedback is dead |
 | FAIL | 8 | cal_fail high, preset high | none | OFF when enable is cleared |
 
 In LOCKED a wide phase lowers locked at once, and locked rises again at the end of the first window without one. The state stays LOCKED meanwhile, and only the count rule starts a new search. A phase excursion that the loop rides out (a reference or supply transient) is then reported as a loss of lock without costing the 20 µs of a new calibration, while a loop that slips cycles is searched again as before.
@@ -68,7 +68,7 @@ Clearing enable takes every state to OFF and clears locked, cal_fail and the amp
 
 When vreg collapses the oscillator stops, the feedback count stands still and the count rule clears locked within a cycle or two. A new search would only count zero and end in FAIL, so the sequencer restarts instead. From a loss of lock until LOCKED is reached again, 8 cycles with no feedback edge take any state other than START and FAIL to START, with band 8 and trim 31. A loss of lock by a dead oscillator therefore shows SEARCH for about 8 cycles and then START.
 
-START holds for as long as the feedback stays dead, with start high, and its 192 cycles count from the first feedback edge back. The regulator, the bias and the whole calibration then run again as at a cold start, with no write of enable, however long the supply was away. Meanwhile the status register reads START with locked low and cal_fail low. A cold start is not affected, because only a loss of lock arms the restart.
+START holds for as long as the feedback stays dead, with start high, and its 192 cycles count from the first feedback edge back. The regulator, the bias and the whole calibration then run again as at a cold start, with no write of enable. The hold has no time limit, and the bench covers stops of 5 and 30 µs. Meanwhile the status register reads START with locked low and cal_fail low. A cold start is not affected, because only a loss of lock arms the restart.
 
 ### Manual band and trim
 
