@@ -575,8 +575,9 @@ def pin_table(pll_spice, logic_sv, logic_md):
 
 REGISTER_MEANINGS = {
     "control": "enable starts the calibration from OFF, and clearing it returns to OFF; the other bits select the modes",
-    "override": "band and trim driven while manual band or manual trim is set",
-    "status": "state of the sequencer (codes in the start-up table), lock flag and calibration failure",
+    "override": "band and trim driven while manual band or manual trim is set, taken when each state is entered",
+    "status": "state of the sequencer (codes in the start-up table), lock flag, calibration failure, and amp_low "
+              "seen while locked (cleared by writing 1)",
     "result": "band and trim in use, and the last feedback count, which is 256 on target",
 }
 

@@ -12,6 +12,7 @@ from model import measure, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 N_DIV = 32
+NOMINAL_FREF = 125e6
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The oscillator decks leave out the phase detector, pump and CMOS dividers, which cost two thirds
@@ -933,7 +934,10 @@ def main(argv=None):
         return importlib.import_module("model.bench").main(rest)
     if rest:
         parser.error(f"unrecognized arguments: {' '.join(rest)}")
-    run(args.kind, args.whole or os.environ.get("LOOP_WHOLE", "") == "1")
+    # The typical run (tt at the nominal reference), which the lock_typical and power rows read,
+    # is the whole transistor loop; the reference's ends keep the two-run method for CPU time.
+    typical = os.environ.get("SIGNOFF_CORNER") == "tt" and float(os.environ.get("SIGNOFF_FREF", 0)) == NOMINAL_FREF
+    run(args.kind, args.whole or os.environ.get("LOOP_WHOLE", "") == "1" or (args.kind == "loop" and typical))
 
 
 if __name__ == "__main__":

@@ -112,7 +112,7 @@ Its bench `flow` in `signoff/pll.toml` gave, in the CI run below:
 
 The SPEF is the flow's single extraction, so neither corner is timed at its own RC extreme. Magic's
 DRC and LVS are not run on the routed logic; the router's DRC count and the antenna check stand in.
-The routed netlist runs the logic bench's 37 cases and its reset test again with the kit's
+The routed netlist runs the logic bench's 41 cases and its reset test again with the kit's
 functional cell models (`make logic-gates`, outside CI): all pass, with no unknown output
 (`doc/notes/logic-gate-level.md`).
 

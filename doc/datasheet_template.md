@@ -19,13 +19,15 @@ The logic's `clk` must be the reference divided by 2, made by one flip-flop besi
 
 After reset every output of the logic is at its OFF value: en, start, pump_en and rst_b low, preset high, band 8 and trim 31. Writing 1 to enable starts the sequence below. It ends in LOCKED with `locked` high, or in FAIL with `cal_fail` high. Clearing enable takes every state back to OFF and clears both flags.
 
-In LOCKED the logic compares the count difference of reference and feedback every cycle and watches the phase window. A wide phase lowers `locked` at once, and it rises again at the end of the first window without one. A count that moves by 2 starts a new band search.
+In LOCKED the logic compares the count difference of reference and feedback every cycle and watches the phase window. A wide phase lowers `locked` at once, and it rises again at the end of the first window without one. A count that moves by 2 starts a new band search. If the feedback stops for 8 cycles once lock is lost (a supply event), the sequence starts again from START with no write to enable, and START waits for the feedback to return. amp_low while locked sets a status bit and leaves the state LOCKED.
 
 Three bits of the control register change the normal mode:
 
 - ldo_bypass turns on a PMOS switch of about 8 ohm from vdd18 to vreg, so the VCO and the CML divider run from the rail. The loop is measured in this mode (row lock_bypassed), and the core's device voltages stay within the thin-oxide limit (row bypass_stress).
 - manual band makes SEARCH and RECOUNT pass at once and drives the band of the override register.
 - manual trim makes TRIM0 and TRIM pass at once and drives the trim of the override register.
+
+The mode bits and the override register are taken when a state is entered, so a write never changes band or trim inside a count window.
 
 ## Registers
 
