@@ -44,6 +44,12 @@ xdetector vco_p vco_n vpeak vthresh vbg vreg vdd18 0 peak_detector
 xcomparator vpeak vthresh amp_low vdd18 0 amp_comparator
 .include $ROOT/benches/retimer_load.spice
 
+* OPERATING POINT
+* The first Newton iterate can lift the varactor bias nets far enough for the kit varactor's
+* cosh to overflow (bias_high near 110 V at ff, -40 C, 1.89 V and high passives), so the op
+* starts them near their settled values. The settled op is the same with or without them.
+.nodeset v(bias_high)=1.5 v(bias_bank)=1.15 v(bias_low)=0.75 v(dac_gate)=0.65 v(iref_string)=1.5
+
 * WIRE LOADS
 cw_vco_p vco_p 0 6f      $ wire, tank to divider, buffer and detector
 cw_vco_n vco_n 0 6f      $ wire
