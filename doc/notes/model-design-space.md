@@ -43,7 +43,7 @@ Model from `python3 -m model.design_space` (kit runs of 25 CPU-s) beside `signof
 | lock_band | 9 | 9 | |
 | trim_table | 10 | 9 | |
 
-Every figure but the band overlap agrees within 5%. The overlap is least from band 7 to 8, where the top bank bit replaces the three below it, and it is the sum of band 7's reach below 0.9 V and band 8's reach above, less the step, over the step. The method puts that step 2.6% high (43.8 against 42.7 MHz) and band 8's reach above 0.9 V 2.5% low (42.1 against 43.2 MHz), and the quotient turns these into -6.5%. The bench's trim code is 9 against our 10; at code 9 the overlap is 94.8% (-5.9%) and the oscillator gains agree within 3.3%. tests/test_design_space.py holds the agreement with this run's figures and marks the overlap as an expected failure.
+Every figure but the band overlap agrees within 5%. The overlap is least from band 7 to 8, where the top bank bit replaces the three below it, and it is the sum of band 7's reach below 0.9 V and band 8's reach above, less the step, over the step. The method puts that step 2.6% high (43.8 against 42.7 MHz) and band 8's reach above 0.9 V 2.5% low (42.1 against 43.2 MHz), and the quotient turns these into -6.5%. The bench's trim code is 9 against our 10; at code 9 the overlap is 94.8% (-5.9%) and the oscillator gains agree within 3.3%. The overlap and the gain ratio also move by a few percent for 10 mV at the varactor gates. With the gate biases of the vco run's operating point (bias_high 1.468, bias_low 0.738 and bias_bank 1.152 V, where the script takes 1.48, 0.74 and 1.16 V) the overlap comes to -4.3% and the gain ratio to -6.2%, so we keep the design values and do not read the biases from the bench. tests/test_design_space.py holds the agreement with this run's figures and marks the overlap as an expected failure.
 
 ## Sized core
 
