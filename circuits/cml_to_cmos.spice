@@ -9,10 +9,10 @@ xcn in_n an sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * the crossing of the CML pair and not the trip point of the process corner.
 xrfp bp ap vss sky130_fd_pr__res_high_po w=0.35 l=40   $ 37 k, tau about 2 ns
 xrfn bn an vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmp1 bp ap vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gain 5 at the trip point
-xmn1 bp ap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp2 bn an vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2 bn an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 bp ap vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, overdrive at ss, -40 C and 1.71 V
+xmn1 bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 bn an vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SECOND STAGE WITH CROSS-COUPLED KEEPERS
 xmp3 cp bp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

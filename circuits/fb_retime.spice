@@ -11,7 +11,9 @@ xff2 q1 q2 c1g vdd18 vss fb_retime_dff
 * CLOCK ON VREG
 * Every pull-up on the capture edge of the vreg flop (xmp8, xmp20 and xmp2 of the flop) is
 * pfet_01v8_lvt. A regular PMOS has little overdrive at 1.35 V, so its delay moves about twice
-* as much per mV of vreg.
+* as much per mV of vreg. The pull-ups on the opening edge (xmp19, xmp1 of the flop) are lvt too.
+* At ss and -40 C a regular PMOS on vreg is near threshold, and the master then opened for too
+* short a time to settle.
 xcp ck_p ap sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 50 fF against 12 fF of gate and Miller
 xcn ck_n an sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrfp bp ap vss sky130_fd_pr__res_high_po w=0.35 l=40   $ 37 k self-bias
@@ -36,7 +38,7 @@ xmn9 dummy cn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 p
 * THIRD STAGE ON VREG
 xmp10 d3 q2 vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ gate-only input from vdd18
 xmn10 d3 q2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmp19 ck4 ck3 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ two stages move the sampling edge later
+xmp19 ck4 ck3 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ two stages move the sampling edge later
 xmn19 ck4 ck3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp20 ck5 ck4 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn20 ck5 ck4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -106,13 +108,15 @@ xmn10 sf2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 .subckt fb_retime_dff_low d q ck vdd vss
 
 * CLOCK BUFFER
-xmp1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn1 ckb ck vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 ckd ckb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2 ckd ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MASTER, OPEN WHILE THE CLOCK IS LOW
-xmp3 d ckd m1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* The master is open for only 170 to 240 ps. The lvt pass device brings m1 to vreg in that time
+* at ss and -40 C, where a regular PMOS left m1 near 1.0 V at the capture edge.
+xmp3 d ckd m1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmn3 d ckb m1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmp4 m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmn4 m2 m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -124,7 +128,7 @@ xmn6 mf2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * SLAVE, OPEN WHILE THE CLOCK IS HIGH
 xmp7 m2 ckb s1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmn7 m2 ckd s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmp8 q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp8 q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ regular, an lvt q edge upsets the vdd18 balance of fb
 xmn8 q s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp9 sf1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp10 s1 ckd sf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
