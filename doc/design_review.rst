@@ -272,3 +272,52 @@ loop. The cases were worked on the schematics with ngspice.
      - Low
      - The loop and model benches and the plots read the core's source from the simulated netlist.
      - The loop bench's printed run names and the plot titles.
+
+Review of the whole loop on the drawn core
+------------------------------------------
+
+Read from the netlists, decks, model and logic once the extracted core was in the loop, with
+scratch runs at tt on the extracted core for R12. Each case has its row, test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The loop and model decks shunted every node with 1 Tohm. The kit's varactors are
+       charge-defined and each has an internal node that the shunt loads, so the oscillator ran
+       8.6 to 10.6 MHz fast and 68 mV smaller than in its calibration, and ``make loop`` started
+       with a frequency step and missed lock at tt.
+     - High
+     - No shunt. The loop's transistor deck takes nodesets for every shared node from the
+       calibration deck's operating point at the chosen band, trim and lock voltage, and holds
+       vctrl through 1 kohm for the first nanosecond in place of an ``.ic``, which stopped the
+       operating point at ff. The model bench's decks lost the shunt too.
+     - Row ``osc_calibration_offset`` (within 1 MHz at every corner, both ends of the reference);
+       ``make loop`` on the whole transistor loop, which is also the typical run of CI;
+       ``make loop-corners`` (``doc/notes/loop-corners.md``).
+   * - R15
+     - With vreg collapsed while locked the logic counted zero in SEARCH and ended in FAIL until
+       enable was toggled. amp_low was not watched in LOCKED, and an override written during
+       SEARCH or RECOUNT changed band or trim inside a count window.
+     - High
+     - Once lock is lost, 8 cycles with no feedback edge send the sequencer to START, which waits
+       for the feedback to return. The mode bits and overrides are taken when a state is entered.
+       amp_low while locked sets a status bit.
+     - Logic bench cases ``oscillator_stop_5us``, ``oscillator_stop_30us``,
+       ``override_mid_search`` and ``amp_low_while_locked``; ``make logic-gates``.
+   * - R16
+     - The design-space method had no term for the drawn core's wiring and loads, so it predicted
+       the range 10 to 22% high and drew the sized core outside its own valid region.
+     - Medium
+     - The extracted core's wiring and the loads' input capacitance enter as the fixed
+       capacitance, with the coil's and bias resistors' loss and the pair's capacitance in
+       oscillation.
+     - ``tests/test_design_space.py``: every predicted figure within 5% of the vco and amplitude
+       benches at tt but the band overlap (-6.45%), which stays open in ``signoff/pending`` with
+       ``doc/attempts/design_space_overlap-*.md``.
