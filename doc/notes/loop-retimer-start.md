@@ -19,8 +19,10 @@ and the master's arbitrary state reaches the output on the first clock edge.
 
 ## Fix
 
-The transistor deck of the loop benches shunts every node with 1 Tohm (`rshunt`, as the model
-bench's decks do) and starts the varactor bias nets near their settled values with `.nodeset`.
+The transistor deck of the loop benches starts every node it shares with the calibration deck
+from that deck's operating point with `.nodeset`, and holds vctrl through a switch for its first
+nanosecond (`loop-node-shunt.md`). A 1 Tohm shunt on every node did the same job at first, but it
+loaded the varactors' inner nodes and moved the oscillator about 9 MHz from its calibration.
 It starts each retimer flop whole (master, slave and output) in the state that the divider's
 reset clocks into it: the two flops on vdd18 high and the one on vreg low. The first feedback
 edge then comes after the reset. The open run still stops on a feedback edge inside the reset.
