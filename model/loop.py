@@ -13,6 +13,7 @@ from model import measure, raw
 ROOT = Path(__file__).resolve().parent.parent
 N_DIV = 32
 NOMINAL_FREF = 125e6
+PUMP_PREFIX = "xpll.xpump."
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The oscillator decks leave out the phase detector, pump and CMOS dividers, which cost two thirds
@@ -367,6 +368,7 @@ def calibrate(corner, names, vreg_bypass):
     except ValueError as error:
         raise SystemExit(f"loop: band {band} at trim {trim} cannot lock, {error}")
     corner.operating_point = oscillator.operating_point(band, trim, v_lock)
+    corner.operating_point.update(pump_operating_point(corner, v_lock))
     print(f"trim0 = {trim0}")
     print(f"band = {band}")
     print(f"trim = {trim}")
@@ -378,6 +380,29 @@ def calibrate(corner, names, vreg_bypass):
     print(f"calibration: {oscillator.runs} oscillator decks, {len(oscillator.known)} points, "
           f"cpu_s {oscillator.cpu:.1f}")
     return band, trim, curve, v_lock
+
+
+def pump_operating_point(corner, vctrl):
+    """Node voltages of the idle pump with vctrl at its lock voltage, named as inside the loop.
+
+    The calibration deck has no pump, and without a start for the pump's own nodes the loop
+    deck's operating point fails at ff.
+    """
+    deck = corner.dir / "pump_point.sp"
+    deck.write_text("\n".join([
+        preamble(corner, "* idle pump at the lock voltage", ""),
+        "vsupply vdd18 0 dc {vdd}",
+        "xbandgap vbg vdd18 vdd18 0 bandgap",
+        f"vhold hold 0 dc {vctrl:.5f}",
+        "rhold hold vctrl 1k",
+        "xfilter vctrl 0 loop_filter",
+        "xpump 0 vdd18 0 vdd18 vctrl vbg 0 vdd18 vdd18 0 charge_pump",
+        ".control", "set filetype=binary", "op", "write pump_point.raw all", ".endc", ".end",
+    ]) + "\n")
+    run_ngspice(deck, corner.dir / "pump_point.log", 0.0)
+    plot, = raw.read_plots(corner.dir / "pump_point.raw")
+    return {f"xpll.{name[2:-1]}": float(value[0]) for name, value in plot.items()
+            if name.startswith("v(xpump.") and "#" not in name}
 
 
 def oscillator_frequency(data, t_from, t_to=np.inf):
@@ -395,11 +420,17 @@ def operating_point_nodeset(corner, per_line=8):
     Without them the extracted core's varactors stop gmin and source stepping at ff, and the
     transient starts with vreg near 0.9 V and the oscillator dead.
     """
-    nodes = sorted(corner.operating_point)
-    if not nodes:
+    point = corner.operating_point
+    if not point:
         raise SystemExit("loop: the calibration deck gave no operating point to start the loop from")
-    return [".nodeset " + " ".join(f"v({node})={corner.operating_point[node]:.5f}" for node in nodes[i:i + per_line])
-            for i in range(0, len(nodes), per_line)]
+    lines = []
+    # The pump's nodes are held at its own operating point while the loop's is solved, because a
+    # nodeset alone still left gmin and source stepping to fail at ff.
+    for card, nodes in ((".ic", sorted(n for n in point if n.startswith(PUMP_PREFIX))),
+                        (".nodeset", sorted(n for n in point if not n.startswith(PUMP_PREFIX)))):
+        lines += [card + " " + " ".join(f"v({node})={point[node]:.5f}" for node in nodes[i:i + per_line])
+                  for i in range(0, len(nodes), per_line)]
+    return lines
 
 
 def transistor_deck(corner, band, trim, vctrl, ref_first, t_stop, vreg_bypass, path):
