@@ -17,6 +17,8 @@ xinv_st_n start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 * bandgap noise at 100 kHz. Start shorts all four segments, with the joints filt_a and filt_c.
 * Each joint holds the poly capacitance of a whole segment. Left open, the joints still lagged
 * vref by 27 mV at ss when start fell, so they held vbg low and pulled vref down afterwards.
+* The PMOS halves sit in a well on filt_mid, because a well on vdd18 put supply ripple straight
+* onto the filter nodes through the junctions.
 xr_filt_a vbg filt_a vss sky130_fd_pr__res_high_po w=0.35 l=4580  $ 4.25 M a segment
 xr_filt_b filt_a filt_mid vss sky130_fd_pr__res_high_po w=0.35 l=4580
 xr_filt_c filt_mid filt_c vss sky130_fd_pr__res_high_po w=0.35 l=4580
@@ -24,29 +26,28 @@ xr_filt_d filt_c vref vss sky130_fd_pr__res_high_po w=0.35 l=4580
 xc_filt_mid filt_mid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF
 xc_filt vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsw1_n vbg start filt_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, well under 1 mV of charge on 1 pF when it opens
-xsw1_p vbg start_b filt_mid vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1_p vbg start_b filt_mid filt_mid sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw2_n filt_mid start vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2_p filt_mid start_b vref vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2_p filt_mid start_b vref filt_mid sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw3_n filt_a start filt_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsw3_p filt_a start_b filt_mid vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw3_p filt_a start_b filt_mid filt_mid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsw4_n filt_c start filt_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ to filt_mid, so no more well junction sits on vref
-xsw4_p filt_c start_b filt_mid vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsw4_p filt_c start_b filt_mid filt_mid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_vref vref vss 5f  $ wire
 
 * BIAS
-xmb_ref nb1 vref nb_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.4 uA from vref over 325 k
+xmb_ref nb1 filt_mid nb_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.4 uA over 325 k, gate ahead of the last section
 xmb_en nb_s act nb_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr_bias nb_r vss vss sky130_fd_pr__res_high_po w=1 l=1000
 xmb_diode nb1 nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so mirrored currents barely move with vdd18
 
 * CASCODE BIAS
-* The mirror from nb1 still carries a little ripple current, so ncas has its own 5 pF. Start
-* pulls ncas to vdd18, because 1.4 uA alone would take about 4 us to charge it.
+* ncas sits one weak lvt diode above cs, so it follows the pair's source over corner and
+* temperature. Referred to ground, it stayed flat while cs rose and v1 fell at -40 C, and at
+* ss and 1.71 V the cascodes went into triode. Its gate load charges in well under 0.1 us, so
+* it needs no start switch.
 xmb_cas ncas nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the reference branch
-xmb_cd1 ncas ncas ncm vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two diodes, 1.45 to 1.6 V
-xmb_cd2 ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc_ncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
-xsw_ncas ncas start_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb_cd ncas ncas cs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ dense, leaves the pair 0.17 V at ss and -40 C
 
 * FAST AMPLIFIER
 * The tail is a resistor to ground rather than a mirror from nb1, because a mirrored tail
@@ -57,7 +58,7 @@ xmf_en cs act tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xr_tail tail vss vss sky130_fd_pr__res_high_po w=1 l=90  $ 29 k, 15 uA tail
 xmf_a da tap cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmf_b db vref cs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmf_ca d1 ncas da vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, leaves the pair 0.3 V at ss
+xmf_ca d1 ncas da vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, leaves the pair 0.25 V at ss
 xmf_cb v1 ncas db vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmf_la d1 d1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmf_lb v1 d1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -68,16 +69,20 @@ cw_v1 v1 vss 3f  $ wire
 * INTEGRATOR
 * Holds the DC error to a few mV by pulling current out of v1. Its zero sits well below
 * the loop crossover at zero load.
-xmi_tail csi nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.1 uA
-* Start adds a much larger tail, so trim can slew to its loaded value
-* within the start wait. The slow tail alone would take 30 us with 5 mA drawn from vreg.
-xmi_boost csi nb1 boost vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the input pair limits it to a few uA
-xmi_bsw boost start_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmi_a di vref csi csi sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ well on csi, so vref sees no gate to vdd18
-xmi_b trim tap csi csi sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmi_la di di vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmi_lb trim di vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc_csi csi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, holds csi against supply ripple
+* The input pair is NMOS on the fast pair's source and takes about 0.1 uA by its width. A PMOS
+* pair from vref had no headroom at ss and -40 C, and its offset moved with vdd18 there.
+xmi_a di vref cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 1/80 of the fast pair
+xmi_b trim tap cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi_la di di vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long, so the offset holds as vdd18 falls
+xmi_lb trim di vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Start joins a wider pair, so trim can slew to its loaded value within the start wait. The
+* vref side is switched at its drain, because a floating source left the device on and its
+* channel carried the ripple of di onto vref. The tap side is switched at its source, since
+* one source shared by both sides passed current from di into trim.
+xmi_ba boost_a vref cs vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ two thirds of the tail while tap is low
+xmi_bb trim tap boost_b vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmi_bswa di start_b boost_a vdd18 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, passes di at ss and -40 C
+xmi_bswb boost_b start cs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc_int trim vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
 xmi_sink dsk trim sink_s vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmi_cas v1 ncas dsk vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -97,7 +102,7 @@ xmd_sink gate n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 p
 * the Early current in.
 xmd_rep rep gate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ 1:83 of the pass
 xmd_rcas gate rb rep vdd18 sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 ad=3.05 as=3.05 pd=21.6 ps=21.6  $ long, so rep does not follow the gate
-xmd_rb rb rb vreg vdd18 sky130_fd_pr__pfet_01v8 w=1.7 l=0.5 ad=0.49 as=0.49 pd=3.98 ps=3.98  $ denser than the cascode, sets rep less vreg
+xmd_rb rb rb vreg vdd18 sky130_fd_pr__pfet_01v8 w=1.75 l=0.5 ad=0.49 as=0.49 pd=3.98 ps=3.98  $ denser than the cascode, sets rep less vreg
 xmd_rbs rb n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of xmd_sink
 cw_rb rb vss 2f  $ wire
 xmd_bleed gate nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lets the pass turn off below 15 uA at ss and 125 C
