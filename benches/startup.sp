@@ -96,12 +96,13 @@ meas tran t_high when band_high=0 cross=last
 meas tran t_bank when band_bank=0 cross=last
 meas tran t_low when band_low=0 cross=last
 meas tran t_gate when band_gate=0 cross=last
-* A node still outside its band at the end of the run has not settled, so its last crossing
-* is the time it left the band; its settling is then taken as the end of the run.
+* A node still outside its band at the end of the run has not settled, and its last crossing
+* is only the time it left the band. Its measure is then taken again over an empty window, so
+* that it fails and voids every figure that rests on it.
 foreach node vreg vbank high bank low gate
   meas tran end_$node find band_$node at=6u
   if end_$node gt 0
-    let t_$node = 6u
+    meas tran t_$node when band_$node=0 cross=last from=6u to=6u
   end
 end
 let vreg_settle_us = (t_vreg - 100n)*1e6
