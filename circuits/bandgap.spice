@@ -38,11 +38,15 @@ xc_comp pg vdd18 sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, pg step oversho
 
 * START-UP
 * The pull-down on pg goes through a resistor so that it cannot drive the mirrors far past
-* their final current, which would overshoot vbg into the regulator filter cap.
+* their final current, which would overshoot vbg into the regulator filter cap. xsu_e ends
+* the kick once the core branch conducts when cold, before vbg reaches the threshold of
+* xsu_n. It is long, so it is too weak to do so when hot, where the core has not settled
+* at that point.
 xsu_p x en_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, 0.5 uA
 xsu_n x vbg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_e x ea vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_off x en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_kick pg x kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu_r kick vss vss sky130_fd_pr__res_high_po w=0.35 l=200  $ limits the kick to about 6 uA
+xsu_r kick vss vss sky130_fd_pr__res_high_po w=0.35 l=100  $ twice the kick of 200 um, which started the core late at -40 C
 
 .ends bandgap

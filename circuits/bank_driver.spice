@@ -16,15 +16,17 @@ xstart_switch vbank start_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.
 
 * DRIVERS
 * One inverter a bit, so a high band bit puts its varactors at full capacitance and the
-* frequency falls as the code rises.
+* frequency falls as the code rises. The pull-ups are 0.5 um long because a short one leaks
+* about 0.1 uA when off at ff and 125 C, and that current through the filter held vbank 59 mV
+* below the rail.
 xinv0_n drive0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv0_p drive0 band0 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv0_p drive0 band0 vbank vbank sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv1_n drive1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv1_p drive1 band1 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1_p drive1 band1 vbank vbank sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv2_n drive2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv2_p drive2 band2 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv2_p drive2 band2 vbank vbank sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv3_n drive3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv3_p drive3 band3 vbank vbank sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv3_p drive3 band3 vbank vbank sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire_drive0 drive0 vss 5f   $ wire
 cwire_drive1 drive1 vss 5f   $ wire
 cwire_drive2 drive2 vss 5f   $ wire

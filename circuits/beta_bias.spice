@@ -34,9 +34,12 @@ xout_string iref_string pgate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=160 l=2 nf=1
 
 * START-UP
 * A weak pull-up holds kick high while the multiplier is off, and kick then drags pgate
-* down into ngate. Once ngate rises, sense pulls kick low and the kick device turns off.
+* down into ngate. Once the mirrors conduct, cascode_gate rises, sense pulls kick low and
+* the kick device turns off. Sense must not sit on ngate. It would then share its gate
+* with xsmall, which takes the kick current, and so hold the kick near three times the
+* pull-up's current, too little to start the multiplier within 1 us at ss and -40 C.
 xpullup kick en_b vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about 0.5 uA
-xsense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2   $ 1.6 uA once running
+xsense kick cascode_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2   $ far above the pull-up at 1 V on its gate
 xkick pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick_off kick en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends beta_bias

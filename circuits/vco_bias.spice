@@ -32,12 +32,17 @@ xgate_start iref_tail start dac_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0
 * off vreg. The bleed gives the string a DC path before the diodes conduct, because without
 * it the first operating-point iteration lifts the string to hundreds of volts, where the kit
 * varactor's cosh overflows.
+* The resistors carry about half the string current, so that the charge that vreg's rise
+* couples into the taps through the varactors' coupling caps drains within the start wait.
+* The bank tap sits near 1.05 V at ff and 125 C, where vbank is 1.71 V. A higher tap leaves
+* the varactors of a bank bit that is off inside their transition, and vbank then pushes the
+* frequency.
 xstring_base string_base string_base vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2   $ twice the tail diode at twice its current
 xstring_bleed string_base vss vss sky130_fd_pr__res_high_po w=0.35 l=256.4   $ 250k
-xstring_diode iref_string iref_string string_base vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2   $ 30 uA, 0.85 V with body effect
-xstring_top iref_string bank_raw vss sky130_fd_pr__res_high_po w=0.35 l=28.59   $ 28.3k
-xstring_mid bank_raw analog_raw vss sky130_fd_pr__res_high_po w=0.35 l=37.75   $ 37.2k, bank bias 1.16 V
-xstring_bottom analog_raw string_base vss sky130_fd_pr__res_high_po w=0.35 l=9.25   $ 9.5k, analog bias 0.74 V
+xstring_diode iref_string iref_string string_base vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2   $ 18 uA, 0.83 V with body effect
+xstring_top iref_string bank_raw vss sky130_fd_pr__res_high_po w=0.35 l=17.775   $ 17.8k
+xstring_mid bank_raw analog_raw vss sky130_fd_pr__res_high_po w=0.35 l=15.67   $ 15.7k, bank bias 1.08 V
+xstring_bottom analog_raw string_base vss sky130_fd_pr__res_high_po w=0.35 l=4.35   $ 4.7k, analog bias 0.74 V
 cwire_string iref_string vss 5f   $ wire
 
 * TAP FILTERS
@@ -55,8 +60,10 @@ xhigh_start_n iref_string start bias_high vss sky130_fd_pr__nfet_01v8 w=0.42 l=0
 xhigh_start_p iref_string start_b bias_high vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbank_start_n bank_raw start bias_bank vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbank_start_p bank_raw start_b bias_bank vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xlow_start_n analog_raw start bias_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xlow_start_p analog_raw start_b bias_low vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The low tap sits near 0.75 V, where neither regular device of its switch turns on at ss,
+* 1.71 V and -40 C, so that switch is low-threshold.
+xlow_start_n analog_raw start bias_low vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlow_start_p analog_raw start_b bias_low vdd18 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * DRIVE DECOUPLING
 * Each bank pair's well node carries the pair's 2f common-mode current. Caps of about the
