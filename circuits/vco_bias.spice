@@ -32,18 +32,24 @@ xgate_start iref_tail start dac_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0
 * off vreg. The bleed gives the string a DC path before the diodes conduct, because without
 * it the first operating-point iteration lifts the string to hundreds of volts, where the kit
 * varactor's cosh overflows.
-* The resistors carry about half the string current, so that the charge that vreg's rise
+* The resistors carry more than half of the string current, so that the charge that vreg's rise
 * couples into the taps through the varactors' coupling caps drains within the start wait.
 * The bank tap sits near 1.05 V at ff and 125 C, where vbank is 1.71 V. A higher tap leaves
 * the varactors of a bank bit that is off inside their transition, and vbank then pushes the
 * frequency.
 xstring_base string_base string_base vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2   $ twice the tail diode at twice its current
 xstring_bleed string_base vss vss sky130_fd_pr__res_high_po w=0.35 l=256.4   $ 250k
-xstring_diode iref_string iref_string string_base vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2   $ 18 uA, 0.83 V with body effect
+xstring_diode iref_string iref_string string_base vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2   $ 16 uA, 0.84 V with body effect
 xstring_top iref_string bank_raw vss sky130_fd_pr__res_high_po w=0.35 l=17.775   $ 17.8k
 xstring_mid bank_raw analog_raw vss sky130_fd_pr__res_high_po w=0.35 l=15.67   $ 15.7k, bank bias 1.08 V
 xstring_bottom analog_raw string_base vss sky130_fd_pr__res_high_po w=0.35 l=4.35   $ 4.7k, analog bias 0.74 V
 cwire_string iref_string vss 5f   $ wire
+
+* OPERATING POINT
+* The first Newton steps of a bench's operating point can still lift the string far enough
+* for the kit varactor's cosh to overflow (vco bench at ff), so the string starts near its
+* settled values.
+.nodeset v(bank_raw)=1.1 v(analog_raw)=0.74 v(string_base)=0.63
 
 * TAP FILTERS
 * Corners near 8 kHz for the analog taps. The bank varactors sit outside their transition, so
