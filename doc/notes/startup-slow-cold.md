@@ -16,18 +16,18 @@ The low analog tap sits near 0.75 V. There the regular PMOS of its start switch 
 
 ## Bandgap start
 
-The kick pulls pg down through a 200 um poly resistor. At -40 C the higher thresholds leave less drive across it, and pg has further to go, so vbg first passed 0.6 V 0.73 us after en, against 0.51 us at tt. The resistor is now 100 um, which doubles the kick. On its own this drove vbg to 1.65 V at this corner (scratch copy ACB2_sc), because the kick lasts until vbg passes the threshold of xsu_n. A second sense device (xsu_e, nfet_01v8_lvt 0.42/4 um) on ea ends the kick as soon as the core branch conducts when cold. It is too weak to do so when hot, where the kick must run until vbg is near its final value.
+The kick pulls pg down through a 200 um poly resistor. At -40 C the higher thresholds leave less drive across it, and pg has further to go, so vbg first passed 0.6 V 0.73 us after en, against 0.51 us at tt. The resistor is now 100 um, which about doubles the kick. On its own this drove vbg to 1.65 V at this corner (scratch copy ACB2_sc), because the kick lasts until vbg passes the threshold of xsu_n. A second sense device (xsu_e, nfet_01v8_lvt 0.42/4 um) on ea ends the kick as soon as the core branch conducts when cold. It is too weak to do so when hot, where the kick must run until vbg is near its final value.
 
 | Startup bench, schematic | Before | After |
 |---|---|---|
 | vbg above 0.6 V after en at ss -40 C / tt / ss / ff (us) | 0.73 / 0.51 / 0.59 / 0.42 | 0.44 / 0.31 / 0.37 / 0.25 |
 | vbg peak at ss -40 C / ff (V) | 1.475 / 1.248 | 1.453 / 1.194 |
 
-The ff overshoot of vbg is gone, and the peak at -40 C is a little lower.
+The ff overshoot of vbg is gone, and the peak at -40 C is a little lower. The ldo bench, which holds the real bandgap, gives the same vbg, rejection at 1 MHz and noise as in doc/attempts/start_settle-2.md at tt, ss and ff (vbg 1.1992, 1.1921 and 1.194 V, ldo_psrr 48.12, 50.00 and 42.99 dB). Its vreg_settle_us falls from 1.62, 2.14 and 1.14 us to 1.42, 1.92 and 1.00 us, and vreg_step_mv moves from 6.12, 5.11 and 8.14 mV to 6.31, 5.37 and 8.15 mV (runs ldo_fin2_tt, ldo_fin2_ss and ldo_fin2_ff, 49, 38 and 57 s).
 
 ## Bias string and the rise of vreg
 
-With the multiplier starting early, the string is settled before the regulator starts, and the step of vreg then lifts every tap through the varactors' coupling caps. The string had to drain that charge through 28 k and 37 k, and bias_bank became the last node at ss (3.17 us in a scratch copy, ACK_ss). The string resistors are now 17.8 k, 15.7 k and 4.7 k, with the string diode at 6 um, so they carry 22 uA of the string's 38 uA instead of 11 uA (operating point at tt), which about halves the time constant. The same change lowers the bank tap by about 70 mV for the bank rail at ff and 125 C (doc/notes/bank_driver-fast-hot-low.md). Over tt, ss, ff and both crossings the bank tap moves by -65 to -83 mV, bias_high by -19 to +6 mV and bias_low by under 2 mV (settled values, before and after runs).
+With the multiplier starting early, the string is nearly settled when the regulator starts, and the step of vreg then lifts every tap through the varactors' coupling caps. The string had to drain that charge through 28 k and 37 k, and bias_bank became the last node at ss (3.17 us in a scratch copy, ACK_ss). The string resistors are now 17.8 k, 15.7 k and 4.7 k, with the string diode at 6 um, so they carry 22 uA of the string's 38 uA instead of 11 uA (operating point at tt), which about halves the time constant. The same change lowers the bank tap by about 70 mV for the bank rail at ff and 125 C (doc/notes/bank_driver-fast-hot-low.md). Over tt, ss, ff and both crossings the bank tap moves by -65 to -83 mV, bias_high by -19 to +6 mV and bias_low by under 2 mV (settled values, before and after runs).
 
 With these changes the vco bench at ff stopped on the kit varactor's cosh overflow, which it met in the first Newton steps of every operating point (run vco_fin_ff, 293 s of user CPU). Each change alone, made on the tree at d15059d, reached the first operating point of that deck without the overflow (scratch), so only the path of the iterations had moved. vco_bias now holds a .nodeset on the string's inner nodes, which gives the same operating point at tt, ss, ff and ff 125 C 1.71 V (scratch operating points of the vco decks) and removes the overflow.
 
@@ -53,7 +53,7 @@ t_vreg and the other settling measures take the last crossing of the 1% band. A 
 | ss | 2.59 | 2.55 |
 | ff | 1.90 | 1.63 |
 
-In every run after the change the last node is bias_bank, except at ss -40 C, where vreg fails. A startup run takes 8 to 13 s of user CPU for one point. With the own rows in signoff/pll.toml, `signoff sim` also runs their `at` points at the corner given, so a plain run at tt, ss or ff now takes about 19 s (fin2_tt, fin2_ss, fin2_ff).
+In every run after the change the last node is bias_bank, except at ss -40 C, where vreg fails. At the fast_passives_high crossing (ff, 1.89 V, -40 C, resistors and capacitors high) settle_us moves from 2.18 to 2.51 us (`signoff sim benches/crossings.toml startup --corner fast_passives_high`, runs base_fph and fin2_fph, 9.0 and 8.6 s). A startup run takes 8 to 13 s of user CPU for one point. With the own rows in signoff/pll.toml, `signoff sim` also runs their `at` points at the corner given, so a plain run at tt, ss or ff now takes about 19 s (fin2_tt, fin2_ss, fin2_ff).
 
 ## What is still open
 
