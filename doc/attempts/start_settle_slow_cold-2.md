@@ -2,8 +2,8 @@
 
 As attempt 1, and also:
 
-- bandgap: kick resistor 100 um instead of 200 um, and a second kick sense xsu_e (nfet_01v8_lvt 0.42/4 um) on ea, so that the kick ends when the core branch conducts when cold;
-- vco_bias: string resistors 17.8 k, 15.7 k and 4.7 k instead of 28.3 k, 37.2 k and 9.5 k, string diode 6 um instead of 8 um, so the string drains the charge that vreg's rise couples into the taps twice as fast and the bank tap sits about 70 mV lower;
+- bandgap: kick resistor 100 um instead of 200 um, and a second kick sense xsu_e (nfet_01v8_lvt 0.42/4 um) on ea, so that the kick ends when the core branch conducts when cold.
+- vco_bias: string resistors 17.8 k, 15.7 k and 4.7 k instead of 28.3 k, 37.2 k and 9.5 k, string diode 6 um instead of 8 um, so the string drains the charge that vreg's rise couples into the taps twice as fast and the bank tap sits about 70 mV lower.
 - bank_driver: pull-ups 4/0.5 um (for the bank rail at ff and 125 C, no effect here).
 - vco_bias: a .nodeset on the string's inner nodes, because with the other changes the vco bench at ff met the kit varactor's cosh overflow in the first Newton steps of its operating points.
 

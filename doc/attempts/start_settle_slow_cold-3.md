@@ -10,4 +10,4 @@ vreg stays 7% low through START at ss, 1.71 V and -40 C. The regulator's fast pa
 | gate_settle_us | 1.98 | 2.17 |
 | vreg at the end of the run | 61.8 mV outside its band | 69.4 mV outside its band |
 
-Outcome: worse, not kept. vreg overshoots to 1.58 V at 1.2 us and falls to 0.75 V at 2.5 us, which drags every tap through the coupling caps. The cause is left in place: in attempt 1 the integrator's tail node csi sits at 1.707 V during START, its input pair has almost no gate drive, and trim rises by only 14 mV over the last 0.65 us of START (AC_sc, regulator nodes written out). The regulator needs headroom for that pair at -40 C and 1.71 V, and its owner is changing its amplifier for rejection at this corner. The best figure stays that of attempt 2.
+Outcome: worse, not kept. vreg overshoots to 1.58 V at 1.2 us and falls to 0.75 V at 2.5 us, which drags every tap through the coupling caps. The cause is left in place: in attempt 1 the integrator's tail node csi sits at 1.707 V during START, its input pair has almost no gate drive, and trim rises by only 14 mV over the last 0.65 us of START (AC_sc, regulator nodes written out). The regulator needs headroom for that pair at -40 C and 1.71 V. The best figure stays that of attempt 2.
