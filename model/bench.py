@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import characterise, loop_model
+from model import characterise, loop_model, supply_paths, tank
 from model.characterise import SimulationError
+from model.decks import Corner, Oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
 FREFS = (122e6, 125e6, 128e6)
@@ -20,7 +21,6 @@ Q_NORM = 1e-12           # charge scale of the impulse sensitivity, which cancel
 
 class Settings:
     def __init__(self):
-        from model.loop import Corner
         self.corner = Corner()
         env = os.environ
         try:
@@ -58,16 +58,16 @@ class Bench:
     def blocks(self):
         self.filter = characterise.filter_model(self.corner, self.runner)
         self.pump = characterise.pump_model(self.corner, self.runner)
-        self.divider = characterise.divider_model(self.corner, self.runner)
+        self.divider = supply_paths.divider_model(self.corner, self.runner)
         print(f"model: filter R {self.filter['r'] / 1e3:.2f} kohm, C1 {self.filter['c1'] * 1e12:.3f} pF, "
-              f"C2 {self.filter['c2'] * 1e12:.3f} pF, pump and varactor load {self.filter['c_load'] * 1e12:.3f} pF")
+              f"C2 {self.filter['c2'] * 1e12:.3f} pF, load of the pump {self.filter['c_pump'] * 1e12:.3f} pF, "
+              f"of the pump and the oscillator at its operating point {self.filter['c_load'] * 1e12:.3f} pF")
         print(f"model: pump up {np.round(self.pump['icp_up'] * 1e6, 2)} uA, down "
               f"{np.round(self.pump['icp_dn'] * 1e6, 2)} uA at {self.pump['vctrl']} V, reset "
               f"{self.pump['t_reset'] * 1e12:.0f} ps")
         figure("filter_r_kohm", self.filter["r"] / 1e3, 2)
         figure("filter_c1_pf", self.filter["c1"] * 1e12)
         figure("filter_c2_pf", self.filter["c2"] * 1e12)
-        figure("vctrl_load_pf", self.filter["c_load"] * 1e12)
         figure("reset_ps", self.pump["t_reset"] * 1e12, 1)
         figure("loop_delay_ns", self.t_delay * 1e9)
 
@@ -77,19 +77,18 @@ class Bench:
 
     # OSCILLATOR
     def oscillator(self):
-        from model.loop import Oscillator
         self.osc = Oscillator(self.corner, {}, False)
         try:
-            self.table = characterise.oscillator_table(self.osc, 32 * self.corner.fref)
+            self.table = tank.oscillator_table(self.osc, 32 * self.corner.fref)
         finally:
             self.runner.cpu["oscillator"] = self.runner.cpu.get("oscillator", 0.0) + self.osc.cpu
         table = self.table
         trim = table["trim"]
         shift = table["trim_frequency"] - table["trim_frequency"][trim]
-        amplitude = table["trim_margin"] + characterise.TRIP
+        amplitude = table["trim_margin"] + tank.TRIP
         self.vco = loop_model.VcoTable.from_band(table["vctrl"], table["curve"], table["band"], table["f_bands"],
-                                                 trim, shift, amplitude, characterise.TRIP)
-        self.lock = {fref: characterise.lock_band(table["f_bands"], 32 * fref) for fref in FREFS}
+                                                 trim, shift, amplitude, tank.TRIP)
+        self.lock = {fref: tank.lock_band(table["f_bands"], 32 * fref) for fref in FREFS}
         print(f"model: search trim {trim}, lock bands {[self.lock[fref] for fref in FREFS]} at "
               f"{[fref / 1e6 for fref in FREFS]} MHz, tuning measured on band {table['band']}")
         figure("trim", trim, 0)
@@ -99,9 +98,23 @@ class Bench:
             print(f"model: {fref / 1e6:.0f} MHz band {band}, Kvco {np.round(kvco, 1)} MHz/V at "
                   f"{self.settings.vctrl_points} V")
 
-    def params(self, fref):
+    # LOAD ON VCTRL
+    def load(self):
+        band = self.lock[self.corner.fref]
+        points = self.settings.vctrl_points
+        self.running = tank.running_load(self.corner, self.runner, band, self.vco.trim_ref, points)
+        for vctrl, running in zip(points, self.running):
+            print(f"model: load on vctrl at {vctrl:.2f} V with the oscillator running on band {band}: "
+                  f"oscillator {running * 1e12:.3f} pF, with the pump {self.c_load(vctrl) * 1e12:.3f} pF")
+            figure("vctrl_load_pf", self.c_load(vctrl) * 1e12)
+
+    def c_load(self, vctrl):
+        """The pump's load and the running oscillator's, between the measured control voltages."""
+        return self.filter["c_pump"] + float(np.interp(vctrl, self.settings.vctrl_points, self.running))
+
+    def params(self, fref, vctrl):
         return loop_model.LoopParams(
-            fref=fref, r=self.filter["r"], c1=self.filter["c1"], c2=self.filter["c2"] + self.filter["c_load"],
+            fref=fref, r=self.filter["r"], c1=self.filter["c1"], c2=self.filter["c2"] + self.c_load(vctrl),
             pump_vctrl=self.pump["vctrl"], icp_up=self.pump["icp_up"], icp_dn=self.pump["icp_dn"],
             t_reset=self.pump["t_reset"], t_delay=self.t_delay, vco=self.vco)
 
@@ -120,8 +133,8 @@ class Bench:
     def bandwidth(self):
         points = []
         for fref in FREFS:
-            params = self.params(fref)
             for vctrl in self.settings.vctrl_points:
+                params = self.params(fref, vctrl)
                 fc, margin = loop_model.bandwidth_margin(params, self.lock[fref], self.vco.trim_ref, vctrl)
                 points.append((fref, vctrl, fc, margin))
                 print(f"model: {fref / 1e6:.0f} MHz, {vctrl:.2f} V: bandwidth {fc / 1e6:.3f} MHz, "
@@ -142,7 +155,7 @@ class Bench:
             tag = f"{fref / 1e6:.0f}"
             offset, _ = characterise.pump_null(self.corner, self.runner, fref, vctrl, tag=f"null_{tag}")
             ripple = characterise.vctrl_ripple(self.corner, self.runner, fref, vctrl, offset,
-                                               self.filter["c_load"], tag=f"spur_{tag}")
+                                               self.c_load(vctrl), tag=f"spur_{tag}")
             kvco = self.vco.kvco(band, self.vco.trim_ref, vctrl)
             level = loop_model.spur_dbc(kvco, ripple, fref)
             self.offsets[fref] = offset
@@ -159,14 +172,14 @@ class Bench:
         band = self.lock[fref]
         trim = self.vco.trim_ref
         vctrl = self.lock_vctrl(fref)
-        transfers = characterise.supply_transfers(self.corner, self.runner, settings.ripple_hz, band, trim, 0.9)
-        pushes, _ = characterise.pushing(self.corner, self.runner, band, trim, 0.9)
+        transfers = supply_paths.supply_transfers(self.corner, self.runner, settings.ripple_hz, band, trim, 0.9)
+        pushes, _ = supply_paths.pushing(self.corner, self.runner, band, trim, 0.9)
         offset_per_volt = characterise.pump_supply_sensitivity(self.corner, self.runner, fref, PUMP_OFFSET_VCTRL)
         regulator = transfers["regulator"]
         paths = {"regulator": ("frequency", pushes["vreg"][0] * regulator)}
         for path in ("bias", "bank", "buffer", "detector"):
             dc, fast = pushes[path]
-            paths[path] = ("frequency", characterise.path_sensitivity(dc, fast, transfers[path]))
+            paths[path] = ("frequency", supply_paths.path_sensitivity(dc, fast, transfers[path]))
         paths["fb_vdd18"] = ("fb_delay", self.divider["fb_vdd18"])
         paths["fb_vreg"] = ("fb_delay", self.divider["fb_vreg"] * regulator)
         paths["pump_offset"] = ("offset", offset_per_volt)
@@ -179,7 +192,7 @@ class Bench:
         print(f"model: fb per volt of vdd18 {self.divider['fb_vdd18'] * 1e15 / 1e3:.2f} fs/mV, of vreg "
               f"{self.divider['fb_vreg'] * 1e12 / 1e3:.3f} ps/mV; pump offset per volt of vdd18 at "
               f"{PUMP_OFFSET_VCTRL} V {offset_per_volt * 1e15 / 1e3:.2f} fs/mV")
-        total, own = loop_model.supply_jitter(self.params(fref), band, trim, vctrl, paths,
+        total, own = loop_model.supply_jitter(self.params(fref, vctrl), band, trim, vctrl, paths,
                                               settings.ripple_hz, settings.ripple_v)
         for path, value in own.items():
             figure(f"supply_{path}_ps", value * 1e12)
@@ -196,18 +209,18 @@ class Bench:
         grid = np.geomspace(loop_model.F_LOW, loop_model.F_HIGH, NOISE_POINTS)
 
         # oscillator by its impulse sensitivity
-        isf = characterise.isf_run(corner, self.runner, band, trim, vctrl, 1 / f0)
-        gamma = loop_model.isf_from_kicks(characterise.KICK_CHARGE, isf["shift"], Q_NORM)
+        isf = tank.isf_run(corner, self.runner, band, trim, vctrl, 1 / f0)
+        gamma = loop_model.isf_from_kicks(tank.KICK_CHARGE, isf["shift"], Q_NORM)
         half = gamma.size // 2
         gamma_diff = gamma - np.roll(gamma, -half)
-        white, flicker_corner = characterise.device_noise(corner, self.runner, isf["vd"], isf["vg"], isf["vs"])
-        tank, tank_r = characterise.tank_noise(corner, self.runner, band, trim, vctrl, f0)
+        white, flicker_corner = tank.device_noise(corner, self.runner, isf["vd"], isf["vg"], isf["vs"])
+        tank_density, tank_r = tank.tank_noise(corner, self.runner, band, trim, vctrl, f0)
         pair = 2 * 10 ** (loop_model.isf_phase_noise(gamma, [(white, flicker_corner)], Q_NORM, grid) / 10)
-        loss = 10 ** (loop_model.isf_phase_noise(gamma_diff, [(tank, 0.0)], Q_NORM, grid) / 10)
+        loss = 10 ** (loop_model.isf_phase_noise(gamma_diff, [(tank_density, 0.0)], Q_NORM, grid) / 10)
         l_vco = 10 * np.log10(pair + loss)
 
         # tail and bias through the frequency per unit of tail current
-        bias = characterise.bias_noise(corner, self.runner, band, trim, vctrl, grid)
+        bias = tank.bias_noise(corner, self.runner, band, trim, vctrl, grid)
         steps = self.table["trim_frequency"]
         slope = (steps[min(trim + 1, 31)] - steps[max(trim - 1, 0)]) / (min(trim + 1, 31) - max(trim - 1, 0))
         per_amp = slope / bias["unit"]
@@ -226,7 +239,7 @@ class Bench:
             "pump": ("pump_current", pump * duty),
             "pfd_inputs": ("pfd_time", np.full(grid.size, 4 * edge / fref)),
         }
-        params = self.params(fref)
+        params = self.params(fref, vctrl)
         result = loop_model.noise_sum(params, band, trim, vctrl, grid, sources, temperature=self.settings.temp + 273.15)
         self.noise_result = result
         self.noise_grid = grid
@@ -248,11 +261,11 @@ class Bench:
     # COLD START
     def cold_start(self):
         from model import cold_start
-        waves, _ = characterise.startup_waves(self.corner, self.runner)
+        waves, _ = supply_paths.startup_waves(self.corner, self.runner)
         pushes = self.pushes
         sensitivities = {"vreg": pushes["vreg"][0], "vbank": pushes["bank"][0]}
-        sensitivities.update({node: pushes[node][0] for node in characterise.INJECTIONS})
-        offset = characterise.startup_offset(waves, sensitivities, hold_until=START_END)
+        sensitivities.update({node: pushes[node][0] for node in supply_paths.INJECTIONS})
+        offset = supply_paths.startup_offset(waves, sensitivities, hold_until=START_END)
         print(f"model: start-up offset of the oscillator {offset(START_END) / 1e6:.3f} MHz when start ends and "
               f"{offset(START_END + 1e-6) / 1e6:.3f} MHz 1 us later, from the start-up deck's vreg, vbank and "
               "bias nodes")
@@ -261,7 +274,7 @@ class Bench:
             # The static offset is left at zero here: tests/logic/closed_loop.py steps the model to its
             # next reference edge, which a positive offset moves past, and the run then never starts.
             # A few picoseconds of offset do not bear on the time to lock.
-            params = self.params(fref)
+            params = self.params(fref, self.lock_vctrl(fref))
             result = cold_start.run(params, fref, self.corner.dir / f"cold_{fref / 1e6:.0f}", f_offset=offset)
             self.runner.cpu["cold_start_logic"] = self.runner.cpu.get("cold_start_logic", 0.0) + result["cpu_s"]
             if not result["locked"] or not np.isfinite(result["lock_time_us"]):
@@ -283,7 +296,7 @@ class Bench:
         print(f"model: wrote doc/phase_noise_{name}.png and doc/cold_start_{name}.png")
 
 
-PARTS = ["blocks", "oscillator", "bandwidth", "spur", "supply", "noise", "cold_start"]
+PARTS = ["blocks", "oscillator", "load", "bandwidth", "spur", "supply", "noise", "cold_start"]
 
 
 def main(argv=None):
@@ -291,11 +304,6 @@ def main(argv=None):
                                      description="block measurements at the corner, the fitted loop model and its rows")
     parser.add_argument("--plots", action="store_true",
                         help=f"also write the phase-noise and cold-start plots into doc/ (or set {PLOTS_VARIABLE}=1)")
-    if argv is None:
-        # model.loop hands over with its own argument "model" still in sys.argv
-        argv = sys.argv[1:]
-        if argv[:1] == ["model"]:
-            argv = argv[1:]
     args = parser.parse_args(argv)
     plots = args.plots or os.environ.get(PLOTS_VARIABLE, "") == "1"
 

@@ -1,23 +1,14 @@
 import argparse
-import importlib
-import importlib.util
 import os
-import re
-import subprocess
-from pathlib import Path
 
 import numpy as np
 
 from model import measure, raw
+from model.decks import (CPU, MAX_STEP, N_DIV, PLL_LINE, ROOT, Corner, Oscillator, codes, level, preamble, run_ngspice,
+                         top_level)
 
-ROOT = Path(__file__).resolve().parent.parent
-N_DIV = 32
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# The oscillator decks leave out the phase detector, pump and CMOS dividers, which cost two thirds
-# of their CPU time and do not load the tank. The settling run keeps only what sets vctrl: the
-# detector, the pump with its bandgap, and the filter.
-OSCILLATOR_DROPS = {"pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"}
+# The settling run keeps only what sets vctrl: the detector, the pump with its bandgap, and the filter.
 SETTLING_DROPS = {"ldo", "beta_bias", "vco_core", "vco_bias", "coil", "bank_driver", "peak_detector", "amp_comparator",
                   "cml_div2", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime", "cml_buffer"}
 
@@ -26,13 +17,7 @@ SETTLING_DROPS = {"ldo", "beta_bias", "vco_core", "vco_bias", "coil", "bank_driv
 BIAS_NODESET = (".nodeset v(xpll.bias_high)=1.5 v(xpll.bias_bank)=1.15 v(xpll.bias_low)=0.75 "
                 "v(xpll.dac_gate)=0.65 v(xpll.iref_string)=1.5")
 
-# One thread a run, and the kit's model cards need HSPICE compatibility.
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-
 # TIMING OF A RUN
-MAX_STEP = 5e-12         # 50 steps an oscillator cycle
-T_OSC = 8e-9             # each calibration run of the oscillator
-T_READ = 4e-9            # frequency and detector margin are read from here to the end
 T_RESET = 4e-9           # oscillator start before the dividers run on transistors
 FIT_VCTRL = (0.5, 0.7, 0.9, 1.1, 1.3)
 VPRESET = 0.9
@@ -59,261 +44,12 @@ RUN_WHOLE = "whole transistor loop ({source})"
 RUN_MODEL = "loop model (EdgeLoop) with this corner's block parameters"
 
 
-class Corner:
-    def __init__(self):
-        env = os.environ
-        try:
-            self.name = env["SIGNOFF_CORNER"]
-            self.vdd = float(env["SIGNOFF_VDD"])
-            self.fref = float(env["SIGNOFF_FREF"])
-            self.header = env["SIGNOFF_HEADER"]
-            self.netlist = env["SIGNOFF_NETLIST"]
-            self.dir = Path(env["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise SystemExit(f"loop: {missing} is not set; run through signoff sim or signoff run")
-        self.tref = 1.0 / self.fref
-        self.source = netlist_source(self.netlist)
-
-
-def netlist_source(netlist):
-    """What the VCO core of the simulated netlist comes from: its schematic keeps the device names."""
-    text = Path(netlist).read_text()
-    core = re.search(r"^\.subckt vco_core\b.*?^\.ends", text, re.S | re.M | re.I)
-    if not core:
-        raise SystemExit(f"loop: {netlist} holds no vco_core")
-    if re.search(r"^xcross_p\s", core.group(0), re.M | re.I):
-        return "schematic"
-    return "extracted VCO core, other blocks schematic"
-
-
-# DECK PIECES
-def kit_cell(name):
-    text = KIT_CELLS.read_text()
-    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M)
-    if not match:
-        raise SystemExit(f"loop: kit cell {name} not found in {KIT_CELLS}")
-    return match.group(0)
-
-
-def top_level(drops=(), extra=()):
-    """circuits/pll.spice with the instances of the dropped blocks taken out and extra lines put in.
-
-    Wire capacitors left on a net that nothing else touches go too, because a node with only a
-    capacitor has no DC path. The port list stays that of the file.
-    """
-    text = (ROOT / "circuits/pll.spice").read_text()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt pll ")), None)
-    end = next((i for i, line in enumerate(lines) if line.lower().startswith(".ends")), None)
-    if start is None or end is None or end < start:
-        raise SystemExit("loop: circuits/pll.spice holds no .subckt pll ... .ends")
-    ports = set(lines[start].split()[2:])
-
-    def nodes(fields):
-        if fields[0][0] in "xX":
-            return [field for field in fields[1:-1] if "=" not in field]
-        return fields[1:3]
-
-    kept, found = [], set()
-    for line in lines[start + 1:end]:
-        fields = line.split("$")[0].split()
-        if fields and fields[0][0] in "xX":
-            cell = [field for field in fields if "=" not in field][-1]
-            if cell in drops:
-                found.add(cell)
-                continue
-        kept.append(line)
-    missing = set(drops) - found
-    if missing:
-        raise SystemExit(f"loop: circuits/pll.spice has no instance of {sorted(missing)}")
-
-    used = set(ports)
-    for line in kept + list(extra):
-        fields = line.split("$")[0].split()
-        if fields and fields[0][0] in "xXrRvVbBiI":
-            used.update(nodes(fields))
-    body = []
-    for line in kept:
-        fields = line.split("$")[0].split()
-        if fields and fields[0][0] in "cC" and not set(fields[1:3]) - {"vss", "0"} <= used:
-            continue
-        body.append(line)
-    return "\n".join(lines[:start + 1] + body + list(extra) + lines[end:]) + "\n"
-
-
-def preamble(corner, title, top, behavioural=False):
-    lines = [
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        kit_cell("sky130_fd_sc_hd__inv_2"),
-        (ROOT / "benches/crystal_buffer.spice").read_text(),
-        (ROOT / "benches/retimer_load.spice").read_text(),
-    ]
-    if behavioural:
-        lines.append((ROOT / "benches/behavioural.spice").read_text())
-    lines.append(top)
-    return "\n".join(lines)
-
-
-def level(name, value, vdd):
-    return f"v{name} {name} 0 dc {vdd if value else 0}"
-
-
-def codes(band, trim, vdd):
-    lines = [level(f"band{bit}", (band >> bit) & 1, vdd) for bit in range(4)]
-    return lines + [level(f"trim{bit}", (trim >> bit) & 1, vdd) for bit in range(5)]
-
-
-PLL_LINE = ("xpll ref clk_out_p clk_out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4"
-            " en start bypass preset pump_en rst_b vdd18 0 lock_clear phase_wide pll")
-
-
-class Cpu:
-    """CPU seconds of every ngspice run of the bench, printed as each run ends."""
-
-    def __init__(self):
-        self.total = 0.0
-
-    def add(self, name, seconds, simulated):
-        self.total += seconds
-        per_us = seconds / (simulated * 1e6) if simulated > 0 else float("nan")
-        print(f"run {name}: cpu_s {seconds:.1f}, simulated_us {simulated * 1e6:.4f}, cpu_s_per_us {per_us:.0f}",
-              flush=True)
-
-
-CPU = Cpu()
-
-
-def run_ngspice(deck_path, log_path, simulated):
-    """Run one deck; returns the CPU seconds that ngspice used."""
-    (deck_path.parent / ".spiceinit").write_text(SPICEINIT)
-    before = os.times()
-    with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log_file, stderr=subprocess.STDOUT)
-    after = os.times()
-    seconds = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    CPU.add(deck_path.stem, seconds, simulated)
-    if result.returncode != 0:
-        raise SystemExit(f"loop: ngspice failed on {deck_path.name}, see {log_path}")
-    log = Path(log_path).read_text(errors="replace")
-    # Range warnings of model equations and singular steps of gmin stepping are recovered,
-    # so only an aborted analysis counts here; a missing raw file fails later.
-    if re.search(r"simulation\(s\) aborted|timestep too small|unknown subckt|could not find a valid modelname",
-                 log, re.I):
-        raise SystemExit(f"loop: ngspice reported an error in {deck_path.name}, see {log_path}")
-    return seconds
-
-
 # CALIBRATION
 # The loop starts from the band and trim that the calibration would choose at this corner:
 # trim on a middle band, search the bands at that code, trim again on the chosen band, then
 # recount it and its neighbour on the side of the error. Trim is the lowest code whose amplitude
 # stays above the detector's trip, read from vpeak and vthresh, because the comparator needs
 # far longer than one short run to decide near the trip.
-class Oscillator:
-    def __init__(self, corner, names, vreg_bypass):
-        if names:
-            raise SystemExit(f"loop: no behavioural stand-ins exist for {sorted(names)}")
-        self.corner = corner
-        self.bypass = vreg_bypass
-        self.runs = 0
-        self.cpu = 0.0
-        self.known = {}
-
-    def deck_body(self):
-        corner = self.corner
-        top = top_level(OSCILLATOR_DROPS)
-        body = [preamble(corner, "* oscillator with its loads at fixed band, trim and vctrl", top)]
-        body += [
-            "vsupply vdd18 0 dc {vdd}",
-            "vcrystal vddx 0 dc {vdd}",
-            "vrefsource refsource 0 dc {vdd}",
-            "xcrystal refsource ref vddx 0 crystal_buffer",
-            "vcontrol vctrl_source 0 dc 0.9",
-            "rcontrol vctrl_source vctrl 1meg",
-            "rfb fb 0 1meg",
-            PLL_LINE,
-            level("lock_clear", 0, corner.vdd),
-            "rwide phase_wide 0 1meg",
-            "vload vdd_load 0 dc {vdd}",
-            "xretimer clk_out_p clk_out_n vdd_load 0 retimer_load",
-            level("en", 1, corner.vdd),
-            level("start", 0, corner.vdd),
-            level("bypass", self.bypass, corner.vdd),
-            level("preset", 0, corner.vdd),
-            level("pump_en", 0, corner.vdd),
-            level("rst_b", 0, corner.vdd),
-            "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
-        ]
-        body += codes(0, 0, corner.vdd)
-        body += [".save v(xpll.vco_p) v(xpll.vco_n) v(xpll.vpeak) v(xpll.vthresh)", ".options method=trap"]
-        return body
-
-    def run(self, points):
-        """Frequency and detector margin (vpeak - vthresh) at each (band, trim, vctrl)."""
-        points = [(int(band), int(trim), float(vctrl)) for band, trim, vctrl in points]
-        todo = [point for point in dict.fromkeys(points) if point not in self.known]
-        if todo:
-            self._simulate(todo)
-        return [self.known[point] for point in points]
-
-    def _simulate(self, points):
-        vdd = self.corner.vdd
-        tag = f"osc{self.runs}"
-        self.runs += 1
-        control = [".control", "set filetype=binary"]
-        for index, (band, trim, vctrl) in enumerate(points):
-            control += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
-            control += [f"alter vtrim{bit} dc = {vdd if (trim >> bit) & 1 else 0}" for bit in range(5)]
-            control += [f"alter vcontrol dc = {vctrl}", f"tran 5p {T_OSC} 0 {MAX_STEP}",
-                        f"write {tag}_{index}.raw v(xpll.vco_p) v(xpll.vco_n) v(xpll.vpeak) v(xpll.vthresh)",
-                        "destroy all"]
-        control += [".endc", ".end"]
-        deck = self.corner.dir / f"{tag}.sp"
-        deck.write_text("\n".join(self.deck_body() + control) + "\n")
-        self.cpu += run_ngspice(deck, self.corner.dir / f"{tag}.log", len(points) * T_OSC)
-        for index, point in enumerate(points):
-            data = raw.read(self.corner.dir / f"{tag}_{index}.raw")
-            keep = data["time"] >= T_READ
-            margin = float(np.mean(data["v(xpll.vpeak)"][keep] - data["v(xpll.vthresh)"][keep]))
-            self.known[point] = (oscillator_frequency(data, T_READ), margin)
-
-    def trim(self, band, start=None):
-        """Lowest code whose amplitude stays above the trip, stepped from start.
-
-        Without a start, the margin at the top code and at code 15 predicts the crossing,
-        because the tail current and so the amplitude grow about linearly with the code.
-        """
-        if start is None:
-            (_, top), (_, middle) = self.run([(band, 31, 0.9), (band, 15, 0.9)])
-            if top <= 0:
-                raise SystemExit(f"loop: the top trim code leaves the amplitude {-top * 1e3:.1f} mV below "
-                                 f"the trip on band {band}, so the trim cannot succeed")
-            start = 31 if top == middle else int(np.clip(np.ceil(15 - middle * 16 / (top - middle)), 0, 31))
-
-        def margin(code):
-            return self.run([(band, code, 0.9)])[0][1]
-
-        code = start
-        if margin(code) > 0:
-            while code > 0 and margin(code - 1) > 0:
-                code -= 1
-            return code
-        while code < 31:
-            code += 1
-            if margin(code) > 0:
-                return code
-        raise SystemExit(f"loop: the top trim code does not clear the trip on band {band}, "
-                         "so the trim cannot succeed")
-
-
 def band_search(oscillator, trim, target):
     """Binary search of the band code, then the nearer of the last band kept and the last rejected."""
     code, kept, rejected = 0, None, None
@@ -363,14 +99,6 @@ def calibrate(corner, names, vreg_bypass):
     print(f"calibration: {oscillator.runs} oscillator decks, {len(oscillator.known)} points, "
           f"cpu_s {oscillator.cpu:.1f}")
     return band, trim, curve, v_lock
-
-
-def oscillator_frequency(data, t_from):
-    t = data["time"]
-    diff = data["v(xpll.vco_p)"] - data["v(xpll.vco_n)"]
-    keep = t >= t_from
-    edges = measure.crossings(t[keep], diff[keep], 0.0, "rise")
-    return measure.frequency(edges)[0]
 
 
 # TRANSISTOR LOOP
@@ -883,17 +611,10 @@ def run(kind, whole):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.loop",
                                      description="closed-loop run at the corner that signoff sets")
-    parser.add_argument("kind", choices=["loop", "bypass", "model"],
-                        help="bypass runs with the regulator bypassed; model runs the model bench")
+    parser.add_argument("kind", choices=["loop", "bypass"], help="bypass runs with the regulator bypassed")
     parser.add_argument("--whole", action="store_true",
                         help="the whole transistor loop in place of the two-run method (also LOOP_WHOLE=1)")
-    args, rest = parser.parse_known_args(argv)
-    if args.kind == "model":
-        if importlib.util.find_spec("model.bench") is None:
-            raise SystemExit("loop: the model bench (model/bench.py) is not in this tree")
-        return importlib.import_module("model.bench").main(rest)
-    if rest:
-        parser.error(f"unrecognized arguments: {' '.join(rest)}")
+    args = parser.parse_args(argv)
     run(args.kind, args.whole or os.environ.get("LOOP_WHOLE", "") == "1")
 
 

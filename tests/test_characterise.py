@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import characterise
+from model import characterise, supply_paths, tank
 from model.characterise import SimulationError
 
 R, C1, C2 = 50e3, 7e-12, 0.29e-12
@@ -75,7 +75,7 @@ def test_trim_table_picks_the_lowest_code_above_the_trip():
     codes = [0, 10, 20, 31]
     margins = [-0.10, -0.02, 0.08, 0.19]
     frequencies = [4.10e9, 4.08e9, 4.06e9, 4.04e9]
-    frequency, margin, trim = characterise.trim_table(codes, frequencies, margins)
+    frequency, margin, trim = tank.trim_table(codes, frequencies, margins)
     assert trim == 13
     assert margin[12] <= 0 < margin[13]
     assert frequency[5] == pytest.approx(4.09e9)
@@ -83,23 +83,47 @@ def test_trim_table_picks_the_lowest_code_above_the_trip():
 
 def test_trim_table_never_above_the_trip():
     with pytest.raises(ValueError, match="below the trip"):
-        characterise.trim_table([0, 31], [4.1e9, 4.0e9], [-0.2, -0.01])
+        tank.trim_table([0, 31], [4.1e9, 4.0e9], [-0.2, -0.01])
 
 
 @pytest.mark.parametrize("codes", [[0], [10, 0], [0, 0]])
 def test_trim_table_bad_codes(codes):
     with pytest.raises(ValueError):
-        characterise.trim_table(codes, [4e9] * len(codes), [0.1] * len(codes))
+        tank.trim_table(codes, [4e9] * len(codes), [0.1] * len(codes))
 
 
 def test_lock_band():
     bands = 4.4e9 * (1 - 0.012) ** np.arange(16)
-    assert characterise.lock_band(bands, 4.0e9) == 8
-    assert characterise.lock_band(bands, 4.4e9) == 0
+    assert tank.lock_band(bands, 4.0e9) == 8
+    assert tank.lock_band(bands, 4.4e9) == 0
     with pytest.raises(ValueError):
-        characterise.lock_band(bands[::-1], 4.0e9)
+        tank.lock_band(bands[::-1], 4.0e9)
     with pytest.raises(ValueError):
-        characterise.lock_band(bands[:15], 4.0e9)
+        tank.lock_band(bands[:15], 4.0e9)
+
+
+# LOAD ON VCTRL
+
+def test_step_capacitance_cancels_the_common_drift():
+    t = np.linspace(0, 50e-9, 5001)
+    load, step = 0.9e-12, 0.01
+    settle = 1 - np.exp(-np.clip(t - 5e-9, 0, None) / 10e-9)
+    charge = load * step * settle
+    drift = 3e-6 * np.exp(-t / 8e-9)
+    # each source takes the opposite of the charge that the circuit draws
+    up = -(np.gradient(charge, t) + drift)
+    down = -(-np.gradient(charge, t) + drift)
+    assert -tank.step_capacitance(t, up, down, 45e-9, step) == pytest.approx(load * settle[-1], rel=0.01)
+    with pytest.raises(ValueError):
+        tank.step_capacitance(t, up, down, 60e-9, step)
+    with pytest.raises(ValueError):
+        tank.step_capacitance(t[::-1], up, down, 45e-9, step)
+
+
+def test_bias_nodeset_names_the_regulator_only_when_asked():
+    assert "v(vreg)=1.35" in characterise.bias_nodeset("vreg")
+    assert "vreg" not in characterise.bias_nodeset()
+    assert characterise.bias_nodeset().startswith(".nodeset v(xpll.bias_high)=1.5")
 
 
 # DIVIDER DELAY
@@ -109,19 +133,19 @@ def test_step_fractions_and_latency():
     leads = np.array([0.2, 0.45, 0.7, 0.95]) * 1e-9
     own = np.array([0.0, 0.2, 0.8, 1.0])
     shifts = step * (np.arange(4) + own)
-    fractions = characterise.step_fractions(shifts, step)
+    fractions = supply_paths.step_fractions(shifts, step)
     assert fractions == pytest.approx(own)
-    assert characterise.latency(leads, fractions) == pytest.approx(0.575e-9)
+    assert supply_paths.latency(leads, fractions) == pytest.approx(0.575e-9)
 
 
 def test_latency_must_be_bracketed():
     leads = np.array([0.2, 0.45, 0.7]) * 1e-9
     with pytest.raises(ValueError, match="do not cross"):
-        characterise.latency(leads, [0.0, 0.1, 0.3])
+        supply_paths.latency(leads, [0.0, 0.1, 0.3])
     with pytest.raises(ValueError, match="do not cross"):
-        characterise.latency(leads, [0.7, 0.9, 1.0])
+        supply_paths.latency(leads, [0.7, 0.9, 1.0])
     with pytest.raises(ValueError):
-        characterise.latency(leads[::-1], [0.0, 0.5, 1.0])
+        supply_paths.latency(leads[::-1], [0.0, 0.5, 1.0])
 
 
 # NULL OFFSET AND SPUR
@@ -193,27 +217,27 @@ def test_kick_phase_shifts_known_answer():
             k += 1
         crossings.append(t + delay)
         t += period
-    measured = characterise.kick_phase_shifts(np.array(crossings), kicks, period)
+    measured = tank.kick_phase_shifts(np.array(crossings), kicks, period)
     assert measured == pytest.approx(shifts, abs=1e-9)
 
 
 def test_kick_phase_shifts_needs_crossings():
     with pytest.raises(ValueError, match="too few crossings"):
-        characterise.kick_phase_shifts(np.arange(3) * 250e-12, np.array([1e-9, 2e-9]), 250e-12)
+        tank.kick_phase_shifts(np.arange(3) * 250e-12, np.array([1e-9, 2e-9]), 250e-12)
 
 
 def test_crossing_phases_and_grid():
     crossings = np.arange(10) * 1e-9
-    assert characterise.crossing_phases([2.25e-9, 5.5e-9], crossings) == pytest.approx([0.25, 0.5])
+    assert tank.crossing_phases([2.25e-9, 5.5e-9], crossings) == pytest.approx([0.25, 0.5])
     with pytest.raises(ValueError):
-        characterise.crossing_phases([9.5e-9], crossings)
-    grid = characterise.on_grid([0.75, 0.25, 0.5, 0.0], [3.0, 1.0, 2.0, 0.0], 8)
+        tank.crossing_phases([9.5e-9], crossings)
+    grid = tank.on_grid([0.75, 0.25, 0.5, 0.0], [3.0, 1.0, 2.0, 0.0], 8)
     assert grid == pytest.approx([0, 0.5, 1, 1.5, 2, 2.5, 3, 1.5])
 
 
 def test_white_and_corner():
-    assert characterise.white_and_corner(1e4, 101e-22, 1e-22) == pytest.approx((1e-22, 1e6))
-    assert characterise.white_and_corner(1e4, 0.5e-22, 1e-22) == (1e-22, 0.0)
+    assert tank.white_and_corner(1e4, 101e-22, 1e-22) == pytest.approx((1e-22, 1e6))
+    assert tank.white_and_corner(1e4, 0.5e-22, 1e-22) == (1e-22, 0.0)
 
 
 def test_edge_time_variance():
@@ -242,18 +266,18 @@ def test_noise_density(tmp_path):
 # SUPPLY PATHS
 
 def test_path_sensitivity_filters_only_the_slow_part():
-    assert characterise.path_sensitivity(-4e6, 1e6, 0.01) == pytest.approx(1e6 - 5e6 * 0.01)
-    assert characterise.path_sensitivity(-4e6, 1e6, 1.0) == pytest.approx(-4e6)
+    assert supply_paths.path_sensitivity(-4e6, 1e6, 0.01) == pytest.approx(1e6 - 5e6 * 0.01)
+    assert supply_paths.path_sensitivity(-4e6, 1e6, 1.0) == pytest.approx(-4e6)
 
 
 def test_worst_ratio_in_both_orders():
     small, large = (1.0, 0.1 - 0.1j), (2.0, -1.0 + 0.2j)
-    assert characterise.worst_ratio([small, large]) == pytest.approx(-0.5 + 0.1j)
-    assert characterise.worst_ratio([large, small]) == pytest.approx(-0.5 + 0.1j)
+    assert supply_paths.worst_ratio([small, large]) == pytest.approx(-0.5 + 0.1j)
+    assert supply_paths.worst_ratio([large, small]) == pytest.approx(-0.5 + 0.1j)
     with pytest.raises(SimulationError):
-        characterise.ratio(0.0, 1.0)
+        supply_paths.ratio(0.0, 1.0)
     with pytest.raises(ValueError):
-        characterise.worst_ratio([])
+        supply_paths.worst_ratio([])
 
 
 # START-UP
@@ -261,17 +285,17 @@ def test_worst_ratio_in_both_orders():
 def test_startup_offset():
     t = np.array([0, 100e-9, 1e-6, 2e-6, 6e-6])
     waves = {"time": t, "vreg": np.array([0, 0, 1.30, 1.34, 1.35]), "vbank": np.array([0, 0, 1.0, 1.7, 1.8])}
-    offset = characterise.startup_offset(waves, {"vreg": 4e6, "vbank": -1e6})
+    offset = supply_paths.startup_offset(waves, {"vreg": 4e6, "vbank": -1e6})
     assert offset(1e-6 - 100e-9) == pytest.approx(4e6 * -0.05 - 1e6 * -0.8)
     assert offset(10e-6) == pytest.approx(0.0)
     with pytest.raises(ValueError):
-        characterise.Waveform([1.0, 0.0], [0.0, 1.0])
+        supply_paths.Waveform([1.0, 0.0], [0.0, 1.0])
 
 
 def test_startup_offset_held_before_start_ends():
     t = np.array([0, 100e-9, 1e-6, 2e-6, 6e-6])
     waves = {"time": t, "vreg": np.array([0, 0, 1.30, 1.34, 1.35])}
-    offset = characterise.startup_offset(waves, {"vreg": 4e6}, hold_until=1.9e-6)
+    offset = supply_paths.startup_offset(waves, {"vreg": 4e6}, hold_until=1.9e-6)
     assert offset(0.0) == pytest.approx(4e6 * -0.01)
     assert offset(1.9e-6) == pytest.approx(4e6 * -0.01)
     assert offset(3.0e-6) == pytest.approx(4e6 * -0.01 * (5.9e-6 - 3.0e-6) / 4e-6)
@@ -310,11 +334,11 @@ class Netlist:
 def test_cross_pair_found_by_its_connections(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(CORE_NETLIST)
-    model, sizes = characterise.cross_device(Netlist(path))
+    model, sizes = tank.cross_device(Netlist(path))
     assert model == "sky130_fd_pr__nfet_01v8_lvt"
     assert sizes == "w=72 l=0.15 nf=36"
 
-    quiet = characterise.quiet_core(Netlist(path))
+    quiet = tank.quiet_core(Netlist(path))
     assert quiet.startswith(".subckt vco_core_quiet") and quiet.endswith(".ends vco_core_quiet")
     assert "X0 " not in quiet and "X2 " not in quiet and "X3 " in quiet and "C0 " in quiet
 
@@ -323,7 +347,7 @@ def test_cross_pair_missing(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(CORE_NETLIST.replace("vco_n vco_p tail", "vco_n dac_gate tail"))
     with pytest.raises(SimulationError):
-        characterise.cross_device(Netlist(path))
+        tank.cross_device(Netlist(path))
     path.write_text("* no core\n")
     with pytest.raises(SimulationError):
-        characterise.quiet_core(Netlist(path))
+        tank.quiet_core(Netlist(path))

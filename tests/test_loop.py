@@ -1,11 +1,9 @@
-import importlib.util
-
 import pytest
 
-from model import loop
+from model import decks, loop
 
 
-class FakeOscillator(loop.Oscillator):
+class FakeOscillator(decks.Oscillator):
     """Bands 1.2% apart from 4.40 GHz at code 0; the margin grows 10 mV a trim code from `trip`."""
 
     def __init__(self, trip=12, f0=4.40e9):
@@ -60,23 +58,23 @@ def test_trim_top_code_below_the_trip_fails():
 
 def test_oscillator_refuses_stand_ins():
     with pytest.raises(SystemExit, match="stand-ins"):
-        loop.Oscillator(None, {"vco_core": "vco_core_beh"}, False)
+        decks.Oscillator(None, {"vco_core": "vco_core_beh"}, False)
 
 
 # DECKS
 
 def test_top_level_drops_blocks_and_their_wires():
-    text = loop.top_level(loop.OSCILLATOR_DROPS)
+    text = decks.top_level(decks.OSCILLATOR_DROPS)
     assert ".subckt pll ref clk_out_p" in text
     cells = [[field for field in line.split("$")[0].split() if "=" not in field][-1]
              for line in text.splitlines() if line.startswith(("x", "X"))]
-    assert not set(cells) & loop.OSCILLATOR_DROPS
+    assert not set(cells) & decks.OSCILLATOR_DROPS
     assert "vco_core" in cells and "cml_div2" in cells
     assert "xcore " in text and "xdiv2 " in text
     assert "cw_clk2g" not in text and "cw_vco_p" in text
 
-    settling = loop.top_level(loop.SETTLING_DROPS, ["xoscillator vctrl rst_b fb amp_low clk_out_p clk_out_n vdd18 vss"
-                                                    " oscillator_divider_beh"])
+    settling = decks.top_level(loop.SETTLING_DROPS, ["xoscillator vctrl rst_b fb amp_low clk_out_p clk_out_n vdd18 vss"
+                                                     " oscillator_divider_beh"])
     assert "xpfd " in settling and "xpump " in settling and "xfilter " in settling
     assert "xcore " not in settling and "cw_vco_p" not in settling and "cw_vctrl" in settling
     assert settling.index("xoscillator") < settling.index(".ends")
@@ -84,15 +82,13 @@ def test_top_level_drops_blocks_and_their_wires():
 
 def test_top_level_missing_block_fails():
     with pytest.raises(SystemExit, match="no instance"):
-        loop.top_level({"no_such_block"})
+        decks.top_level({"no_such_block"})
 
 
 # MAIN
 
-def test_main_model_without_bench(monkeypatch):
-    real = importlib.util.find_spec
-    monkeypatch.setattr(importlib.util, "find_spec", lambda name: None if name == "model.bench" else real(name))
-    with pytest.raises(SystemExit, match="model bench"):
+def test_main_has_no_model_bench():
+    with pytest.raises(SystemExit):
         loop.main(["model"])
 
 
