@@ -42,16 +42,16 @@ xgn3 gn off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * PUMP SOURCES
 * long devices for flicker noise and matching
-xsp pu gp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=14 l=2.8 m=16 ad=2.03 as=2.03 pd=28.58 ps=28.58  $ 80 uA, 0.25 V to saturation
-xsn pd gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 80 uA
+xsp pu gp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=14 l=2.8 m=20 ad=2.03 as=2.03 pd=28.58 ps=28.58  $ 100 uA, 0.25 V to saturation
+xsn pd gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 100 uA
 cpu pu vss 2f  $ wire
 cpd pd vss 2f  $ wire
 
 * STEERING SWITCHES
-xwu vctrl up_b pu vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 0.1 V drop at 1.3 V and 1.71 V
-xwud dump up pu vdd18 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwd vctrl dn pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same gate area as the pmos switch, so the kicks cancel
-xwdd dump dn_b pd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xwu vctrl up_b pu vdd18 sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.1 V drop at 1.3 V and 1.71 V
+xwud dump up pu vdd18 sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xwd vctrl dn pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ same gate area as the pmos switch, so the kicks cancel
+xwdd dump dn_b pd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 cvctrl vctrl vss 5f  $ wire
 cdump dump vss 3f  $ wire
 
@@ -85,8 +85,8 @@ xcb1 vcas vcas vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xcb2 vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BUFFER OUTPUT
-xio1 dump vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=14 l=2.8 m=18 ad=2.03 as=2.03 pd=28.58 ps=28.58  $ 90 uA, covers the full pump current
-xio2 dump c1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror density
+xio1 dump vbp vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=14 l=2.8 m=22 ad=2.03 as=2.03 pd=28.58 ps=28.58  $ 110 uA, covers the full pump current
+xio2 dump c1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=22 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror density
 xic dump c1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ miller, 2 pF for the first stage's fourfold gm
 
 * PRESET SWITCH
