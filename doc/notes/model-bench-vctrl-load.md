@@ -44,3 +44,27 @@ at ff, and the fourth leaves 5 degrees for 2 pF more of MIM than the third. The 
 the phase_margin row stays open. Without C2 the pump pulses land on 0.5 pF where they now land
 on 0.8 pF, so the ripple grows by about 4 dB. The spur (-79.6 dBc at worst) would then be near
 -76 dBc, far inside the row.
+
+## Load read while the oscillator runs
+
+The load above was read by an AC run at the static operating point, where the tank does not
+swing, and at 0.9 V only. The model bench now reads the pump's share by AC and the oscillator's
+share while it runs: vctrl is held by a source that steps 10 mV up in one run and down in the
+other after the oscillator has started, and the charge it delivers after 30 ns (three time
+constants of the varactor gates' 10.7 kohm bias) gives the capacitance, at 0.5, 0.9 and 1.3 V.
+Each loop point then takes the load at its own control voltage. At tt the load with the pump is
+1.13, 1.03 and 0.93 pF at 0.5, 0.9 and 1.3 V against 1.03 pF at the static point, so the margin
+at 0.5 V fell (model bench, extracted core, runs build/runs/model_*_b):
+
+| Corner | Margin, static load | Margin, running load |
+|---|---|---|
+| tt | 56.60 deg | 55.05 deg |
+| ss | 55.85 deg | 54.63 deg |
+| ff | 56.61 deg | 55.79 deg |
+
+At ss the row failed. The cause is the pole of R with the load, so the fix lowers R and raises the
+pump current by the same factor, which keeps the bandwidth and moves the pole up: the pump sources
+go from 80 to 100 uA (m 16 to 20, the switches from 4 to 5 um for the same drop, the dump buffer's
+output from 90 to 110 uA) and R from 42 to 34 kohm, with C1 kept at 24 pF. The margin is then 57.89,
+57.86 and 58.10 deg at tt, ss and ff (runs build/runs/model_*_c), and the pump's share of the jitter
+falls from 0.712 to 0.689 ps at tt.
