@@ -24,3 +24,5 @@ The sum of magnitudes leaves 0.3 ps of the 4 ps limit. The model bench adds the 
 Every CMOS stage of the retimer on vreg slows by 0.14 to 0.19% per mV, and about 850 ps of the feedback path runs on vreg, so the retimer alone cannot reach a few hundred fs/mV (doc/attempts/fb_vreg_sensitivity-1.md to -5.md). The regulator's rejection at 1 MHz carries this share instead: 2 x 20 mV x 10^(-42/20) x 1.3 ps/mV x 1.2 is 0.50 ps.
 
 Note that the regulator's share of the oscillator path is its rejection times the push from vreg, which at 42 dB and 13.4 MHz/V is 0.11 MHz/V. The bias references, the bank rail and the buffer together then have about 0.5 MHz/V.
+
+The model bench's sum at 1 MHz is 0.50, 0.48 and 0.28 ps at tt, ss and ff (model estimates, extracted core, runs build/runs/model_*_c), measured on decks without a node shunt. With the shunt the bench had read 0.65 ps at tt, because the lossy tank changed the phase of the bias path against the buffer path (doc/notes/model-bench-node-shunt.md).

@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench (`python3 -m model.loop model`, which runs `model.bench`) measures at its corner
+The model bench (`python3 -m model.bench`) measures at its corner
 what the loop model needs, fits the model and prints the model's rows. Every deck includes the
 corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and nothing is read from another bench or kept
 between runs. Where a deck needs several blocks it takes them from circuits/pll.spice, with the
@@ -12,7 +12,7 @@ Every figure it prints is a model estimate fitted to simulations of the schemati
 | Quantity | Run |
 |---|---|
 | R, C1, C2 | AC admittance of loop_filter from 10 kHz to 100 MHz, fitted by one least-squares solve |
-| load on vctrl | the same AC run with the pump (switches open) and the oscillator at its operating point, read at 1 MHz |
+| load on vctrl | the pump's share from the same AC run (switches open, read at 1 MHz); the oscillator's share while it runs, from the charge of a 10 mV step of vctrl up and down, read 30 ns later, at 0.5, 0.9 and 1.3 V |
 | up and down current | pump between crystal buffers, fb 2 ns late or early, at 0.5 to 1.3 V |
 | reset pulse, PFD delay | the same deck at zero offset |
 | divider delay | oscillator phase steps of 25 ps at five advances of the fb edge, the advance at which half a step arrives |
@@ -27,7 +27,7 @@ where the margin turns negative.
 
 ## Rows
 
-- Bandwidth and margin come from the linear loop at vctrl 0.5, 0.9 and 1.3 V and at 122, 125 and 128 MHz, each on its lock band. The capacitance at vctrl is the filter's C2 plus the measured load.
+- Bandwidth and margin come from the linear loop at vctrl 0.5, 0.9 and 1.3 V and at 122, 125 and 128 MHz, each on its lock band. The capacitance at vctrl is the filter's C2 plus the load measured at that control voltage.
 - The spur is the vctrl ripple at fref in lock (fb at the static offset, six reference cycles, the last two compared) times Kvco at the lock voltage. The oscillator's load on vctrl is its measured capacitance in this deck. With the oscillator blocks themselves (cross pair taken out) a run costs five times as much, and the spur at tt and 125 MHz came out 0.8 dB higher (-81.3 against -82.1 dBc).
 - Supply jitter adds every path from the 1.8 V rail with its phase through the loop: the regulator (vreg per volt of vdd18 at 1 MHz times the pushing from vreg), the bias, bank, buffer and detector rails, fb from vdd18 and from vreg, and the pump's offset per volt at 1.3 V.
 - Random jitter sums the oscillator (impulse sensitivity from 20 kicks of 20 fC in one run at 200 steps a cycle, with the cross-pair noise at 20 bias points of the cycle and the tank's own loss), the tail and bias noise through the frequency per unit of tail current, the pump's output noise times its on-time share, the PFD input stage, the regulator's noise through pushing and through fb, and 4kTR of the filter resistor. The reference is taken as noiseless.
@@ -35,22 +35,22 @@ where the margin turns negative.
 
 ## Results
 
-Each figure is a model estimate, fitted to the schematic blocks at the corner, from one run of
-`signoff sim signoff/pll.toml model` a corner.
+Each figure is a model estimate with the extracted VCO core and the other blocks as schematics,
+from one `signoff sim signoff/pll.toml model` run a corner (build/runs/model_tt_c, model_ss_c and
+model_ff_c: no node shunt, running load, pump at 100 uA, R 34 kohm).
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| bandwidth_mhz | 1.82 to 2.20 | 1.54 to 1.96 | 1.91 to 2.42 | 1.2 to 3.0 |
-| phase_margin_deg | 47.3 | 47.7 | 46.0 | at least 55 |
-| spur_dbc | -81.4 | -79.6 | -81.8 | at most -40 |
-| jitter_ps | 0.92 | 1.18 | 0.77 | at most 1.5 (tt) |
-| supply_jitter_ps | 0.25 | 0.31 | 0.33 | at most 4 |
-| lock_time_us | 28.5 | 28.1 | 28.7 | at most 40 |
-| pn_1mhz_dbc | -111.9 | -111.9 | -106.1 | at most -110 (stretch, tt) |
+| bandwidth_mhz | 1.415 to 1.831 | 1.330 to 1.733 | 1.491 to 1.998 | 1.2 to 3.0 |
+| phase_margin_deg | 57.89 | 57.86 | 58.10 | at least 55 |
+| spur_dbc | -81.5 | -79.8 | -84.1 | at most -40 |
+| jitter_ps | 0.746 | 0.940 | 0.600 | at most 1.5 (tt) |
+| supply_jitter_ps | 0.503 | 0.479 | 0.277 | at most 4 |
+| lock_time_us | 29.70 | 28.93 | 30.10 | at most 40 |
+| pn_1mhz_dbc | -111.9 | -109.6 | -114.0 | at most -110 (stretch, tt) |
 
-The pump is the largest share of the random jitter at every corner (0.88 ps at tt), and its
-in-band floor sits near -100 dBc/Hz. The margin misses its row at every corner because of the
-varactor load on vctrl, which has its own note.
+The pump is the largest share of the random jitter at every corner (0.69 ps at tt). The decks
+carry no node shunt (model-bench-node-shunt.md), and the load on vctrl has its own note.
 
 ## Estimates and their limits
 
