@@ -736,6 +736,8 @@ def read_netlist(path, library=None):
             current = None
         elif plain[0] == ".param" and current is not None:
             current.params.update(parameters)
+        elif plain[0] in (".nodeset", ".ic") and current is not None:
+            continue
         elif plain[0].startswith("."):
             raise DatasheetError(f"{where}: {plain[0]} is not read here")
         elif current is None:
