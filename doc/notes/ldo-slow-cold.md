@@ -15,7 +15,7 @@ At ss devices, -40 C, 1.71 V and high passives a regular PMOS has a threshold ne
 
 ## Figures
 
-All from the schematic, ldo bench (`signoff sim signoff/pll.toml ldo --corner X`, runs build/runs/base_* before and build/runs/new_* after) and startup bench (build/runs/base_startup_tt, build/runs/try_startup_{tt,ss,ff} on the committed circuit).
+All from the schematic, ldo bench (`signoff sim signoff/pll.toml ldo --corner X`, runs build/runs/base_* before and build/runs/new_* after) and startup bench (before at tt only; after on the merged circuits, with the start-up changes of the bias string, bandgap and bank drivers, `signoff sim signoff/pll.toml startup --corner X`).
 
 | Figure | ss -40 C before | after | tt before | after | ss before | after | ff before | after |
 |---|---|---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ All from the schematic, ldo bench (`signoff sim signoff/pll.toml ldo --corner X`
 | psrr_rail_1mhz_db | 34.55 | 42.42 | 42.37 | 42.88 | 41.56 | 40.15 | 47.30 | 50.27 |
 | noise_100khz_nv | 98.3 | 119.0 | 139.1 | 154.8 | 139.0 | 153.2 | 150.9 | 167.7 |
 | load_reg_mv | 3.2 | 1.1 | 4.0 | 1.3 | 7.4 | 17.3 | 3.1 | 0.9 |
-| startup settle_us (at most 3.0) | | | 2.28 | 2.31 | 2.59 | 2.74 | 1.90 | 1.91 |
+| startup settle_us (at most 3.0) | | no value | 2.28 | 2.18 | 2.59 | 2.55 | 1.90 | 1.83 |
 
 At ff, 125 C and 1.71 V the rejection is 36.3 dB before and 34.3 dB after (scratch AC run of the ldo deck, schematic; the signoff run at that point was not repeated on the final circuit). Its cause is not headroom: v1 sits at 1.36 V there. The Early cancellation of the replica peaks at a narrower xmd_rb at 125 C than at -40 C, so it is a tuned cancellation that one width cannot hold over temperature. This is open.
 
@@ -32,7 +32,7 @@ Of the remaining dropout at -40 C, about 0.7 % of vreg comes from vbg, which fal
 
 ## Open
 
-- In the ldo bench at ss and -40 C, vreg is only 0.44 V when START falls (vreg_pre), and vreg_settle_us (3.13 us) is the false pass that doc/notes/crossings-slow-cold.md describes. The startup bench was not run at this crossing.
+- In the ldo bench at ss and -40 C, vreg is only 0.44 V when START falls (vreg_pre), and vreg_settle_us (3.13 us) is the false pass that doc/notes/crossings-slow-cold.md describes. The startup bench at this crossing (merged circuits) finds no settling time for vreg and the high, bank and low taps, so row start_settle_slow_cold stays open in `signoff/pending`.
 - Zero-load regulation at ss is 17.3 mV against 7.4 mV, because trim cannot fall below about 0.1 V above cs, and the sink still draws 3.4 uA.
 - Noise at 100 kHz rose by about 10 %.
 - At ff, 125 C and zero load, vreg goes to the rail both before and after the change (load_reg_mv 450 mV).
