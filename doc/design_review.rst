@@ -301,6 +301,26 @@ scratch runs at tt on the extracted core for R12. Each case has its row, test or
      - Row ``osc_calibration_offset`` (within 1 MHz at every corner, both ends of the reference);
        ``make loop`` on the whole transistor loop, which is also the typical run of CI;
        ``make loop-corners`` (``doc/notes/loop-corners.md``).
+   * - R13
+     - At slow and cold (ss, -40 C, 1.71 V) the divider gave no feedback edge, the low analog tap
+       did not settle, and the regulator gave 34.7 dB at 1 MHz and 0.207 V of dropout. At fast,
+       hot and low (ff, 125 C, 1.71 V) the bank rail pushed 6.5 MHz/V and settled in 5.5 us. At
+       ff with high passives the vco, amplitude and startup decks stopped on the varactor's cosh
+       overflow.
+     - High
+     - Low-threshold devices where a regular PMOS had no overdrive (CML-to-CMOS first stage,
+       retimer clock and master). Regulator cascode bias and integrator rebuilt for headroom.
+       Low-threshold low-tap switch, earlier multiplier and bandgap kick, lower bank tap and long
+       bank-driver pull-ups. Nodesets on the bias string and taps. The regulator still starts too
+       late at slow and cold.
+     - Rows ``divider_count_slow_cold``, ``ldo_psrr_fb_slow_cold``, ``ldo_dropout_slow_cold``,
+       ``start_settle_slow_cold`` (open in ``signoff/pending``), ``start_settle_fast_hot_low``
+       and ``push_bank_fast_hot_low``; ``make crossings`` (``doc/notes/crossings.md``).
+   * - R14
+     - The tank drifts 46.5 MHz from -40 to 125 C after calibration, about one band step.
+     - High
+     - Not built yet: a flat amplitude over temperature and band tracking in LOCKED.
+     - Key ``temperature_tracking`` in ``signoff/pending``.
    * - R15
      - With vreg collapsed while locked the logic counted zero in SEARCH and ended in FAIL until
        enable was toggled. amp_low was not watched in LOCKED, and an override written during
