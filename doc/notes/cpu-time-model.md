@@ -1,6 +1,6 @@
 # CPU time of the model bench
 
-One run of `python3 -m model.loop model` at one corner makes every block measurement of the model
+One run of `python3 -m model.bench` at one corner makes every block measurement of the model
 bench, fits the model and runs three cold starts of the logic. The figures below are the CPU
 seconds that the bench prints by part (ngspice as a child process, Icarus with cocotb for the
 cold starts), from `signoff sim signoff/pll.toml model` at each corner on the schematics, with
