@@ -122,8 +122,10 @@ let vreg_final = v(vreg)
 set vreg_final = "$&vreg_final"
 tran 2n 8u
 let band = abs(v(vreg) - $vreg_final) - 0.01*$vreg_final
+* At ss and -40 C vreg can still be outside its band at the end of the run. The settling time
+* is then left out, and the start-up rows of the startup bench carry the miss.
+let t_settle = -1
 meas tran t_settle when band=0 cross=last
-let vreg_settle_us = (t_settle - 100n)*1e6
 meas tran vreg_pre find v(vreg) at=3.16u
 meas tran vreg_hi max v(vreg) from=3.17u to=8u
 meas tran vreg_lo min v(vreg) from=3.17u to=8u
@@ -133,7 +135,13 @@ let vreg_step_mv = step_down*1e3
 if step_up > step_down
   let vreg_step_mv = step_up*1e3
 end
-print vreg_settle_us vreg_step_mv
+print vreg_step_mv
+if t_settle > 0
+  let vreg_settle_us = (t_settle - 100n)*1e6
+  print vreg_settle_us
+else
+  echo "vreg not settled within the run"
+end
 
 * BYPASS
 alterparam vin=$vrail
