@@ -28,8 +28,8 @@ SETTLE_STEP = 200e-12    # largest step of the settling run, whose fb edges are 
 FB_RISE = 60e-12         # 10 to 90% edge of the behavioural fb
 SIGN_CYCLES = 5          # reference cycles over which the pump's first correction is read
 SAMPLE_LEAD = 100e-12    # vctrl is compared this long before each reference edge
-# The retimer's output stage launches fb from a rising edge of the CML /2 output 160 to 550 ps
-# earlier (tt in bypass, ss), which spans more than that output's 500 ps period. The divider delay
+# The retimer's output stage launches fb from a rising edge of the CML /2 output 450 to 600 ps
+# earlier (tt and ss, divider bench), which spans more than that output's 500 ps period. The divider delay
 # is therefore read through the retimer's last flop (q3), whose output comes once a cycle.
 RETIME_FLOP = "v(xpll.xretime.q3)"
 WHOLE_BAND = 50e-12      # the whole loop runs WHOLE_AFTER cycles past the model's settling into this band
