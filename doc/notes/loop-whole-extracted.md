@@ -27,6 +27,9 @@ run, and its source has not been found. The change was taken out.
 
 ## State
 
-The whole transistor loop is outside CI. `make loop` draws doc/lock_tt.png from the run and ends
-with signoff's status, so the target fails while the run misses. The offset between the
-calibrated and the running oscillator is open.
+The cause was found later: the loop's transistor deck shunted every node with 1 Tohm, which
+loaded the varactors' inner nodes, while the calibration decks had no shunt
+(`loop-node-shunt.md`). Without the shunt the open run's oscillator is within 0.33 MHz of its
+calibration at every corner tried, and the whole transistor loop at tt locks (43.8 ps after
+85 cycles, model within 17.7%). The whole loop at tt and 125 MHz is now the typical run of the
+loop bench in CI, and `make loop-corners` records it at every corner (`loop-corners.md`).
