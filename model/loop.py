@@ -7,7 +7,6 @@ from model import measure, raw
 from model.decks import (CPU, MAX_STEP, N_DIV, PLL_LINE, ROOT, T_OSC, T_READ, Corner, Oscillator, codes, level,
                          oscillator_frequency, preamble, run_ngspice, top_level)
 
-NOMINAL_FREF = 125e6
 PUMP_PREFIX = "xpll.xpump."
 
 # The settling run keeps only what sets vctrl: the detector, the pump with its bandgap, and the filter.
@@ -671,10 +670,7 @@ def main(argv=None):
     parser.add_argument("--whole", action="store_true",
                         help="the whole transistor loop in place of the two-run method (also LOOP_WHOLE=1)")
     args = parser.parse_args(argv)
-    # The typical run (tt at the nominal reference), which the lock_typical and power rows read,
-    # is the whole transistor loop; the reference's ends keep the two-run method for CPU time.
-    typical = os.environ.get("SIGNOFF_CORNER") == "tt" and float(os.environ.get("SIGNOFF_FREF", 0)) == NOMINAL_FREF
-    run(args.kind, args.whole or os.environ.get("LOOP_WHOLE", "") == "1" or (args.kind == "loop" and typical))
+    run(args.kind, args.whole or os.environ.get("LOOP_WHOLE", "") == "1")
 
 
 if __name__ == "__main__":

@@ -31,5 +31,7 @@ The cause was found later: the loop's transistor deck shunted every node with 1 
 loaded the varactors' inner nodes, while the calibration decks had no shunt
 (`loop-node-shunt.md`). Without the shunt the open run's oscillator is within 0.33 MHz of its
 calibration at every corner tried, and the whole transistor loop at tt locks (43.8 ps after
-85 cycles, model within 17.7%). The whole loop at tt and 125 MHz is now the typical run of the
-loop bench in CI, and `make loop-corners` records it at every corner (`loop-corners.md`).
+85 cycles, model within 17.7%). `make loop` runs it, and `make loop-corners` records it at every
+corner (`loop-corners.md`). CI keeps the two-run method for lock_typical: the whole loop at tt
+costs about 20 CPU-minutes against about 5.5 for the two-run method, and with the crossing rows
+added the CI run would pass the 150 CPU-minutes that it aims at.
