@@ -299,7 +299,7 @@ scratch runs at tt on the extracted core for R12. Each case has its row, test or
        vctrl through 1 kohm for the first nanosecond in place of an ``.ic``, which stopped the
        operating point at ff. The model bench's decks lost the shunt too.
      - Row ``osc_calibration_offset`` (within 1 MHz at every corner, both ends of the reference);
-       ``make loop`` on the whole transistor loop, which is also the typical run of CI;
+       ``make loop`` on the whole transistor loop;
        ``make loop-corners`` (``doc/notes/loop-corners.md``).
    * - R13
      - At slow and cold (ss, -40 C, 1.71 V) the divider gave no feedback edge, the low analog tap
