@@ -129,20 +129,15 @@ verdict of both runs is SIGNOFF OPEN: every failure stands in `signoff/pending`.
 of 53 spec items pass, the one open is offset_supply, and the three faults are caught. The
 datasheet is generated from the same two run folders.
 
-The closed loop is judged by the two-run method of the specification in CI, because the whole
-transistor loop takes 18 to 28 CPU-minutes a run here and over an hour on a machine 2.5 times
-slower. The settling run keeps the phase detector, pump, filter and bandgap on transistors with a
-behavioural oscillator and divider fitted to that run's own calibration at the corner, and ten
-reference cycles on transistors alone (with the extracted core), started in lock, give the count,
-the sign of the correction and the power. Each figure names its run in the bench's log. The whole
-transistor loop is `make loop` (tt) and `make loop-corners` (every corner), recorded in
-`doc/notes/loop-corners.md`. Those corner runs were made on the schematic core, before the core was
-drawn, and were not repeated on the extracted core: there the whole transistor loop locked at tt,
-ss and ff at 122 and 128 MHz and in bypass (lock error 11 to 44 ps, count 0, sign 1), while the
-model differed from it by 25.7 to 30.5% of the step response, because the whole loop's oscillator
-starts 5 to 13 MHz from its calibrated f(vctrl). On the extracted core with C1 of 24 pF, `make
-loop` at tt misses: the error is still 210 ps after the 85 cycles that the model predicts, and the
-model differs from the run by 40.7% (`doc/notes/loop-whole-extracted.md`).
+The closed loop is judged by the two-run method of the specification in CI. The settling run
+keeps the phase detector, pump, filter and bandgap on transistors with a behavioural oscillator and
+divider fitted to that run's own calibration at the corner, and ten reference cycles on transistors
+alone (with the extracted core), started in lock, give the count, the sign of the correction and
+the power. The open run before them gives the oscillator's frequency at the calibrated lock
+voltage, which must sit within 1 MHz of the calibration (row osc_calibration_offset). Each figure
+names its run in the bench's log. The whole transistor loop is `make loop` (tt) and `make
+loop-corners` (every corner), outside CI because a run costs 20 to 25 CPU-minutes here; its
+results are in `doc/notes/loop-corners.md` and below.
 
 The model rows are estimates of the loop model (`model/loop_model.py`), fitted at each corner to
 block simulations that the model bench makes in its own run, with the extracted core. Random
@@ -212,7 +207,7 @@ voltage of the core is 1.35 V, well inside the 1.98 V that the thin-oxide device
 bypass mode may be used at every corner of the specification.
 
 The plots are `doc/tuning_tt.png` (vco bench, tt, extracted core), `doc/lock_tt.png` (whole
-transistor loop, tt, 125 MHz, extracted core, `make loop`, a run that misses lock),
+transistor loop, tt, 125 MHz, extracted core, the tt run of `make loop-corners`),
 `doc/vco_core_layout.png` (`make layout-plot`), `doc/logic_layout.png` (`make flow-plot`, the
 routed logic of `make flow` on the same commit as the CI run), `doc/phase_noise_tt.png` (phase noise by source,
 model bench, tt), `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold
@@ -221,42 +216,42 @@ width, by `model/design_space.py`).
 
 Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 
-- The pump's null offset moves up to -52 fs per mV of vdd18 at ss for two of ten mismatch
-  samples, against 25 in the budget, because the up source has only 0.31 V of headroom at ss and
-  1.3 V (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
+- The pump's null offset moves up to -47.8 fs per mV of vdd18 at ss for two of ten mismatch
+  samples, against 25 in the budget, because the up source has little headroom at ss and 1.3 V
+  (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
+- At slow and cold (ss, -40 C, 1.71 V) the regulator has not started when START ends, so row
+  start_settle_slow_cold has no value (`startup-slow-cold.md`, `doc/attempts/start_settle_slow_cold-*.md`).
+  At the same crossing the amplitude detector's bench finds no trip edge, push_vreg is 55 MHz/V
+  and the feedback edge's supply sensitivity is above its budget (`crossings.md`).
+- The tank drifts about one band step from -40 to 125 C after calibration, and band tracking in
+  LOCKED is not built yet (key temperature_tracking in `signoff/pending`).
 - The logic's timing uses the flow's single SPEF at both corners, not max RC at slow and min RC at
   fast (`flow.md`).
-- The retimed feedback edge moves 0.9 to 1.3 ps per mV of vreg, so the feedback path's supply
-  share rests on the regulator's 43 to 50 dB at 1 MHz (`fb_retime-vreg-sensitivity.md`).
-- The crossings fail in places: the divider chain stops at slow and cold, and the vco decks stop
-  on the kit varactor's operating point at fast devices with high passives (`crossings.md`).
+- The retimed feedback edge moves about 1 ps per mV of vreg, so the feedback path's supply share
+  rests on the regulator's rejection at 1 MHz, which falls to 34.3 dB at fast, hot and low
+  (`fb_retime-vreg-sensitivity.md`, `ldo-slow-cold.md`).
 - The frequency falls about 280 MHz per volt of tank amplitude, so the calibration trims before
   it searches the bands (`vco_core-amplitude-to-frequency.md`).
 - The ldo's output noise at 100 kHz is above its budget of 100 nV/rtHz (`ldo-noise.md`); the
   model bench puts its share of the jitter under 0.01 ps at tt.
-- The whole transistor loop's oscillator runs about 10 MHz faster at a given vctrl than the
-  calibration decks show, so `make loop` starts with a frequency step that C1 corrects slowly,
-  and it misses lock at tt on the extracted core (`loop-whole-extracted.md`).
-- The phase margin (55.8 degrees at ss against 55) and the lock error (82.6 ps at ss and 122 MHz
-  against 100) hold with little margin on the extracted core (`loop_filter-extracted-core.md`).
-- The design-space script of the reference method has no term for the drawn core's wiring, so it
-  predicts the range 10 to 22% higher than the vco bench measures on the extracted core
-  (`model-design-space.md`).
+- The loop model differs from the whole transistor loop by more than the 20% that it meets against
+  the settling run of CI (`loop-corners.md`).
+- The design-space method predicts every figure of the vco and amplitude benches at tt within 5%
+  except the least band overlap (94.2% against 100.7%) (`model-design-space.md`,
+  `doc/attempts/design_space_overlap-*.md`).
 
 ## Release
 
-`signoff run signoff/vco_core.toml --release` and `signoff run signoff/pll.toml --release` were
-run once each, on the clean clone of commit 6881460 right after its CI run (35.3 minutes and 153
-CPU-minutes for the PLL). Both end SIGNOFF FAIL, so no release is cut. What keeps each open:
+`signoff run signoff/vco_core.toml --release` was run again on a clean clone of this step's code
+(commit 693b362) and ends SIGNOFF FAIL, open only on drc. `signoff run signoff/pll.toml --release` was
+started twice on the same clone and stopped both times before it finished, to give its CPU time to
+the whole-loop runs, so the PLL's release verdict of this step was not taken. With the rows that
+stand in `signoff/pending` it can only end SIGNOFF FAIL.
 
 | Configuration | Verdict | Open item | Reason |
 |---|---|---|---|
 | vco_core.toml | SIGNOFF FAIL | drc, licon.16 on the 660 varactor fingers | a tool row: Magic's full rules mark every finger of the kit's own cap_var_lvt generator, and a lone generator finger gets the same mark; the kit's KLayout deck passes the cell, and `tests/test_layout_drc.py` stands in |
-| pll.toml | SIGNOFF FAIL | spec, offset_supply | two of ten mismatch samples at ss and vctrl 1.3 V shift the pump's null offset by up to -52.2 fs/mV against 25, after seven recorded attempts (`doc/attempts/offset_supply-*.md`) |
-
-Every other item of both runs passed, with the same figures as the CI run. The pending list also
-holds `crossings`, the crossing runs of the specification's ranges that must be repeated on the
-extracted core; it names no check of either configuration, so it does not show in the verdicts.
+| pll.toml | not run to the end | spec, offset_supply and start_settle_slow_cold | see `signoff/pending` |
 
 ## CPU time
 
@@ -285,7 +280,7 @@ PASS is signed off, and SIGNOFF OPEN means every failure is on the pending list.
 On a fresh machine these two commands do all the set-up:
 
 ```
-make loop     # the whole closed loop at tt on transistors, with doc/lock_tt.png (misses lock, see Results)
+make loop     # the whole closed loop at tt on transistors, with doc/lock_tt.png
 make test     # unit tests, then signoff run on signoff/vco_core.toml and signoff/pll.toml
 ```
 
