@@ -26,12 +26,12 @@ tt at 125 MHz was cut the same way and was run again alone afterwards.
 
 | Run (whole loop, extracted core) | Cycles | osc offset | start | lock | slope | count | sign | power | agreement | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| loop, tt, 125 MHz | failed: [] |
+| loop, tt, 125 MHz | 96 | -0.27 MHz | 700 ps | 41.17 ps | 0.47 ps/cycle | 0 | 1 | 12.51 mW | 18.14% | 1493.86 s |
 | loop, tt, 122 MHz |  |  MHz |  ps |  ps |  ps/cycle |  |  |  mW |  | 214.62 s |
 | loop, tt, 128 MHz | 85 | -0.82 MHz | 700 ps | 32.14 ps | 0.414 ps/cycle | 0 | 1 | 12.28 mW | 19.4% | 1968.32 s |
 | loop, ss, 122 MHz | 52 | -0.2 MHz | 700 ps | 61.45 ps | -0.228 ps/cycle | 0 | 1 | 12.64 mW | 24.23% | 1503.24 s |
 | loop, ss, 128 MHz |  |  MHz |  ps |  ps |  ps/cycle |  |  |  mW |  | 1082.64 s |
-| loop, ff, 122 MHz | failed: [] |
+| loop, ff, 122 MHz | 98 | -0.22 MHz | 699.9 ps | 32.47 ps | 0.429 ps/cycle | 0 | 1 | 14.5 mW | 14.43% | 2182.85 s |
 | loop, ff, 128 MHz | 88 | -0.14 MHz | 699.9 ps | 49.32 ps | 0.938 ps/cycle | 1 | 1 | 14.03 mW | 15.32% | 1977.23 s |
 | bypass, tt, 125 MHz | 95 | -0.09 MHz | 700 ps | 12.44 ps | 0.351 ps/cycle | 0 | 1 | 13.65 mW |  | 2060.76 s |
 
@@ -44,9 +44,7 @@ tt at 125 MHz was cut the same way and was run again alone afterwards.
 - ss at 128 MHz stopped at 392 ns with a time step too small at the bandgap's enable inverter
   (node xbandgap.en_b), after 878 CPU-s. The cause is not traced. The two-run method of CI runs the
   same corner.
-- The model differs from the whole loop by 19 to 24%, above the 20% it meets against the settling
-  run of CI. The whole loop's tail settles with the filter's R·C1 and the running varactor load,
-  and the model's start from the whole run's state is only as good as its fit of the pump and the
-  load at that vctrl.
+- The model differs from the whole loop by 14 to 24%, above the 20% of the agreement row only at
+  ss and 122 MHz (24.2%). CI judges that row against the settling run of the two-run method.
 - The runs cost 15 to 33 CPU-minutes each with the machine loaded, which is why CI keeps the
   two-run method.
