@@ -136,8 +136,12 @@ alone (with the extracted core), started in lock, give the count, the sign of th
 the power. The open run before them gives the oscillator's frequency at the calibrated lock
 voltage, which must sit within 1 MHz of the calibration (row osc_calibration_offset). Each figure
 names its run in the bench's log. The whole transistor loop is `make loop` (tt) and `make
-loop-corners` (every corner), outside CI because a run costs 20 to 25 CPU-minutes here; its
-results are in `doc/notes/loop-corners.md` and below.
+loop-corners` (every corner), outside CI because a run costs 20 to 35 CPU-minutes here
+(`doc/notes/loop-corners.md`). On the extracted core without the node shunt the whole loop at tt
+and 125 MHz locks to 41.2 ps after 96 cycles, with a slope of 0.47 ps a cycle and the model within
+18.1% of it. At the other corners it locks to 12 to 61 ps, but ss at 128 MHz stopped on a time
+step, tt at 122 MHz passed its bench time-out on a loaded machine, and ff at 128 MHz counted one
+cycle wrong once.
 
 The model rows are estimates of the loop model (`model/loop_model.py`), fitted at each corner to
 block simulations that the model bench makes in its own run, with the extracted core. Random
