@@ -120,6 +120,13 @@ functional cell models (`make logic-gates`, outside CI): all pass, with no unkno
 
 ## Results
 
+The last CI run, on a clean clone of commit 693b362 with an empty HOME, took 50.1 minutes on 8
+cores shared with the whole-loop runs and 182 CPU-minutes in all, and ended SIGNOFF FAIL for the
+PLL: model_agreement reads 21.94% at ss and 122 MHz against 20 after the pump went to 100 uA and
+the filter's R to 34 kohm, besides the two rows that stand in `signoff/pending`. Its figures are in
+`doc/datasheet.md`, generated from that run. The table below is still that of the CI run of
+commit 6881460, before this step's changes.
+
 All figures come from one `.ci/run` on a clean clone of commit 6881460 with an empty HOME (32.8
 minutes on 8 cores, 133 CPU-minutes in all), which ran `signoff run signoff/vco_core.toml` and
 `signoff run signoff/pll.toml`. Every bench that holds the VCO core simulates its extracted netlist
