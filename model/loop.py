@@ -470,9 +470,13 @@ def pump_charge(corner, runner, c2, c1, c_oscillator):
     """Charge of one detector and pump cycle into the filter, for fb late (up) or early (dn).
 
     vctrl is free on the filter and the oscillator's load, held only through 1 Mohm, because a
-    pulse that moves vctrl delivers noticeably less than one into a held node. The charge is read from the two
-    capacitors' voltages after the pulse of the second cycle. The slope of the charge against
-    the offset is that side's effective current, and where its line crosses zero is its lost time.
+    pulse that moves vctrl delivers noticeably less than one into a held node. The first cycle's
+    edges are aligned, so the detector and pump go through one locked cycle and the measured
+    pulse of the second cycle starts from the held vctrl; with fb shifted in both cycles the
+    first pulse moved vctrl by up to 45 mV first, and each current was filed under the wrong
+    voltage. The charge is read from the two capacitors' voltages after the pulse of the second
+    cycle. The slope of the charge against the offset is that side's effective current, and
+    where its line crosses zero is its lost time.
     """
     from model import characterise
     tper = corner.tref
@@ -481,7 +485,16 @@ def pump_charge(corner, runner, c2, c1, c_oscillator):
     extra = ["xfilter vctrl 0 loop_filter", "cw_vctrl vctrl 0 8f", f"coscillator vctrl 0 {c_oscillator:.4g}",
              "vhold hold 0 dc {vctrl}", "rhold hold vctrl 1meg"]
     deck = [characterise.preamble(corner, "* charge of one detector and pump cycle into the filter")]
-    deck += characterise.pump_fixture(corner, extra=extra)
+    fixture = characterise.pump_fixture(corner, extra=extra)
+    # fb: the first edge with ref's, the second shifted by dt
+    edge, first = characterise.EDGE, characterise.T_FIRST
+    width = tper / 2 - edge
+    fb_source = (f"vfbsrc fbsrc 0 pwl(0 {{vdd}} {first} {{vdd}} {first + edge:.6g} 0 {first + edge + width:.6g} 0 "
+                 f"{first + 2 * edge + width:.6g} {{vdd}} {{{tcycle:.6g}+dt}} {{vdd}} {{{tcycle + edge:.6g}+dt}} 0)")
+    swapped = [fb_source if line.startswith("vfbsrc ") else line for line in fixture]
+    if swapped == fixture:
+        raise SystemExit("loop: the pump fixture has no vfbsrc line to replace")
+    deck += swapped
     control = [".control"]
     names = []
     for i, vctrl in enumerate(PULSE_VCTRL):
