@@ -27,3 +27,23 @@ The two decks together take up to 50 s a corner more than the single deck, for t
 With the extracted core (CI run of the commit that drew the core) the deck takes 4.4 to 4.5
 minutes a corner, from about 3.3 on the schematic. The two AC runs of the start-up margin add about
 a second.
+
+## Bank-rail pushing at the fast, hot, low crossing
+
+The own row push_bank_fast_hot_low needs push_bank alone at ff, 125 C and 1.71 V. Taken from the
+tuning deck it cost a whole tuning run, about 5 to 6 CPU-minutes with the extracted core (CI run of
+693b362, machine shared). benches/vco_push.sp (bench push) takes the tuning deck's trim code in
+the same two runs, finds the lock band by a binary search at 0.9 V (five runs), and makes the same
+two pushing runs at one shared step.
+
+| Run (signoff sim push, ff, 125 C, 1.71 V, extracted core) | push deck | tuning deck (CI run of 693b362) |
+|---|---|---|
+| trim code | 6 | 6 |
+| lock band | 7 | 7 |
+| lock band at 0.9 V | 3.99152 GHz | 3.99143 GHz |
+| push_bank | 1.976 MHz/V | 1.991 MHz/V |
+| CPU | 50 s | the whole tuning run |
+
+The push deck's step is 1/52 of a period 6% above the lock band's frequency, where the tuning deck
+takes 4% above the band below's; that moved the lock band's frequency by 0.09 MHz and push_bank
+by 0.016 MHz/V.
