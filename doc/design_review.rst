@@ -341,3 +341,25 @@ scratch runs at tt on the extracted core for R12. Each case has its row, test or
      - ``tests/test_design_space.py``: every predicted figure within 5% of the vco and amplitude
        benches at tt but the band overlap (-6.45%), which stays open in ``signoff/pending`` with
        ``doc/attempts/design_space_overlap-*.md``.
+
+Found while working on these cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - After the pump went to 100 uA and R to 34 kohm, model_agreement read 21.94% at ss and
+       122 MHz against 20. The pump-charge deck shifted fb in its first cycle too, so that
+       cycle's pulse moved vctrl by up to 45 mV before the measured one, and each current was
+       filed under the held voltage; at ss the up source loses current near the top of the range,
+       so the model's pump was about 10% weak where the settling run overshoots.
+     - Medium
+     - The deck's first cycle is a locked one, so the measured pulse starts from the held vctrl
+       (``doc/notes/loop-pump-charge-first-pulse.md``).
+     - Row ``model_agreement`` at every corner and both ends of the reference.

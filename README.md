@@ -48,8 +48,8 @@ ref +-----+ up/dn +-------------+ vctrl     +-------------------+---------------
 | ldo | circuits/ldo.spice | vdd18 | 1.35 V for the VCO and CML divider, with bypass and a start input |
 | pfd | circuits/pfd.spice | vdd18 | tristate phase-frequency detector with matched input buffers |
 | lock_window | circuits/lock_window.spice | vdd18 | latches when up and dn differ by more than about 1 ns, for the lock detector |
-| charge_pump | circuits/charge_pump.spice | vdd18 | current steering, Icp = vbg/R, replica-biased dump buffer, preset to 0.9 V |
-| loop_filter | circuits/loop_filter.spice | | R of 42 kohm and C1 of 24 pF; the varactor wells, the pump and the core's vctrl wiring (about 1 pF) serve as C2 |
+| charge_pump | circuits/charge_pump.spice | vdd18 | current steering, Icp = vbg/R (100 uA at tt), replica-biased dump buffer, preset to 0.9 V |
+| loop_filter | circuits/loop_filter.spice | | R of 34 kohm and C1 of 24 pF; the varactor wells, the pump and the core's vctrl wiring (about 1 pF) serve as C2 |
 | vco_core | circuits/vco_core.spice, layout/vco_core.tcl | vreg | drawn: cross pair, tail DAC, analog pairs and 4-bit bank with their coupling caps and gate-bias resistors |
 | vco_bias | circuits/vco_bias.spice | vdd18 | the core's bias string and tap filters, DAC gate filter, decoupling and start switches |
 | coil | circuits/coil.spice | | pi model, Q of 12, 11 and 10 at -40, 27 and 125 C |
