@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 # The command benches call python3, so the environment's interpreter comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build rtl layout extract layout-plot bench loop bypass logic flow flow-plot plots tests signoff test loop-corners crossings logic-gates datasheet clean
+.PHONY: all build rtl layout extract layout-plot bench loop bypass logic flow flow-plot plots tests signoff test loop-corners crossings logic-gates datasheet release clean
 
 all: loop
 
@@ -122,6 +122,12 @@ signoff: build
 	signoff run $(CONFIG)
 
 test: tests signoff
+
+# The release bars on both configurations: nothing may be open. Both run, and the target fails if
+# either verdict is not SIGNOFF PASS.
+release: build
+	status=0; signoff run $(CORE_CONFIG) --release || status=1; \
+	signoff run $(CONFIG) --release || status=1; exit $$status
 
 # DATASHEET
 # doc/datasheet.md is made from the run folders of make signoff. DATASHEET_FLAGS=--partial writes

@@ -15,9 +15,9 @@ sign-off runs by `doc/datasheet.py`.
 The technique that sets the design apart is the oscillator's analog tuning. Two varactor pairs with
 their wells on vctrl sit behind coupling capacitors, with their gates biased at two different
 voltages from a filtered string of their own, so neither vreg nor the bank sees them and their C-V
-slopes add to a nearly flat gain. On the extracted core Kvco stays within 1.20:1 over 0.5 to
-1.3 V at every corner (vco bench), which holds the loop's bandwidth within 1.28 to 1.91 MHz and its
-margin above 55.8 degrees over every corner, control voltage and reference (model bench,
+slopes add to a nearly flat gain. On the extracted core Kvco stays within 1.19:1 over 0.5 to
+1.3 V at every corner (vco bench), which holds the loop's bandwidth within 1.32 to 2.00 MHz and its
+margin above 57.7 degrees over every corner, control voltage and reference (model bench,
 estimates, CI run below).
 
 ## Block diagram
@@ -120,35 +120,32 @@ functional cell models (`make logic-gates`, outside CI): all pass, with no unkno
 
 ## Results
 
-The last CI run, on a clean clone of commit 693b362 with an empty HOME, took 50.1 minutes on 8
-cores shared with the whole-loop runs and 182 CPU-minutes in all, and ended SIGNOFF FAIL for the
-PLL: model_agreement reads 21.94% at ss and 122 MHz against 20 after the pump went to 100 uA and
-the filter's R to 34 kohm, besides the two rows that stand in `signoff/pending`. Its figures are in
-`doc/datasheet.md`, generated from that run. The table below is still that of the CI run of
-commit 6881460, before this step's changes.
-
-All figures come from one `.ci/run` on a clean clone of commit 6881460 with an empty HOME (32.8
-minutes on 8 cores, 133 CPU-minutes in all), which ran `signoff run signoff/vco_core.toml` and
-`signoff run signoff/pll.toml`. Every bench that holds the VCO core simulates its extracted netlist
-(`build/extracted_merged/vco_core.spice`); every other block is its schematic. The corners are tt
-(1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). The
-verdict of both runs is SIGNOFF OPEN: every failure stands in `signoff/pending`. In the PLL run 52
-of 53 spec items pass, the one open is offset_supply, and the three faults are caught. The
-datasheet is generated from the same two run folders.
+All figures below come from one `.ci/run` on a clean clone of commit be8cc2e with an empty HOME
+(32.2 minutes on 8 cores, 138.0 CPU-minutes in all, nothing else running), which ran the unit
+tests, `signoff run signoff/vco_core.toml` and `signoff run signoff/pll.toml`. Every bench that
+holds the VCO core simulates its extracted netlist (`build/extracted_merged/vco_core.spice`);
+every other block is its schematic. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
+and capacitors high) and ff (1.89 V, -40 C, low); the crossing rows add ss at -40 C (slow and
+cold) and ff at 125 C and 1.71 V (fast, hot and low). The verdict of both runs is SIGNOFF OPEN:
+every failure stands in `signoff/pending`. In the PLL run 64 of 66 spec items pass, the two open
+are offset_supply and start_settle_slow_cold, and the three faults are caught. The datasheet
+(`doc/datasheet.md`) is generated from the same two run folders.
 
 The closed loop is judged by the two-run method of the specification in CI. The settling run
 keeps the phase detector, pump, filter and bandgap on transistors with a behavioural oscillator and
 divider fitted to that run's own calibration at the corner, and ten reference cycles on transistors
 alone (with the extracted core), started in lock, give the count, the sign of the correction and
 the power. The open run before them gives the oscillator's frequency at the calibrated lock
-voltage, which must sit within 1 MHz of the calibration (row osc_calibration_offset). Each figure
-names its run in the bench's log. The whole transistor loop is `make loop` (tt) and `make
-loop-corners` (every corner), outside CI because a run costs 20 to 35 CPU-minutes here
-(`doc/notes/loop-corners.md`). On the extracted core without the node shunt the whole loop at tt
-and 125 MHz locks to 41.2 ps after 96 cycles, with a slope of 0.47 ps a cycle and the model within
-18.1% of it. At the other corners it locks to 12 to 61 ps, but ss at 128 MHz stopped on a time
-step, tt at 122 MHz passed its bench time-out on a loaded machine, and ff at 128 MHz counted one
-cycle wrong once.
+voltage, which must sit within 1 MHz of the calibration (row osc_calibration_offset: -0.92 to
+-0.04 MHz over the six runs). Each figure names its run in the bench's log. The whole transistor
+loop is `make loop` (tt) and `make loop-corners` (every corner), outside CI because a run costs 18
+to 36 CPU-minutes here (`doc/notes/loop-corners.md`). On the extracted core without the node
+shunt the whole loop at tt and 125 MHz (`make loop` on a clean clone of commit be8cc2e) locks to 49.6 ps after 85 cycles, with a
+slope of 0.67 ps a cycle, 12.5 mW, and the model within 17.8% of it, in 1058 CPU-seconds; added to
+CI it would take the run past 150 CPU-minutes, so lock_typical stays on the two-run method. At the
+other corners (`make loop-corners`, before the pump-charge deck's change) it locked to 32 to 61
+ps, but ss at 128 MHz stopped on a time step, tt at 122 MHz passed its bench time-out on a loaded
+machine, and ff at 128 MHz counted one cycle wrong once.
 
 The model rows are estimates of the loop model (`model/loop_model.py`), fitted at each corner to
 block simulations that the model bench makes in its own run, with the extracted core. Random
@@ -157,68 +154,74 @@ reference taken as noiseless.
 
 | Row | Limit | Worst | Where | Range | Bench | Source |
 |---|---|---|---|---|---|---|
-| core_band_high (vco_core.toml) | at least 4.10 GHz | 4.414 GHz | ff | 4.414 to 4.481 | core | extracted core |
-| band_low | at most 3.90 GHz | 3.791 GHz | ss | 3.701 to 3.791 | vco | extracted core |
-| band_high | at least 4.10 GHz | 4.414 GHz | ff | 4.414 to 4.481 | vco | extracted core |
-| band_overlap | at least 25% | 95.5% | ss | 95.5 to 105.1 | vco | extracted core |
-| band_reach | at least 0.8 step | 0.942 step | ss | 0.942 to 1.032 | vco | extracted core |
-| kvco_ratio | at most 1.4 | 1.196 | ss | 1.184 to 1.196 | vco | extracted core |
-| push_vreg | at most 30 MHz/V | 27.5 MHz/V | ss | 4.2 to 27.5 | vco | extracted core |
-| push_bank | at most 3 MHz/V | 0.80 MHz/V | ff | 0.29 to 0.80 | vco | extracted core |
-| startup_margin | at least 3 | 3.12 | ss | 3.12 to 4.64 | vco | extracted core |
-| amp_top_margin (Q = 10) | at least 0 mV | 262 mV | ff | 262 to 270 | amplitude | extracted core |
-| amp_top_margin_bypass | at least 0 mV | 279 mV | tt | 279 to 290 | amplitude | extracted core |
+| core_band_high (vco_core.toml) | at least 4.10 GHz | 4.415 GHz | ff | 4.415 to 4.481 | core | extracted core |
+| band_low | at most 3.90 GHz | 3.792 GHz | ss | 3.701 to 3.792 | vco | extracted core |
+| band_high | at least 4.10 GHz | 4.415 GHz | ff | 4.415 to 4.481 | vco | extracted core |
+| band_overlap | at least 25% | 96.3% | ss | 96.3 to 108.4 | vco | extracted core |
+| band_overlap_typical | at least 25% | 102.4% | tt | | vco | extracted core |
+| band_reach | at least 0.8 step | 0.935 step | ss | 0.935 to 1.047 | vco | extracted core |
+| kvco_ratio | at most 1.4 | 1.184 | tt | 1.164 to 1.184 | vco | extracted core |
+| push_vreg | at most 30 MHz/V | 27.7 MHz/V | ss | 4.4 to 27.7 | vco | extracted core |
+| push_bank | at most 3 MHz/V | 0.37 MHz/V | ff | 0.14 to 0.37 | vco | extracted core |
+| push_bank_fast_hot_low | at most 3 MHz/V | 1.98 MHz/V | ff, 125 C, 1.71 V | | push | extracted core |
+| startup_margin | at least 3 | 3.07 | ss | 3.07 to 4.62 | vco | extracted core |
+| amp_top_margin (Q = 10) | at least 0 mV | 257 mV | tt | 257 to 260 | amplitude | extracted core |
+| amp_top_margin_bypass | at least 0 mV | 272 mV | tt | 272 to 286 | amplitude | extracted core |
 | bypass_stress | at most 1.98 V | 1.35 V | ff | 1.22 to 1.35 | amplitude | extracted core |
-| supply_pushing | at most 0.6 MHz/V | 0.127 MHz/V | tt | | supply | extracted core |
-| start_settle | at most 3.0 us | 2.59 us | ss | 1.90 to 2.59 | startup | extracted core |
-| static_phase_error | at most 50 ps | 32.0 ps | ss, 1.3 V, sample 4 | 0.07 to 32.0 (90 runs) | pump | schematic |
-| offset_supply | within 25 fs/mV | **-52.2 fs/mV** | ss, 1.3 V, sample 4 | -52.2 to 10.3 (30 runs) | pump | schematic, pending |
-| fb_sensitivity | at most 20 fs/mV | 15.3 fs/mV | ss | 10.3 to 15.3 | divider | schematic |
-| fb_vreg_sensitivity | at most 1300 fs/mV | 1264 fs/mV | ss | 944 to 1264 | divider | schematic |
-| ldo_psrr | at least 30 dB | 43.0 dB | ff | 43.0 to 50.0 | ldo | schematic |
-| ldo_psrr_fb | at least 42 dB | 43.0 dB | ff | 43.0 to 50.0 | ldo | schematic |
-| ldo_dropout | at most 0.20 V | 0.135 V | ff | 0.065 to 0.135 | ldo | schematic |
+| supply_pushing | at most 0.6 MHz/V | 0.156 MHz/V | tt | | supply | extracted core |
+| start_settle | at most 3.0 us | 2.55 us | ss | 1.83 to 2.55 | startup | extracted core |
+| start_settle_fast_hot_low | at most 3.0 us | 1.31 us | ff, 125 C, 1.71 V | | startup | extracted core |
+| start_settle_slow_cold | at most 3.0 us | **no value** | ss, -40 C | | startup | extracted core, pending |
+| static_phase_error | at most 50 ps | 31.0 ps | ss, 0.5 V, sample 7 | 0.25 to 31.0 (90 runs) | pump | schematic |
+| offset_supply | within 25 fs/mV | **-47.8 fs/mV** | ss, 1.3 V, sample 4 | -47.8 to 8.8 (30 runs) | pump | schematic, pending |
+| fb_sensitivity | at most 20 fs/mV | 17.5 fs/mV | ss | 9.0 to 17.5 | divider | schematic |
+| fb_vreg_sensitivity | at most 1300 fs/mV | 1262 fs/mV | ss | 991 to 1262 | divider | schematic |
+| divider_count_slow_cold | at least 1 edge | 1 | ss, -40 C | | divider | schematic |
+| ldo_psrr | at least 30 dB | 48.9 dB | tt | 48.9 to 60.0 | ldo | schematic |
+| ldo_psrr_fb | at least 42 dB | 48.9 dB | tt | 48.9 to 60.0 | ldo | schematic |
+| ldo_psrr_fb_slow_cold | at least 42 dB | 44.2 dB | ss, -40 C | | ldo | schematic |
+| ldo_dropout | at most 0.20 V | 0.111 V | ff | 0.047 to 0.111 | ldo | schematic |
+| ldo_dropout_slow_cold | at most 0.20 V | 0.190 V | ss, -40 C | | ldo | schematic |
 | buffer_swing | at least 300 mV | 324 mV | ss | 324 to 441 | detect | schematic |
 | buffer_current | at most 3 mA | 2.82 mA | ff | 1.65 to 2.82 | detect | schematic |
 | detect_settle | at most 100 ns | 8.6 ns | ss | 7.0 to 8.6 | detect | schematic |
 | lock_window thresholds | 500 to 2500 ps | 688 ps | ff | 688 to 1516 | lockwin | schematic |
-| reference_spur | at most -40 dBc | -82.3 dBc | ss | -86.3 to -82.3 | model | model, extracted core |
-| bandwidth | 1.2 to 3.0 MHz | 1.277 MHz | ss | 1.277 to 1.906 | model | model, extracted core |
-| phase_margin | at least 55 deg | 55.8 deg | ss | 55.8 to 56.6 | model | model, extracted core |
-| jitter | at most 1.5 ps | 0.77 ps | tt | 0.61 (ff) to 0.99 (ss) printed | model | model, extracted core |
-| supply_jitter | at most 4 ps | 0.65 ps | tt | 0.42 to 0.65 | model | model, extracted core |
-| cold_start | at most 40 us | 30.1 us | ff | 28.9 to 30.1 | model | model with the RTL, extracted core |
-| phase_noise (stretch) | at most -110 dBc/Hz | -111.7 dBc/Hz | tt | -109.3 (ss) to -113.8 (ff) printed | model | model, extracted core |
-| lock_typical | at most 100 ps | 17.0 ps | tt, 125 MHz | | loop | settling run |
-| start_typical | at least 500 ps | 683 ps | tt, 125 MHz | | loop | settling run |
+| reference_spur | at most -40 dBc | -79.9 dBc | ss | -84.0 to -79.9 | model | model, extracted core |
+| bandwidth | 1.2 to 3.0 MHz | 1.319 MHz | ss | 1.319 to 1.999 | model | model, extracted core |
+| phase_margin | at least 55 deg | 57.7 deg | tt | 57.7 to 58.2 | model | model, extracted core |
+| jitter | at most 1.5 ps | 0.75 ps | tt | 0.61 (ff) to 0.94 (ss) printed | model | model, extracted core |
+| supply_jitter | at most 4 ps | 0.80 ps | ss | 0.28 to 0.80 | model | model, extracted core |
+| cold_start | at most 40 us | 30.1 us | ff | 29.2 to 30.1 | model | model with the RTL, extracted core |
+| phase_noise (stretch) | at most -110 dBc/Hz | -111.9 dBc/Hz | tt | -109.5 (ss) to -114.2 (ff) printed | model | model, extracted core |
+| osc_calibration_offset | within 1 MHz | -0.92 MHz | ss, 128 MHz | -0.92 to -0.04 (6 runs) | loop | open run, transistors, extracted core |
+| lock_typical | at most 100 ps | 21.4 ps | tt, 125 MHz | | loop | settling run |
+| start_typical | at least 500 ps | 690 ps | tt, 125 MHz | | loop | settling run |
 | count_typical | 0 | 0 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
 | sign_typical | 1 | 1 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
-| lock | at most 100 ps | 82.6 ps | ss, 122 MHz | 3.8 to 82.6 (6 runs) | loop | settling run |
-| start | at least 500 ps | 674 ps | ss, 128 MHz | 674 to 699 (6 runs) | loop | settling run |
+| lock | at most 100 ps | 64.1 ps | ss, 122 MHz | 6.2 to 64.1 (6 runs) | loop | settling run |
+| start | at least 500 ps | 665 ps | ss, 128 MHz | 665 to 697 (6 runs) | loop | settling run |
 | count | 0 | 0 | every run | | loop | ten cycles on transistors, extracted core |
 | sign | 1 | 1 | every run | | loop | ten cycles on transistors, extracted core |
-| model_agreement | at most 20% | 17.2% | ss, 122 MHz | 5.5 to 17.2 (6 runs) | loop | model against the settling run |
-| lock_bypassed | at most 100 ps | 26.2 ps | tt, 125 MHz | | bypass | settling run |
-| power | at most 36 mW | 12.2 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
-| power_stretch | at most 20 mW | 12.2 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
-| logic_bench | 0 failures | 0 | 37 cases | | logic | RTL in Icarus around the model |
-| logic_cases | at least 5 | 37 | | | logic | RTL in Icarus |
+| model_agreement | at most 20% | 9.95% | tt, 128 MHz | 7.19 to 9.95 (6 runs) | loop | model against the settling run |
+| lock_bypassed | at most 100 ps | 4.3 ps | tt, 125 MHz | | bypass | settling run |
+| power | at most 36 mW | 12.5 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
+| power_stretch | at most 20 mW | 12.5 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
+| logic_bench | 0 failures | 0 | 41 cases | | logic | RTL in Icarus around the model |
+| logic_cases | at least 5 | 41 | | | logic | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL in Icarus |
 | logic_railed | 0 failures | 0 | | | logic | RTL in Icarus around the model |
 | flow_violations | 0 | 0 | slow and fast | | flow | routed logic |
-| setup_slack | at least 0 ns | 0.741 ns | slow | 0.741 to 5.095 | flow | routed logic, 5% derate |
-| hold_slack | at least 0 ns | 0.169 ns | fast | 0.169 to 0.334 | flow | routed logic, 5% derate |
+| setup_slack | at least 0 ns | 0.615 ns | slow | | flow | routed logic, 5% derate |
+| hold_slack | at least 0 ns | 0.161 ns | fast | | flow | routed logic, 5% derate |
 
-The jitter at tt is mostly the pump's (0.71 ps of
-0.77), and the supply jitter adds the buffer, bias, feedback-edge and regulator paths with their
-phases (`doc/supply-jitter-budget.md`). The lock slope over the last 20 cycles of the settling
-runs is -0.27 to 0.57 ps a cycle; at ss and 122 MHz the error still decays with the filter's
-R·C1 at the end of the run (`loop_filter-extracted-core.md`). In bypass at ff the largest terminal
-voltage of the core is 1.35 V, well inside the 1.98 V that the thin-oxide devices allow, so the
-bypass mode may be used at every corner of the specification.
+The jitter at tt is mostly the pump's (0.69 ps of 0.75), and the supply jitter adds the buffer,
+bias, feedback-edge and regulator paths with their phases (`doc/supply-jitter-budget.md`). The lock
+slope over the last 20 cycles of the settling runs is -0.19 to 0.43 ps a cycle (0.39 in bypass).
+In bypass at ff the largest terminal voltage of the core is 1.35 V, well inside the 1.98 V that
+the thin-oxide devices allow, so the bypass mode may be used at every corner of the specification.
 
 The plots are `doc/tuning_tt.png` (vco bench, tt, extracted core), `doc/lock_tt.png` (whole
-transistor loop, tt, 125 MHz, extracted core, the tt run of `make loop-corners`),
+transistor loop, tt, 125 MHz, extracted core, `make loop` on a clean clone of commit be8cc2e),
 `doc/vco_core_layout.png` (`make layout-plot`), `doc/logic_layout.png` (`make flow-plot`, the
 routed logic of `make flow` on the same commit as the CI run), `doc/phase_noise_tt.png` (phase noise by source,
 model bench, tt), `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold
@@ -245,8 +248,9 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   it searches the bands (`vco_core-amplitude-to-frequency.md`).
 - The ldo's output noise at 100 kHz is above its budget of 100 nV/rtHz (`ldo-noise.md`); the
   model bench puts its share of the jitter under 0.01 ps at tt.
-- The loop model differs from the whole transistor loop by more than the 20% that it meets against
-  the settling run of CI (`loop-corners.md`).
+- The loop model differed from the whole transistor loop by 14 to 24% in `make loop-corners`
+  (before the pump-charge deck's change), above the 20% that it meets against the settling run of
+  CI at ss and 122 MHz; at tt and 125 MHz after the change it is 17.8% (`loop-corners.md`).
 - The design-space method predicts every figure of the vco and amplitude benches at tt within 5%
   except the least band overlap (94.2% against 100.7%) (`model-design-space.md`,
   `doc/attempts/design_space_overlap-*.md`).
@@ -266,20 +270,22 @@ stand in `signoff/pending` it can only end SIGNOFF FAIL.
 
 ## CPU time
 
-| Bench | Runs in CI | CPU here | Note |
+| Bench | Runs in CI | Time here | Note |
 |---|---|---|---|
-| loop (two-run method) | 7 | 36.9 min | 4.7 to 6.1 min a run |
-| model | 3 | 17.8 min | 5.7 to 6.3 min a run |
-| pump | 90 | 15.4 min | 10 mismatch samples at 3 control voltages and 3 corners |
-| vco and amplitude | 3 and 3 | 16.6 min | |
-| supply | 1 | 12.6 min | tt only; the longest single run |
-| flow | 1 | 5.1 min | 3.7 minutes of wall time on 2 cores |
-| detect, divider, ldo, lockwin, startup, logic, bypass | | 17.3 min | |
-| core (vco_core.toml) | 3 | 0.9 min | the checks of `signoff run signoff/vco_core.toml` printed 38 s in all |
-| faults | 4 | 10.8 min | the vco and model benches at tt, the logic bench, and lvs of the core |
+| loop (two-run method) | 7 | 36.4 min | 4.2 to 6.4 min a run |
+| model | 3 | 19.3 min | up to 6.9 min a run |
+| pump | 90 | 15.3 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco and amplitude | 3 and 3 | 16.3 min | |
+| supply | 1 | 11.7 min | tt only; the longest single run |
+| flow | 1 | 9.8 min | CPU time printed by the bench; 6.2 minutes of wall time |
+| detect, divider, ldo, lockwin, startup, push, logic, bypass | | 19.0 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V |
+| core (vco_core.toml) | 3 | 0.7 min | |
+| faults | 4 | 10.6 min | the vco and model benches at tt, the logic bench, and lvs of the core |
 
-The whole CI run took 133 CPU-minutes and 32.8 minutes on 8 cores, inside the 150 CPU-minutes
-and 40 minutes that it aims at (`doc/notes/cpu-time-ci.md`).
+The whole CI run took 138.0 CPU-minutes and 32.2 minutes on 8 cores, inside the 150 CPU-minutes
+and 40 minutes that it aims at (`doc/notes/cpu-time-ci.md`). The time of a run is read from its
+run folder (first file to last); every ngspice run has one thread, so on a machine with no other
+load it is close to the run's CPU time.
 
 ## Getting started
 
@@ -315,6 +321,7 @@ Both create the Python environment in `.venv` from `requirements.txt` on first u
 | `make logic-gates` | the logic bench's cases and reset test on the routed netlist with the kit's cell models, outside CI (`doc/notes/logic-gate-level.md`) |
 | `make datasheet` | doc/datasheet.md from the run folders of `make signoff` |
 | `make signoff` | `signoff run` on signoff/vco_core.toml (the drawn core alone) and on signoff/pll.toml (every row at every corner) |
+| `make release` | `signoff run --release` on both configurations, with the environment's interpreter on PATH as the benches need it |
 
 `signoff/pending` lists every row that is not met yet, with its reason and best figure, and every
 part of the specification that is not built yet.

@@ -35,6 +35,19 @@ tt at 125 MHz was cut the same way and was run again alone afterwards.
 | loop, ff, 128 MHz | 88 | -0.14 MHz | 699.9 ps | 49.32 ps | 0.938 ps/cycle | 1 | 1 | 14.03 mW | 15.32% | 1977.23 s |
 | bypass, tt, 125 MHz | 95 | -0.09 MHz | 700 ps | 12.44 ps | 0.351 ps/cycle | 0 | 1 | 13.65 mW |  | 2060.76 s |
 
+The table was made before the pump-charge deck's first cycle was locked
+(`loop-pump-charge-first-pulse.md`). That change moves the model's prediction, so it moves both the
+agreement and the length of each whole-loop run, which ends 20 cycles after the model first holds
+50 ps. `make loop` was run again on a clean clone of commit be8cc2e, beside a release run:
+
+| Run (whole loop, extracted core) | Cycles | osc offset | start | lock | slope | count | sign | power | agreement | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| loop, tt, 125 MHz, be8cc2e | 85 | -0.27 MHz | 700 ps | 49.56 ps | 0.674 ps/cycle | 0 | 1 | 12.51 mW | 17.82% | 1058.1 s |
+
+The run is 11 cycles shorter than the one in the table above, so it ends earlier on the same slow
+tail of the filter's zero (the error overshoots to about -60 ps and returns at 0.67 ps a cycle,
+`doc/lock_tt.png`). The other corners were not run again after the change.
+
 ## What the runs show
 
 - Every run that finished locked within the 100 ps of the lock row, with sign 1, and its oscillator
