@@ -21,9 +21,11 @@ xbandgap vbg en vdd18_reference 0 bandgap
 cw_vbg vbg 0 15f   $ wire
 
 * TANK AMPLITUDE
-* Steps 0.50 to 0.35 V and back for settling, then a ramp down and up through the trip.
+* Steps 0.50 to 0.35 V and back for settling, then a ramp down and up through the trip at
+* 0.2 mV/ns. The ramp turns at 0.34 V, because at ss, 1.71 V and -40 C the trip is near 0.378 V
+* and amp_low rose only after a turn at 0.37 V (doc/notes/amp_detect-trip-ramp.md).
 vamplitude amplitude 0 pwl(0 0.50 100n 0.50 100.1n 0.35 250n 0.35 250.1n 0.50 350n 0.50 350.1n 0.43 400n 0.43
-+ 700n 0.37 1000n 0.43)
++ 850n 0.34 1300n 0.43)
 
 * DETECTOR AND COMPARATOR
 * The tank is driven through its resonant resistance, 200 ohm a side.
@@ -51,7 +53,7 @@ csense sense_avg 0 1p
 
 .option method=trap
 .control
-tran 5p 1000n
+tran 5p 1300n
 
 * BUFFER
 meas tran high_p max v(clk_p) from=80n to=100n
@@ -80,16 +82,16 @@ let detect_settle_ns = 0.5e9*(settle_fall + settle_rise + abs(settle_fall - sett
 * The comparator lags the ramp by the same amount each way, so the mean of the
 * two crossings is the static trip.
 let half_rail = 0.5*v(vdd18_comparator)[0]
-meas tran crossing_fall when v(amp_low)=$&half_rail rise=1 from=400n to=700n
-meas tran crossing_rise when v(amp_low)=$&half_rail fall=1 from=700n to=1000n
+meas tran crossing_fall when v(amp_low)=$&half_rail rise=1 from=400n to=850n
+meas tran crossing_rise when v(amp_low)=$&half_rail fall=1 from=850n to=1300n
 meas tran trip_fall find v(amplitude) at=crossing_fall
 meas tran trip_rise find v(amplitude) at=crossing_rise
 let trip_mv = 500*(trip_fall + trip_rise)
 let trip_falling_mv = 1000*trip_fall
 
 * DETECTOR AND COMPARATOR CURRENT
-meas tran detector_current avg i(vreg) from=400n to=1000n
-meas tran comparator_current avg i(vdd18_comparator) from=400n to=1000n
+meas tran detector_current avg i(vreg) from=400n to=1300n
+meas tran comparator_current avg i(vdd18_comparator) from=400n to=1300n
 let detect_ua = -1e6*(detector_current + comparator_current)
 
 print trip_mv trip_falling_mv detect_settle_ns buffer_swing_mv buffer_ma detect_ua

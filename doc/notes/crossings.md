@@ -13,7 +13,7 @@ Slow and cold and fast, hot and low also have their own rows in `signoff/pll.tom
 
 ## Results
 
-One `make crossings` pass on the merged circuits of the whole-loop step (the ldo bench at slow_cold was run again after its start-up measure was made optional). A dash means the bench gave no value for the figure. The limits are those of the rows at tt, ss and ff.
+One `make crossings` pass on the merged circuits of the whole-loop step (the ldo bench at slow_cold was run again after its start-up measure was made optional, and the detect bench at every crossing after its trip ramp was taken down to 0.34 V, `amp_detect-trip-ramp.md`). A dash means the bench gave no value for the figure. The limits are those of the rows at tt, ss and ff.
 
 | Figure (row) | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|
@@ -36,15 +36,14 @@ One `make crossings` pass on the merged circuits of the whole-loop step (the ldo
 | fb_sens_vreg_fs_mv (at most 1300) | 1974 | 800.9 | 1274 | 990 |
 | psrr_1mhz_db (at least 42) | 44.19 | 34.34 | 52.85 | 60.89 |
 | dropout_v (at most 0.20) | 0.1905 | 0.1111 | 0.06666 | 0.09399 |
-| buffer_swing_mv (at least 300) | - | 356 | 303.5 | 443.1 |
-| buffer_ma (at most 3) | - | 2.366 | 1.914 | 2.186 |
-| detect_settle_ns (at most 100) | - | 6.865 | 6.993 | 8.989 |
+| buffer_swing_mv (at least 300) | 317.4 | 356 | 303.5 | 443.1 |
+| buffer_ma (at most 3) | 1.43 | 2.366 | 1.914 | 2.186 |
+| detect_settle_ns (at most 100) | 9.606 | 6.865 | 6.993 | 8.989 |
 | settle_us (at most 3.0) | - | 1.309 | 1.687 | 2.842 |
 
 ## What is open
 
 - Start-up at slow_cold: the regulator has not started when START ends (vreg 0.44 V then in the ldo bench), so vreg and the high, bank and low taps end outside their bands in the startup bench. Row start_settle_slow_cold stands in `signoff/pending` with its attempts.
-- The amplitude detector at slow_cold: the detect bench's comparator trip measures (crossing_fall, trip_fall) find no edge, so the bench gives no figures there. It settled in 9.6 ns at this crossing in the earlier pass, and the change that stopped it has not been traced.
 - push_vreg at slow_cold is 55 MHz/V against the 30 of the row at tt, ss and ff (2.6 MHz/V before the bias string was changed). Not traced.
 - The feedback edge's supply sensitivity at slow_cold is 28.5 fs/mV of vdd18 and 1974 fs/mV of vreg, against 20 and 1300 at tt, ss and ff (`divider-slow-cold.md`).
 - The regulator's rejection at 1 MHz is 34.3 dB at fast_hot_low, against the 42 dB of the feedback path's share. The replica's cancellation wants a narrower device at 125 C than at -40 C (`ldo-slow-cold.md`).
@@ -55,6 +54,7 @@ One `make crossings` pass on the merged circuits of the whole-loop step (the ldo
 - The bank rail settles and pushes within its rows at fast_hot_low (`bank_driver-fast-hot-low.md`), and the low tap's start switch and the references' start were mended for slow_cold (`startup-slow-cold.md`).
 - The vco, amplitude and startup decks run to the end at fast_passives_high (`crossings-fast-passives-high.md`).
 - The phase detector's x keepers were lengthened for slow_cold (`crossings-slow-cold.md`).
+- The detect bench gives its figures at slow_cold again. Its trip ramp turned at 0.37 V, only 8 mV under the trip there, and since the ramps were shortened to 0.2 mV/ns the comparator rose only after the turn. The ramp now turns at 0.34 V (`amp_detect-trip-ramp.md`).
 
 ## CPU
 
