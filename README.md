@@ -127,7 +127,7 @@ holds the VCO core simulates its extracted netlist (`build/extracted_merged/vco_
 every other block is its schematic. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
 and capacitors high) and ff (1.89 V, -40 C, low); the crossing rows add ss at -40 C (slow and
 cold) and ff at 125 C and 1.71 V (fast, hot and low). The verdict of both runs is SIGNOFF OPEN:
-every failure stands in `signoff/pending`. In the PLL run 64 of 66 spec items pass, the two open
+every failure stands in `signoff/pending`. In the PLL run 58 of 60 spec items pass, the two open
 are offset_supply and start_settle_slow_cold, and the three faults are caught. The datasheet
 (`doc/datasheet.md`) is generated from the same two run folders.
 
@@ -235,8 +235,8 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
 - At slow and cold (ss, -40 C, 1.71 V) the regulator has not started when START ends, so row
   start_settle_slow_cold has no value (`startup-slow-cold.md`, `doc/attempts/start_settle_slow_cold-*.md`).
-  At the same crossing the amplitude detector's bench finds no trip edge, push_vreg is 55 MHz/V
-  and the feedback edge's supply sensitivity is above its budget (`crossings.md`).
+  At the same crossing push_vreg is 55 MHz/V and the feedback edge's supply sensitivity is above
+  its budget (`crossings.md`).
 - The tank drifts about one band step from -40 to 125 C after calibration, and band tracking in
   LOCKED is not built yet (key temperature_tracking in `signoff/pending`).
 - The logic's timing uses the flow's single SPEF at both corners, not max RC at slow and min RC at
@@ -257,16 +257,17 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 
 ## Release
 
-`signoff run signoff/vco_core.toml --release` was run again on a clean clone of this step's code
-(commit 693b362) and ends SIGNOFF FAIL, open only on drc. `signoff run signoff/pll.toml --release` was
-started twice on the same clone and stopped both times before it finished, to give its CPU time to
-the whole-loop runs, so the PLL's release verdict of this step was not taken. With the rows that
-stand in `signoff/pending` it can only end SIGNOFF FAIL.
+`make release` runs `signoff run --release` on both configurations. Both were run to the end on a
+built clean clone of commit be8cc2e, the commit of the CI run above, with the environment's
+interpreter first on PATH (`doc/notes/release-run-path.md`). The PLL's run took 37.4 minutes on 8
+cores, beside other simulations, and 139 CPU-minutes. Both end SIGNOFF FAIL, on the items that
+stand in `signoff/pending` and on nothing else. In the PLL run 58 of 60 spec items pass and the
+three faults are caught.
 
 | Configuration | Verdict | Open item | Reason |
 |---|---|---|---|
 | vco_core.toml | SIGNOFF FAIL | drc, licon.16 on the 660 varactor fingers | a tool row: Magic's full rules mark every finger of the kit's own cap_var_lvt generator, and a lone generator finger gets the same mark; the kit's KLayout deck passes the cell, and `tests/test_layout_drc.py` stands in |
-| pll.toml | not run to the end | spec, offset_supply and start_settle_slow_cold | see `signoff/pending` |
+| pll.toml | SIGNOFF FAIL | spec, offset_supply (-47.8 fs/mV against 25) and start_settle_slow_cold (no value) | see `signoff/pending` and `doc/attempts/` |
 
 ## CPU time
 
