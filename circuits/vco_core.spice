@@ -9,17 +9,20 @@ xcross_n vco_n vco_p tail vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=36 ad=1
 * I = Iu*(10 + code) with Iu about 145 uA, 7.1 x the reference diode's width. The top code is
 * near 5.9 mA at tt, above the 4.5 mA plan, because the start-up margin at ss needs it with the
 * drawn core's loss. Every mirror device is 0.5 um long for flicker.
+* The switches are low-threshold. Their sources sit near 0.6 V, so a regular device with its
+* gate at 1.71 V is close to threshold at ss and -40 C. Its channel then follows the tail node,
+* which follows vreg, and vreg pushed the frequency by 55 MHz/V there.
 xtail_fixed tail dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=282 l=0.5 nf=20 ad=40.92 as=45 pd=289.2 ps=318   $ 10 units
 xtail_unit0 tail_drain0 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=28.2 l=0.5 nf=2 ad=4.092 as=8.172 pd=28.92 ps=57.84   $ 145 uA at a 0.55 V tail
 xtail_unit1 tail_drain1 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=56.4 l=0.5 nf=4 ad=8.172 as=12.24 pd=57.84 ps=86.64
 xtail_unit2 tail_drain2 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=112.8 l=0.5 nf=8 ad=16.32 as=20.4 pd=115.6 ps=144
 xtail_unit3 tail_drain3 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=225.6 l=0.5 nf=16 ad=32.76 as=36.84 pd=231.6 ps=260.4
 xtail_unit4 tail_drain4 dac_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=451.2 l=0.5 nf=32 ad=65.4 as=69.48 pd=462 ps=490.8
-xtail_switch0 tail trim0 tail_drain0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 30 mV at 145 uA
-xtail_switch1 tail trim1 tail_drain1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xtail_switch2 tail trim2 tail_drain2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xtail_switch3 tail trim3 tail_drain3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-xtail_switch4 tail trim4 tail_drain4 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
+xtail_switch0 tail trim0 tail_drain0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 43 mV at 145 uA and tt
+xtail_switch1 tail trim1 tail_drain1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xtail_switch2 tail trim2 tail_drain2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xtail_switch3 tail trim3 tail_drain3 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+xtail_switch4 tail trim4 tail_drain4 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
 
 * ANALOG VARACTORS
 * Two pairs with their wells on vctrl and gates biased at 0.74 and 1.48 V, so the sum of

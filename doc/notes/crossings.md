@@ -45,7 +45,6 @@ One `make crossings` pass on the merged circuits of the whole-loop step (the ldo
 
 - Start-up at slow_cold: the regulator has not started when START ends (vreg 0.44 V then in the ldo bench), so vreg and the high, bank and low taps end outside their bands in the startup bench. Row start_settle_slow_cold stands in `signoff/pending` with its attempts.
 - The amplitude detector at slow_cold: the detect bench's comparator trip measures (crossing_fall, trip_fall) find no edge, so the bench gives no figures there. It settled in 9.6 ns at this crossing in the earlier pass, and the change that stopped it has not been traced.
-- push_vreg at slow_cold is 55 MHz/V against the 30 of the row at tt, ss and ff (2.6 MHz/V before the bias string was changed). Not traced.
 - The feedback edge's supply sensitivity at slow_cold is 28.5 fs/mV of vdd18 and 1974 fs/mV of vreg, against 20 and 1300 at tt, ss and ff (`divider-slow-cold.md`).
 - The regulator's rejection at 1 MHz is 34.3 dB at fast_hot_low, against the 42 dB of the feedback path's share. The replica's cancellation wants a narrower device at 125 C than at -40 C (`ldo-slow-cold.md`).
 
@@ -55,6 +54,7 @@ One `make crossings` pass on the merged circuits of the whole-loop step (the ldo
 - The bank rail settles and pushes within its rows at fast_hot_low (`bank_driver-fast-hot-low.md`), and the low tap's start switch and the references' start were mended for slow_cold (`startup-slow-cold.md`).
 - The vco, amplitude and startup decks run to the end at fast_passives_high (`crossings-fast-passives-high.md`).
 - The phase detector's x keepers were lengthened for slow_cold (`crossings-slow-cold.md`).
+- push_vreg at slow_cold came through the tail trim switches, which ran near threshold there. They are low-threshold now, and the vco bench gives 28.78 MHz/V at slow_cold in place of the 55.32 of the table (run vco_lvt_slow_cold, extracted core, `vco_core-trim-switches.md`).
 
 ## CPU
 
