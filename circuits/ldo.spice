@@ -39,14 +39,17 @@ cw_vref vref vss 5f  $ wire
 xmb_ref nb1 filt_mid nb_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.4 uA over 325 k, gate ahead of the last section
 xmb_en nb_s act nb_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr_bias nb_r vss vss sky130_fd_pr__res_high_po w=1 l=1000
-xmb_diode nb1 nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, so mirrored currents barely move with vdd18
+xmb_diode nb1 nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ long for a quiet mirror, wide so xmb_cas has room at 125 C
 
 * CASCODE BIAS
 * ncas sits one weak lvt diode above cs, so it follows the pair's source over corner and
 * temperature. Referred to ground, it stayed flat while cs rose and v1 fell at -40 C, and at
 * ss and 1.71 V the cascodes went into triode. Its gate load charges in well under 0.1 us, so
 * it needs no start switch.
-xmb_cas ncas nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the reference branch
+* The mirror runs at a low overdrive because xmb_cas has only about 0.3 V across it at
+* 125 C. At 2/8 um it was in triode at tt and at 125 C, and its drain conductance put 25 %
+* of the supply ripple on ncas, which reached vref and v1 through the cascoded pair.
+xmb_cas ncas nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ copy of the reference branch
 xmb_cd ncas ncas cs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ dense, leaves the pair 0.17 V at ss and -40 C
 
 * FAST AMPLIFIER
@@ -91,21 +94,23 @@ xoff_trim trim act_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 
 * GATE DRIVER
 xmd_in d2 v1 vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ short, strong enough at ff and -40 C
-xmd_cas n3 nb1 d2 vdd18 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ fixes xmd_in drain to vdd18
+xmd_cas n3 nb1 d2 vdd18 sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ long, so little ripple current reaches n3
 xmd_n3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd_sink gate n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8:1
 * The replica of the pass has its drain held by a cascode, so it sees the pass's own drain
 * ripple and the gate moves with vdd18 just enough to cancel the pass's Early effect. The
 * cascode gate is a diode drop below vreg, and the diode carries one unit of the sink
-* current, so rep follows vreg over load and corner (80 to 120 mV above it at 5 mA). With
-* the cascode gate on cs, rep moved with the corner and with the gate, which left most of
-* the Early current in.
-xmd_rep rep gate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ 1:83 of the pass
-xmd_rcas gate rb rep vdd18 sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 ad=3.05 as=3.05 pd=21.6 ps=21.6  $ long, so rep does not follow the gate
-xmd_rb rb rb vreg vdd18 sky130_fd_pr__pfet_01v8 w=1.75 l=0.5 ad=0.49 as=0.49 pd=3.98 ps=3.98  $ denser than the cascode, sets rep less vreg
+* current, so rep follows vreg over load and corner.
+* The replica must share the pass's bias and its model bin. With rep 80 mV above vreg it
+* sat at the edge of saturation, and at 125 C its gds/gm doubled and the cancellation
+* overshot. A single 12 um finger also fell in another width bin than the 5 um fingers
+* of the pass, which moved the balance between ss and ff.
+xmd_rep rep gate vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=10 l=0.18 nf=2 ad=1.45 as=1.45 pd=21 ps=21  $ 1:100 of the pass, in its 5 um fingers
+xmd_rcas gate rb rep vdd18 sky130_fd_pr__pfet_01v8_lvt w=42 l=1 ad=12.2 as=12.2 pd=84.6 ps=84.6  $ long, so rep does not follow the gate
+xmd_rb rb rb vreg vdd18 sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1 ad=1.89 as=1.89 pd=13.6 ps=13.6  $ near the cascode's density, rep 14 to 23 mV above vreg
 xmd_rbs rb n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of xmd_sink
 cw_rb rb vss 2f  $ wire
-xmd_bleed gate nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lets the pass turn off below 15 uA at ss and 125 C
+xmd_bleed gate nb1 vdd18 vdd18 sky130_fd_pr__pfet_01v8_lvt w=1.68 l=4 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ lets the pass turn off below 15 uA at ss and 125 C
 xoff_gate gate act vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_gate gate vss 20f  $ wire
 

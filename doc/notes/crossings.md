@@ -47,11 +47,11 @@ One `make crossings` pass on the merged circuits of the whole-loop step (the ldo
 - The amplitude detector at slow_cold: the detect bench's comparator trip measures (crossing_fall, trip_fall) find no edge, so the bench gives no figures there. It settled in 9.6 ns at this crossing in the earlier pass, and the change that stopped it has not been traced.
 - push_vreg at slow_cold is 55 MHz/V against the 30 of the row at tt, ss and ff (2.6 MHz/V before the bias string was changed). Not traced.
 - The feedback edge's supply sensitivity at slow_cold is 28.5 fs/mV of vdd18 and 1974 fs/mV of vreg, against 20 and 1300 at tt, ss and ff (`divider-slow-cold.md`).
-- The regulator's rejection at 1 MHz is 34.3 dB at fast_hot_low, against the 42 dB of the feedback path's share. The replica's cancellation wants a narrower device at 125 C than at -40 C (`ldo-slow-cold.md`).
 
 ## What was mended
 
 - The divider chain runs at slow_cold (`divider-slow-cold.md`), and the regulator meets its rejection and dropout there (`ldo-slow-cold.md`).
+- The regulator rejects 45.8 dB at 1 MHz at fast_hot_low, against 34.3 dB in the pass above, because its replica now shares the pass's bias and model bin and its cascode bias is quieter (`ldo-fast-hot-low.md`, ldo bench runs build/runs/a1_*, schematic). The same change gives 44.5, 43.8 and 45.7 dB at slow_cold, slow_passives_low and fast_passives_high, and the rows at tt, ss and ff stay met. Dropout at fast_hot_low rose to 0.124 V and settle_us to 1.41 us.
 - The bank rail settles and pushes within its rows at fast_hot_low (`bank_driver-fast-hot-low.md`), and the low tap's start switch and the references' start were mended for slow_cold (`startup-slow-cold.md`).
 - The vco, amplitude and startup decks run to the end at fast_passives_high (`crossings-fast-passives-high.md`).
 - The phase detector's x keepers were lengthened for slow_cold (`crossings-slow-cold.md`).

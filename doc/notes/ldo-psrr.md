@@ -13,6 +13,8 @@ The cascodes raise the amplifier's gain a little and take the phase margin at ff
 
 We first tuned the replica with a diode fed by a fixed current, which put the cancellation exactly at the bench's 5 mA (49 to 56 dB) but gave 27.5 dB at 8 mA and ss. The load-following diode gives less at the bench's point and more everywhere else.
 
+The replica tuning described here overcancelled at 125 C. The replica now sits on the pass's own bias and model bin, and the figures below are superseded by those in `ldo-fast-hot-low.md`.
+
 The v1 resistor is a 0.35 um wide res_high_po because its parasitic capacitance at 1 um width moved the v1 pole down to the crossover.
 
 | Figure (ldo bench, schematic) | tt | ss | ff |

@@ -26,7 +26,7 @@ All from the schematic, ldo bench (`signoff sim signoff/pll.toml ldo --corner X`
 | load_reg_mv | 3.2 | 1.1 | 4.0 | 1.3 | 7.4 | 17.3 | 3.1 | 0.9 |
 | startup settle_us (at most 3.0) | | no value | 2.28 | 2.18 | 2.59 | 2.55 | 1.90 | 1.83 |
 
-At ff, 125 C and 1.71 V the rejection is 36.3 dB before and 34.3 dB after (scratch AC run of the ldo deck, schematic; the signoff run at that point was not repeated on the final circuit). Its cause is not headroom: v1 sits at 1.36 V there. The Early cancellation of the replica peaks at a narrower xmd_rb at 125 C than at -40 C, so it is a tuned cancellation that one width cannot hold over temperature. This is open.
+At ff, 125 C and 1.71 V the rejection is 36.3 dB before and 34.3 dB after (scratch AC run of the ldo deck, schematic; the signoff run at that point was not repeated on the final circuit). Its cause is not headroom: v1 sits at 1.36 V there. The Early cancellation of the replica peaks at a narrower xmd_rb at 125 C than at -40 C, so it is a tuned cancellation that one width cannot hold over temperature. It was later mended by putting the replica on the pass's own bias (`ldo-fast-hot-low.md`).
 
 Of the remaining dropout at -40 C, about 0.7 % of vreg comes from vbg, which falls by 8.5 mV between 1.8 V and 1.54 V in (bandgap output mirror, ldo bench sweep, schematic).
 
