@@ -241,8 +241,8 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 - The logic's timing uses the flow's single SPEF at both corners, not max RC at slow and min RC at
   fast (`flow.md`).
 - The retimed feedback edge moves about 1 ps per mV of vreg, so the feedback path's supply share
-  rests on the regulator's rejection at 1 MHz, which falls to 34.3 dB at fast, hot and low
-  (`fb_retime-vreg-sensitivity.md`, `ldo-slow-cold.md`).
+  rests on the regulator's rejection at 1 MHz, which is 43.8 to 45.8 dB at the crossings against
+  the 42 dB that share needs (`fb_retime-vreg-sensitivity.md`, `ldo-fast-hot-low.md`).
 - The frequency falls about 280 MHz per volt of tank amplitude, so the calibration trims before
   it searches the bands (`vco_core-amplitude-to-frequency.md`).
 - The ldo's output noise at 100 kHz is above its budget of 100 nV/rtHz (`ldo-noise.md`); the
