@@ -363,3 +363,26 @@ Found while working on these cases:
      - The deck's first cycle is a locked one, so the measured pulse starts from the held vctrl
        (``doc/notes/loop-pump-charge-first-pulse.md``).
      - Row ``model_agreement`` at every corner and both ends of the reference.
+   * - W2
+     - The detect bench printed nothing at slow and cold. Its trip ramp turned at 0.37 V, 8 mV
+       under the trip there, and since the ramps were shortened to 0.2 mV/ns the comparator
+       rose only after the turn. The circuit was not at fault.
+     - Low
+     - The ramp turns at 0.34 V (``doc/notes/amp_detect-trip-ramp.md``).
+     - ``make crossings``; rows buffer_swing, buffer_current and detect_settle at tt, ss and ff.
+   * - W3
+     - vreg pushed the tank by 55 MHz/V at slow and cold. The tail trim switches ran near
+       threshold there, so their channels followed the tail node, which follows vreg.
+     - Medium
+     - Low-threshold trim switches (``doc/notes/vco_core-trim-switches.md``); 28.8 MHz/V at
+       slow and cold, with 1.2 MHz/V of margin.
+     - Row push_vreg at tt, ss and ff; ``make crossings``.
+   * - W4
+     - The regulator rejected only 34.3 dB at 1 MHz at fast, hot and low. The replica sat at
+       the edge of saturation at 125 C and fell in another model width bin than the pass, so
+       its cancellation overshot.
+     - Medium
+     - Replica in the pass's finger width and on its bias, quieter cascode bias
+       (``doc/notes/ldo-fast-hot-low.md``); 43.8 to 45.8 dB at the crossings.
+     - Rows ldo_psrr_fb, ldo_psrr_fb_slow_cold and ldo_dropout at tt, ss and ff;
+       ``make crossings``.
