@@ -14,22 +14,22 @@ xff2 q1 q2 c1g vdd18 vss fb_retime_dff
 * as much per mV of vreg. The pull-ups on the opening edge (xmp19, xmp1 of the flop) are lvt too.
 * At ss and -40 C a regular PMOS on vreg is near threshold, and the master then opened for too
 * short a time to settle.
-xcp ck_p ap sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 50 fF against 12 fF of gate and Miller
-xcn ck_n an sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcp ck_p ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 200 fF, more of the CML swing at the gates at ss and -40 C
+xcn ck_n an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrfp bp ap vss sky130_fd_pr__res_high_po w=0.35 l=40   $ 37 k self-bias
 xrfn bn an vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmp2 bp ap vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, less of the edge on vreg
-xmn2 bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp3 bn an vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn3 bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp4 cp bp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ five times the keepers, shortens the vreg delay
+xmp2 bp ap vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ wide, bp swings further at ss and -40 C
+xmn2 bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp3 bn an vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn3 bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp4 cp bp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ ten times the keepers, shortens the vreg delay
 xmn4 cp bp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp5 cn bn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn5 cn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp6 cn cp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ keepers at 1/5
-xmn6 cn cp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp7 cp cn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmn7 cp cn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp6 cn cp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ keepers at 1/10, a stronger pair slows cp at ss and -40 C
+xmn6 cn cp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp7 cp cn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn7 cp cn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp8 ck3 cp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ ck3 follows ck_n
 xmn8 ck3 cp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xmp9 dummy cn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matches the load on cp
@@ -59,7 +59,7 @@ xmn17 gx db vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * LEVEL SHIFT
 xmp11 x q3 vdd18 vdd18 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn11 x q3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmn11 x q3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ lvt, so xmp12 still shares the fb edge at ss and -40 C
 
 * OUTPUT DRIVER
 * The rising edge of fb is driven from vreg through xmp18, so the phase detector input stage
@@ -128,7 +128,7 @@ xmn6 mf2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * SLAVE, OPEN WHILE THE CLOCK IS HIGH
 xmp7 m2 ckb s1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmn7 m2 ckd s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmp8 q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ regular, an lvt q edge upsets the vdd18 balance of fb
+xmp8 q s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, a regular q3 edge tracks vreg twice as hard at ss and -40 C
 xmn8 q s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp9 sf1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp10 s1 ckd sf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -28,7 +28,7 @@ Every PMOS that was near threshold at this corner is now pfet_01v8_lvt at L = 0.
 | fb_retime_dff_low xmp1 | pfet_01v8 2/0.15 | pfet_01v8_lvt 2/0.35 | ckb reaches vreg |
 | fb_retime_dff_low xmp3 | pfet_01v8 1.68/0.15 | pfet_01v8_lvt 1.68/0.35 | m1 reaches vreg while the master is open |
 
-With these changes the master is open for 170 to 240 ps over the corners (scratch fixC at tt, ss, ff and slow and cold), and at slow and cold m1 is at about 1.40 V or more at every capture edge that takes a high. The q3 pull-up (xmp8 of the flop) stays regular, because an lvt device there pushed fb_sens_vdd18 over 20 fs/mV at ss (`fb_retime-phase-detector-input.md`). No node was renamed. The retimer's flops still hold m1, m2 and s1 with the same meaning, and q1, q2 and q3 are unchanged, so the initial conditions and the q3 probe of model/loop.py still apply.
+With these changes the master is open for 170 to 240 ps over the corners (scratch fixC at tt, ss, ff and slow and cold), and at slow and cold m1 is at about 1.40 V or more at every capture edge that takes a high. The q3 pull-up (xmp8 of the flop) stays regular, because an lvt device there pushed fb_sens_vdd18 over 20 fs/mV at ss (`fb_retime-phase-detector-input.md`). It became lvt later, together with the level shifter's pull-down, to cut the sensitivities at slow and cold (`fb_retime-slow-cold-sensitivity.md`). No node was renamed. The retimer's flops still hold m1, m2 and s1 with the same meaning, and q1, q2 and q3 are unchanged, so the initial conditions and the q3 probe of model/loop.py still apply.
 
 We chose the smaller converter stage. An lvt first stage at 4/0.35 and 2/0.15 (scratch fixB) also worked, but it brought the data at the vreg flop about 17 ps earlier at tt and cut hold3 to 86 ps (run fixB_tt). An lvt PMOS alone with the regular NMOS (scratch fixE) worked too, but it put the clk2g duty at 54.7 % at slow and cold. Two attempts to win back hold3 did little. A half-width xmp3 (scratch fixD) gave 5 ps at ff and raised the slow-cold vreg figure to 2175 fs/mV. A third-width xmn10 (scratch fixG) gave 6 ps.
 
@@ -69,7 +69,7 @@ At slow and cold (the ss_temp_-40 run of base2_ss and of final_ss):
 | setup3_ps, hold3_ps | not measured | 285, 167 |
 | clk2g_duty_pct | no clock | 51.3 |
 
-No row judges the supply sensitivities at slow and cold, and both are above the limits that hold at tt, ss and ff. With the 34.7 dB of regulator rejection measured at this crossing (`crossings.md`), 1974.5 fs/mV of vreg would give about 1.7 ps peak to peak for 20 mV of 1 MHz ripple on vdd18, against the 0.5 ps share of this path. The extra deck at tt and -40 C gave 16.6 and 1327.1 fs/mV after the fix (final_tt), against 23.25 and 1437.8 fs/mV before it (base_tt_cold), with count_ok = 1 in both.
+No row judges the supply sensitivities at slow and cold, and both were above the limits that hold at tt, ss and ff. They are now 13.55 and 1428.5 fs/mV (`fb_retime-slow-cold-sensitivity.md`). With the 34.7 dB of regulator rejection measured at this crossing (`crossings.md`), 1974.5 fs/mV of vreg would give about 1.7 ps peak to peak for 20 mV of 1 MHz ripple on vdd18, against the 0.5 ps share of this path. The extra deck at tt and -40 C gave 16.6 and 1327.1 fs/mV after the fix (final_tt), against 23.25 and 1437.8 fs/mV before it (base_tt_cold), with count_ok = 1 in both.
 
 The divider delay is 40 to 52 ps longer at tt, ss and ff. The L = 0.35 um gates of xmp19, xmp1 and xmp3 load the capture clock (ck3, ck5 and ckd) and move the capture edge of the vreg flop later, by 31 to 38 ps at ff (scratch fixC against the same deck on the old circuits). The data at that flop also arrives about 15 ps earlier there, so hold3 fell by about 50 ps. The windows are not margins net of the flop's own hold time, which was not characterised. The loop model reads its divider delay from its own transistor run, so it takes the new value when the loop bench runs again. That bench was not run for this change.
 
