@@ -14,22 +14,22 @@ xff2 q1 q2 c1g vdd18 vss fb_retime_dff
 * as much per mV of vreg. The pull-ups on the opening edge (xmp19, xmp1 of the flop) are lvt too.
 * At ss and -40 C a regular PMOS on vreg is near threshold, and the master then opened for too
 * short a time to settle.
-xcp ck_p ap sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 200 fF, more of the CML swing at the gates at ss and -40 C
-xcn ck_n an sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp ck_p ap sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 50 fF against 12 fF of gate and Miller
+xcn ck_n an sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrfp bp ap vss sky130_fd_pr__res_high_po w=0.35 l=40   $ 37 k self-bias
 xrfn bn an vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmp2 bp ap vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ wide, bp swings further at ss and -40 C
-xmn2 bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp3 bn an vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn3 bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmp4 cp bp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ ten times the keepers, shortens the vreg delay
+xmp2 bp ap vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, less of the edge on vreg
+xmn2 bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp3 bn an vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn3 bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp4 cp bp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ five times the keepers, shortens the vreg delay
 xmn4 cp bp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp5 cn bn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn5 cn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp6 cn cp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ keepers at 1/10, a stronger pair slows cp at ss and -40 C
-xmn6 cn cp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp7 cp cn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmn7 cp cn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp6 cn cp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ keepers at 1/5
+xmn6 cn cp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmp7 cp cn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn7 cp cn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp8 ck3 cp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ ck3 follows ck_n
 xmn8 ck3 cp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xmp9 dummy cn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matches the load on cp
