@@ -386,3 +386,12 @@ Found while working on these cases:
        (``doc/notes/ldo-fast-hot-low.md``); 43.8 to 45.8 dB at the crossings.
      - Rows ldo_psrr_fb, ldo_psrr_fb_slow_cold and ldo_dropout at tt, ss and ff;
        ``make crossings``.
+   * - W5
+     - At slow and cold the feedback edge moved 28.45 fs/mV of vdd18 and 1974.5 fs/mV of vreg.
+       The vreg flop's q3 pull-up had little overdrive at -40 C, and the level shifter's
+       regular pull-down switched too late for xmp12 to share the edge.
+     - Medium
+     - Low-threshold q3 pull-up and level shifter pull-down
+       (``doc/notes/fb_retime-slow-cold-sensitivity.md``); 13.2 and 1658.9 fs/mV. The vreg
+       figure stays open, and a faster converter that reached 1428.5 fs/mV was withdrawn.
+     - Rows fb_sensitivity and fb_vreg_sensitivity at tt, ss and ff; ``make crossings``.

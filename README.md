@@ -235,7 +235,8 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
 - At slow and cold (ss, -40 C, 1.71 V) the regulator has not started when START ends, so row
   start_settle_slow_cold has no value (`startup-slow-cold.md`, `doc/attempts/start_settle_slow_cold-*.md`).
-  At the same crossing the feedback edge's supply sensitivity is above its budget (`crossings.md`).
+  At the same crossing the feedback edge moves 1658.9 fs per mV of vreg against the 1300 that
+  holds at tt, ss and ff (`fb_retime-slow-cold-sensitivity.md`, `doc/attempts/fb_sensitivity_slow_cold-*.md`).
 - The tank drifts about one band step from -40 to 125 C after calibration, and band tracking in
   LOCKED is not built yet (key temperature_tracking in `signoff/pending`).
 - The logic's timing uses the flow's single SPEF at both corners, not max RC at slow and min RC at

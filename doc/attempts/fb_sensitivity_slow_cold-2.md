@@ -43,4 +43,4 @@ Half a second stage left the vreg flop without a capture until the vreg step, so
 
 The runs are `signoff sim signoff/pll.toml divider --corner ss` and `signoff sim benches/crossings.toml divider --corner slow_cold`. The divider bench was not run at tt and ff for this attempt, because attempt 3 followed on top of it.
 
-The change cut the vreg figure at slow_cold by 9 % and left it 16 % above 1300 fs/mV. At ss it gained nothing. We kept it and went on to the second stage in attempt 3.
+The change cut the vreg figure at slow_cold by 9 % and left it 16 % above 1300 fs/mV. At ss it gained nothing. We went on to the second stage in attempt 3 on top of it. Both were withdrawn afterwards (attempt 3), and the circuit is that of attempt 1.

@@ -47,4 +47,6 @@ The stage 1 and 2 windows before are those of `fb_retime-stage-timing.md`. divid
 
 Every row of the divider bench is met at tt, ss and ff, and the vdd18 figure at slow_cold is within 20 fs/mV. The vreg figure at slow_cold, 1428.5 fs/mV, is still 10 % above 1300.
 
-We kept it.
+## Withdrawn
+
+We withdrew attempts 2 and 3. In the CI run of commit dc0da94, which held them, the loop bench's ten cycles on transistors at tt and 128 MHz (extracted core, other blocks schematic) counted 24 oscillator cycles between the first two fb edges and 32 after that, so row count read 8 against 0. Every other loop run of that CI counted 0, as all had before. The converter's self-bias now takes about 7 ns to settle instead of 2 ns, and the locked run starts with the retimer's nodes unset, so we put the short first interval down to the slower start. This was not traced further. The circuit is back to attempt 1, whose converter is the one from before.

@@ -13,7 +13,7 @@ Slow and cold and fast, hot and low also have their own rows in `signoff/pll.tom
 
 ## Results
 
-One `make crossings` pass on the merged circuits of the whole-loop step (the ldo bench at slow_cold was run again after its start-up measure was made optional, and the detect bench at every crossing after its trip ramp was taken down to 0.34 V, `amp_detect-trip-ramp.md`). A dash means the bench gave no value for the figure. The limits are those of the rows at tt, ss and ff.
+One `make crossings` pass on the merged circuits of the whole-loop step (the ldo bench at slow_cold was run again after its start-up measure was made optional, and the detect bench at every crossing after its trip ramp was taken down to 0.34 V, `amp_detect-trip-ramp.md`). A dash means the bench gave no value for the figure. The limits are those of the rows at tt, ss and ff. The trim switch, regulator and retimer changes at the end of "What was mended" came after this pass. Their figures come from the runs named there, and the whole pass was not repeated after them.
 
 | Figure (row) | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ One `make crossings` pass on the merged circuits of the whole-loop step (the ldo
 ## What is open
 
 - Start-up at slow_cold: the regulator has not started when START ends (vreg 0.44 V then in the ldo bench), so vreg and the high, bank and low taps end outside their bands in the startup bench. Row start_settle_slow_cold stands in `signoff/pending` with its attempts.
-- The feedback edge moves 1428.5 fs/mV of vreg at slow_cold, against 1300 at tt, ss and ff (run a3_slow_cold, schematic, `fb_retime-slow-cold-sensitivity.md`).
+- The feedback edge moves 1658.9 fs/mV of vreg at slow_cold, against 1300 at tt, ss and ff (run a1_slow_cold, schematic, `fb_retime-slow-cold-sensitivity.md`, `doc/attempts/fb_sensitivity_slow_cold-1.md` to `-3.md`).
 
 ## What was mended
 
@@ -53,7 +53,7 @@ One `make crossings` pass on the merged circuits of the whole-loop step (the ldo
 - The bank rail settles and pushes within its rows at fast_hot_low (`bank_driver-fast-hot-low.md`), and the low tap's start switch and the references' start were mended for slow_cold (`startup-slow-cold.md`).
 - The vco, amplitude and startup decks run to the end at fast_passives_high (`crossings-fast-passives-high.md`).
 - The phase detector's x keepers were lengthened for slow_cold (`crossings-slow-cold.md`).
-- The feedback edge's sensitivity at slow_cold fell from 28.45 to 13.55 fs/mV of vdd18 and from 1974 to 1428.5 fs/mV of vreg, with an lvt q3 pull-up and level shifter pull-down and a faster converter in fb_retime (`fb_retime-slow-cold-sensitivity.md`, divider bench runs a3_*, schematic). The other crossings give 17.5, 12.7 and 2.35 fs/mV of vdd18 and 1239, 780.5 and 862.6 fs/mV of vreg at slow_passives_low, fast_hot_low and fast_passives_high.
+- The feedback edge's sensitivity at slow_cold fell from 28.45 to 13.2 fs/mV of vdd18 and from 1974.5 to 1658.9 fs/mV of vreg, with an lvt q3 pull-up and level shifter pull-down in fb_retime (`fb_retime-slow-cold-sensitivity.md`, divider bench run a1_slow_cold, schematic). The other three crossings were not run with this change.
 - The detect bench gives its figures at slow_cold again. Its trip ramp turned at 0.37 V, only 8 mV under the trip there, and since the ramps were shortened to 0.2 mV/ns the comparator rose only after the turn. The ramp now turns at 0.34 V (`amp_detect-trip-ramp.md`).
 - push_vreg at slow_cold came through the tail trim switches, which ran near threshold there. They are low-threshold now, and the vco bench gives 28.78 MHz/V at slow_cold in place of the 55.32 of the table (run vco_lvt_slow_cold, extracted core, `vco_core-trim-switches.md`).
 

@@ -69,7 +69,7 @@ At slow and cold (the ss_temp_-40 run of base2_ss and of final_ss):
 | setup3_ps, hold3_ps | not measured | 285, 167 |
 | clk2g_duty_pct | no clock | 51.3 |
 
-No row judges the supply sensitivities at slow and cold, and both were above the limits that hold at tt, ss and ff. They are now 13.55 and 1428.5 fs/mV (`fb_retime-slow-cold-sensitivity.md`). With the 34.7 dB of regulator rejection measured at this crossing (`crossings.md`), 1974.5 fs/mV of vreg would give about 1.7 ps peak to peak for 20 mV of 1 MHz ripple on vdd18, against the 0.5 ps share of this path. The extra deck at tt and -40 C gave 16.6 and 1327.1 fs/mV after the fix (final_tt), against 23.25 and 1437.8 fs/mV before it (base_tt_cold), with count_ok = 1 in both.
+No row judges the supply sensitivities at slow and cold, and both were above the limits that hold at tt, ss and ff. They are now 13.2 and 1658.9 fs/mV (`fb_retime-slow-cold-sensitivity.md`). With the 34.7 dB of regulator rejection measured at this crossing (`crossings.md`), 1974.5 fs/mV of vreg would give about 1.7 ps peak to peak for 20 mV of 1 MHz ripple on vdd18, against the 0.5 ps share of this path. The extra deck at tt and -40 C gave 16.6 and 1327.1 fs/mV after the fix (final_tt), against 23.25 and 1437.8 fs/mV before it (base_tt_cold), with count_ok = 1 in both.
 
 The divider delay is 40 to 52 ps longer at tt, ss and ff. The L = 0.35 um gates of xmp19, xmp1 and xmp3 load the capture clock (ck3, ck5 and ckd) and move the capture edge of the vreg flop later, by 31 to 38 ps at ff (scratch fixC against the same deck on the old circuits). The data at that flop also arrives about 15 ps earlier there, so hold3 fell by about 50 ps. The windows are not margins net of the flop's own hold time, which was not characterised. The loop model reads its divider delay from its own transistor run, so it takes the new value when the loop bench runs again. That bench was not run for this change.
 

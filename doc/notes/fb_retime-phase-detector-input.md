@@ -13,7 +13,7 @@ The rising edge of fb is now driven from vreg. A low-threshold PMOS from vreg to
 
 These are the figures after the second vreg sensitivity repair (low-threshold pull-ups on the capture edge, wider converter first stage). Before the first repair, the same bench gave 9.15, 10.22 and 3.4 fs/mV of vdd18. A faster q3 edge upsets the balance, because it shortens the vdd18 term of the ga discharge. An lvt q3 pull-up in the vreg flop took the figure to 22.0 fs/mV at ss.
 
-The q3 pull-up is now lvt, and so is the level shifter's pull-down, which lets xmp12 take part in the edge at ss and -40 C as well. The figures are then 6.15, 17.01 and 1.6 fs/mV at tt, ss and ff and 13.55 fs/mV at slow_cold (divider bench, runs a3_tt, a3_ss, a3_ff and a3_slow_cold, schematic, `fb_retime-slow-cold-sensitivity.md`).
+The q3 pull-up is now lvt, and so is the level shifter's pull-down, which lets xmp12 take part in the edge at ss and -40 C as well. The figures are then 5.55, 16.25 and 1.25 fs/mV at tt, ss and ff and 13.2 fs/mV at slow_cold (divider bench, runs a1_tt, a1_ss, a1_ff and a1_slow_cold, schematic, `fb_retime-slow-cold-sensitivity.md`).
 
 The balance depends on the phase detector's input buffer and on the reference buffer. If either changes, this figure must be run again. The falling edge of fb is not balanced (about -90 fs/mV at tt), and the phase detector does not use it.
 
