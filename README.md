@@ -120,8 +120,8 @@ functional cell models (`make logic-gates`, outside CI): all pass, with no unkno
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit be8cc2e with an empty HOME
-(32.2 minutes on 8 cores, 138.0 CPU-minutes in all, nothing else running), which ran the unit
+All figures below come from one `.ci/run` on a clean clone of commit 7290acc with an empty HOME
+(36.5 minutes on 8 cores, 149.7 CPU-minutes in all, beside one whole-loop run), which ran the unit
 tests, `signoff run signoff/vco_core.toml` and `signoff run signoff/pll.toml`. Every bench that
 holds the VCO core simulates its extracted netlist (`build/extracted_merged/vco_core.spice`);
 every other block is its schematic. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
@@ -136,12 +136,13 @@ keeps the phase detector, pump, filter and bandgap on transistors with a behavio
 divider fitted to that run's own calibration at the corner, and ten reference cycles on transistors
 alone (with the extracted core), started in lock, give the count, the sign of the correction and
 the power. The open run before them gives the oscillator's frequency at the calibrated lock
-voltage, which must sit within 1 MHz of the calibration (row osc_calibration_offset: -0.92 to
--0.04 MHz over the six runs). Each figure names its run in the bench's log. The whole transistor
+voltage, which must sit within 1 MHz of the calibration (row osc_calibration_offset: -0.88 to
+-0.05 MHz over the six runs). Each figure names its run in the bench's log. The whole transistor
 loop is `make loop` (tt) and `make loop-corners` (every corner), outside CI because a run costs 18
 to 36 CPU-minutes here (`doc/notes/loop-corners.md`). On the extracted core without the node
-shunt the whole loop at tt and 125 MHz (`make loop` on a clean clone of commit be8cc2e) locks to 49.6 ps after 85 cycles, with a
-slope of 0.67 ps a cycle, 12.5 mW, and the model within 17.8% of it, in 1058 CPU-seconds; added to
+shunt the whole loop at tt and 125 MHz (`make loop` on a clean clone of commit 0bfb5c6, the circuits of the CI run) locks to 48.9 ps
+after 85 cycles, with a slope of 0.66 ps a cycle, 12.5 mW, and the model within 17.8% of it,
+in 1232 CPU-seconds; added to
 CI it would take the run past 150 CPU-minutes, so lock_typical stays on the two-run method. At the
 other corners (`make loop-corners`, before the pump-charge deck's change) it locked to 32 to 61
 ps, but ss at 128 MHz stopped on a time step, tt at 122 MHz passed its bench time-out on a loaded
@@ -154,56 +155,56 @@ reference taken as noiseless.
 
 | Row | Limit | Worst | Where | Range | Bench | Source |
 |---|---|---|---|---|---|---|
-| core_band_high (vco_core.toml) | at least 4.10 GHz | 4.415 GHz | ff | 4.415 to 4.481 | core | extracted core |
-| band_low | at most 3.90 GHz | 3.792 GHz | ss | 3.701 to 3.792 | vco | extracted core |
-| band_high | at least 4.10 GHz | 4.415 GHz | ff | 4.415 to 4.481 | vco | extracted core |
-| band_overlap | at least 25% | 96.3% | ss | 96.3 to 108.4 | vco | extracted core |
-| band_overlap_typical | at least 25% | 102.4% | tt | | vco | extracted core |
-| band_reach | at least 0.8 step | 0.935 step | ss | 0.935 to 1.047 | vco | extracted core |
-| kvco_ratio | at most 1.4 | 1.184 | tt | 1.164 to 1.184 | vco | extracted core |
-| push_vreg | at most 30 MHz/V | 27.7 MHz/V | ss | 4.4 to 27.7 | vco | extracted core |
-| push_bank | at most 3 MHz/V | 0.37 MHz/V | ff | 0.14 to 0.37 | vco | extracted core |
-| push_bank_fast_hot_low | at most 3 MHz/V | 1.98 MHz/V | ff, 125 C, 1.71 V | | push | extracted core |
+| core_band_high (vco_core.toml) | at least 4.10 GHz | 4.415 GHz | ff | 4.415 to 4.480 | core | extracted core |
+| band_low | at most 3.90 GHz | 3.792 GHz | ss | 3.702 to 3.792 | vco | extracted core |
+| band_high | at least 4.10 GHz | 4.415 GHz | ff | 4.415 to 4.480 | vco | extracted core |
+| band_overlap | at least 25% | 96.2% | ss | 96.2 to 108.3 | vco | extracted core |
+| band_overlap_typical | at least 25% | 102.3% | tt | | vco | extracted core |
+| band_reach | at least 0.8 step | 0.936 step | ss | 0.936 to 1.046 | vco | extracted core |
+| kvco_ratio | at most 1.4 | 1.184 | ss | 1.162 to 1.184 | vco | extracted core |
+| push_vreg | at most 30 MHz/V | 20.5 MHz/V | ss | 0.08 to 20.5 | vco | extracted core |
+| push_bank | at most 3 MHz/V | 0.40 MHz/V | ff | 0.16 to 0.40 | vco | extracted core |
+| push_bank_fast_hot_low | at most 3 MHz/V | 1.99 MHz/V | ff, 125 C, 1.71 V | | push | extracted core |
 | startup_margin | at least 3 | 3.07 | ss | 3.07 to 4.62 | vco | extracted core |
-| amp_top_margin (Q = 10) | at least 0 mV | 257 mV | tt | 257 to 260 | amplitude | extracted core |
-| amp_top_margin_bypass | at least 0 mV | 272 mV | tt | 272 to 286 | amplitude | extracted core |
+| amp_top_margin (Q = 10) | at least 0 mV | 258 mV | tt | 258 to 261 | amplitude | extracted core |
+| amp_top_margin_bypass | at least 0 mV | 283 mV | ss | 283 to 299 | amplitude | extracted core |
 | bypass_stress | at most 1.98 V | 1.35 V | ff | 1.22 to 1.35 | amplitude | extracted core |
-| supply_pushing | at most 0.6 MHz/V | 0.156 MHz/V | tt | | supply | extracted core |
-| start_settle | at most 3.0 us | 2.55 us | ss | 1.83 to 2.55 | startup | extracted core |
-| start_settle_fast_hot_low | at most 3.0 us | 1.31 us | ff, 125 C, 1.71 V | | startup | extracted core |
+| supply_pushing | at most 0.6 MHz/V | 0.198 MHz/V | tt | | supply | extracted core |
+| start_settle | at most 3.0 us | 2.54 us | ss | 1.71 to 2.54 | startup | extracted core |
+| start_settle_fast_hot_low | at most 3.0 us | 1.41 us | ff, 125 C, 1.71 V | | startup | extracted core |
 | start_settle_slow_cold | at most 3.0 us | **no value** | ss, -40 C | | startup | extracted core, pending |
 | static_phase_error | at most 50 ps | 31.0 ps | ss, 0.5 V, sample 7 | 0.25 to 31.0 (90 runs) | pump | schematic |
 | offset_supply | within 25 fs/mV | **-47.8 fs/mV** | ss, 1.3 V, sample 4 | -47.8 to 8.8 (30 runs) | pump | schematic, pending |
-| fb_sensitivity | at most 20 fs/mV | 17.5 fs/mV | ss | 9.0 to 17.5 | divider | schematic |
-| fb_vreg_sensitivity | at most 1300 fs/mV | 1262 fs/mV | ss | 991 to 1262 | divider | schematic |
+| fb_sensitivity | at most 20 fs/mV | 16.3 fs/mV | ss | 1.3 to 16.3 | divider | schematic |
+| fb_vreg_sensitivity | at most 1300 fs/mV | 1251 fs/mV | ss | 868 to 1251 | divider | schematic |
 | divider_count_slow_cold | at least 1 edge | 1 | ss, -40 C | | divider | schematic |
-| ldo_psrr | at least 30 dB | 48.9 dB | tt | 48.9 to 60.0 | ldo | schematic |
-| ldo_psrr_fb | at least 42 dB | 48.9 dB | tt | 48.9 to 60.0 | ldo | schematic |
-| ldo_psrr_fb_slow_cold | at least 42 dB | 44.2 dB | ss, -40 C | | ldo | schematic |
-| ldo_dropout | at most 0.20 V | 0.111 V | ff | 0.047 to 0.111 | ldo | schematic |
-| ldo_dropout_slow_cold | at most 0.20 V | 0.190 V | ss, -40 C | | ldo | schematic |
+| ldo_psrr | at least 30 dB | 44.9 dB | ff | 44.9 to 47.3 | ldo | schematic |
+| ldo_psrr_fb | at least 42 dB | 44.9 dB | ff | 44.9 to 47.3 | ldo | schematic |
+| ldo_psrr_fb_slow_cold | at least 42 dB | 44.5 dB | ss, -40 C | | ldo | schematic |
+| ldo_dropout | at most 0.20 V | 0.112 V | ff | 0.050 to 0.112 | ldo | schematic |
+| ldo_dropout_slow_cold | at most 0.20 V | 0.191 V | ss, -40 C | | ldo | schematic |
 | buffer_swing | at least 300 mV | 324 mV | ss | 324 to 441 | detect | schematic |
 | buffer_current | at most 3 mA | 2.82 mA | ff | 1.65 to 2.82 | detect | schematic |
 | detect_settle | at most 100 ns | 8.6 ns | ss | 7.0 to 8.6 | detect | schematic |
 | lock_window thresholds | 500 to 2500 ps | 688 ps | ff | 688 to 1516 | lockwin | schematic |
 | reference_spur | at most -40 dBc | -79.9 dBc | ss | -84.0 to -79.9 | model | model, extracted core |
-| bandwidth | 1.2 to 3.0 MHz | 1.319 MHz | ss | 1.319 to 1.999 | model | model, extracted core |
-| phase_margin | at least 55 deg | 57.7 deg | tt | 57.7 to 58.2 | model | model, extracted core |
-| jitter | at most 1.5 ps | 0.75 ps | tt | 0.61 (ff) to 0.94 (ss) printed | model | model, extracted core |
-| supply_jitter | at most 4 ps | 0.80 ps | ss | 0.28 to 0.80 | model | model, extracted core |
-| cold_start | at most 40 us | 30.1 us | ff | 29.2 to 30.1 | model | model with the RTL, extracted core |
-| phase_noise (stretch) | at most -110 dBc/Hz | -111.9 dBc/Hz | tt | -109.5 (ss) to -114.2 (ff) printed | model | model, extracted core |
-| osc_calibration_offset | within 1 MHz | -0.92 MHz | ss, 128 MHz | -0.92 to -0.04 (6 runs) | loop | open run, transistors, extracted core |
-| lock_typical | at most 100 ps | 21.4 ps | tt, 125 MHz | | loop | settling run |
+| bandwidth | 1.2 to 3.0 MHz | 1.314 MHz | ss | 1.314 to 1.995 | model | model, extracted core |
+| phase_margin | at least 55 deg | 57.8 deg | tt | 57.8 to 58.3 | model | model, extracted core |
+| jitter | at most 1.5 ps | 0.74 ps | tt | 0.60 (ff) to 0.94 (ss) printed | model | model, extracted core |
+| supply_jitter | at most 4 ps | 0.76 ps | ss | 0.27 to 0.76 | model | model, extracted core |
+| cold_start | at most 40 us | 30.1 us | ff | 29.3 to 30.1 | model | model with the RTL, extracted core |
+| phase_noise (stretch) | at most -110 dBc/Hz | -112.3 dBc/Hz | tt | -109.9 (ss) to -114.3 (ff) printed | model | model, extracted core |
+| osc_calibration_offset | within 1 MHz | -0.88 MHz | ss, 128 MHz | -0.88 to -0.05 (6 runs) | loop | open run, transistors, extracted core |
+| lock_typical | at most 100 ps | 22.1 ps | tt, 125 MHz | | loop | settling run |
 | start_typical | at least 500 ps | 690 ps | tt, 125 MHz | | loop | settling run |
 | count_typical | 0 | 0 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
 | sign_typical | 1 | 1 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
-| lock | at most 100 ps | 64.1 ps | ss, 122 MHz | 6.2 to 64.1 (6 runs) | loop | settling run |
-| start | at least 500 ps | 665 ps | ss, 128 MHz | 665 to 697 (6 runs) | loop | settling run |
+| lock | at most 100 ps | 66.4 ps | ss, 122 MHz | 5.7 to 66.4 (6 runs) | loop | settling run |
+| start | at least 500 ps | 666 ps | ss, 128 MHz | 666 to 697 (6 runs) | loop | settling run |
 | count | 0 | 0 | every run | | loop | ten cycles on transistors, extracted core |
 | sign | 1 | 1 | every run | | loop | ten cycles on transistors, extracted core |
-| model_agreement | at most 20% | 9.95% | tt, 128 MHz | 7.19 to 9.95 (6 runs) | loop | model against the settling run |
-| lock_bypassed | at most 100 ps | 4.3 ps | tt, 125 MHz | | bypass | settling run |
+| model_agreement | at most 20% | 10.23% | tt, 128 MHz | 7.16 to 10.23 (6 runs) | loop | model against the settling run |
+| lock_bypassed | at most 100 ps | 5.7 ps | tt, 125 MHz | | bypass | settling run |
 | power | at most 36 mW | 12.5 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
 | power_stretch | at most 20 mW | 12.5 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
 | logic_bench | 0 failures | 0 | 41 cases | | logic | RTL in Icarus around the model |
@@ -214,14 +215,14 @@ reference taken as noiseless.
 | setup_slack | at least 0 ns | 0.615 ns | slow | | flow | routed logic, 5% derate |
 | hold_slack | at least 0 ns | 0.161 ns | fast | | flow | routed logic, 5% derate |
 
-The jitter at tt is mostly the pump's (0.69 ps of 0.75), and the supply jitter adds the buffer,
+The jitter at tt is mostly the pump's (0.69 ps of 0.74), and the supply jitter adds the buffer,
 bias, feedback-edge and regulator paths with their phases (`doc/supply-jitter-budget.md`). The lock
-slope over the last 20 cycles of the settling runs is -0.19 to 0.43 ps a cycle (0.39 in bypass).
+slope over the last 20 cycles of the settling runs is -0.16 to 0.40 ps a cycle (0.39 in bypass).
 In bypass at ff the largest terminal voltage of the core is 1.35 V, well inside the 1.98 V that
 the thin-oxide devices allow, so the bypass mode may be used at every corner of the specification.
 
 The plots are `doc/tuning_tt.png` (vco bench, tt, extracted core), `doc/lock_tt.png` (whole
-transistor loop, tt, 125 MHz, extracted core, `make loop` on a clean clone of commit be8cc2e),
+transistor loop, tt, 125 MHz, extracted core, `make loop` on a clean clone of commit 0bfb5c6),
 `doc/vco_core_layout.png` (`make layout-plot`), `doc/logic_layout.png` (`make flow-plot`, the
 routed logic of `make flow` on the same commit as the CI run), `doc/phase_noise_tt.png` (phase noise by source,
 model bench, tt), `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold
@@ -258,7 +259,7 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
 ## Release
 
 `make release` runs `signoff run --release` on both configurations. Both were run to the end on a
-built clean clone of commit be8cc2e, the commit of the CI run above, with the environment's
+built clean clone of commit be8cc2e, before the crossing changes of commit 7290acc, with the environment's
 interpreter first on PATH (`doc/notes/release-run-path.md`). The PLL's run took 37.4 minutes on 8
 cores, beside other simulations, and 139 CPU-minutes. Both end SIGNOFF FAIL, on the items that
 stand in `signoff/pending` and on nothing else. In the PLL run 58 of 60 spec items pass and the
@@ -283,8 +284,9 @@ three faults are caught.
 | core (vco_core.toml) | 3 | 0.7 min | |
 | faults | 4 | 10.6 min | the vco and model benches at tt, the logic bench, and lvs of the core |
 
-The whole CI run took 138.0 CPU-minutes and 32.2 minutes on 8 cores, inside the 150 CPU-minutes
-and 40 minutes that it aims at (`doc/notes/cpu-time-ci.md`). The time of a run is read from its
+The CI run of be8cc2e took 138.0 CPU-minutes and 32.2 minutes on 8 cores, alone on the machine;
+that of 7290acc took 149.7 CPU-minutes and 36.5 minutes beside one whole-loop run, at the edge
+of the 150 CPU-minutes that it aims at (`doc/notes/cpu-time-ci.md`). The time of a run is read from its
 run folder (first file to last); every ngspice run has one thread, so on a machine with no other
 load it is close to the run's CPU time.
 
