@@ -9,7 +9,7 @@ The cause was found in scratch copies of the push bench's deck at slow_cold on t
 
 ## vco bench, extracted core
 
-"Before" at tt, ss and ff is the CI run of be8cc2e (doc/datasheet.md), on the same circuits as this tree before the change. "Before" at slow_cold is the crossings pass of doc/notes/crossings.md, on the same circuits. "After" is `signoff sim signoff/pll.toml vco --corner tt --at temp=27 --at vdd=1.8` (run vco_lvt_tt), `--corner ss` (vco_lvt_ss), `--corner ff --at temp=-40 --at vdd=1.89` (vco_lvt_ff) and `signoff sim benches/crossings.toml vco --corner slow_cold` (vco_lvt_slow_cold).
+"Before" at tt, ss and ff is the CI run of be8cc2e (doc/datasheet.md as committed in 1a082b8), on the same circuits as this tree before the change. "Before" at slow_cold is the crossings pass of doc/notes/crossings.md, on the same circuits. "After" is `signoff sim signoff/pll.toml vco --corner tt --at temp=27 --at vdd=1.8` (run vco_lvt_tt), `--corner ss` (vco_lvt_ss), `--corner ff --at temp=-40 --at vdd=1.89` (vco_lvt_ff) and `signoff sim benches/crossings.toml vco --corner slow_cold` (vco_lvt_slow_cold).
 
 | Figure (row) | tt before | tt after | ss before | ss after | ff before | ff after | slow_cold before | slow_cold after |
 |---|---|---|---|---|---|---|---|---|

@@ -49,4 +49,4 @@ Every row of the vco bench stays met. The "after" runs are vco_fin2_tt, vco_fin2
 | push_bank_mhz_v (at most 3) | 0.512 | 0.240 | 0.145 | 0.400 | 3.965 | 2.007 |
 | startup_margin (at least 3) | 3.920 | 3.883 | 3.070 | 4.616 | 3.745 | 3.717 |
 
-For ss and ff before the change we did not run the vco bench again. The CI run of 6881460, on the same circuits as d15059d, gives the worst of tt, ss and ff as 3.791 GHz, 4.414 GHz, 95.48%, 0.9417, 1.196, 27.49 MHz/V, 0.799 MHz/V and 3.121 (doc/datasheet.md). The margins that shrink are startup_margin at ss, from 3.121 to 3.070, and push_vreg at ss, from 27.49 to 27.74 MHz/V. The amplitude bench after the change gives amp_top_margin 259.9 and 258.4 mV, amp_top_margin_bypass 275.3 and 286.3 mV and bypass_stress 1.265 and 1.348 V at ss and ff (runs amp_fin_ss before the .nodeset in vco_bias and amp_fin2_ff, 112 and 104 s), against 261.8 to 270 mV, 278.9 to 289.9 mV and 1.215 to 1.348 V over tt, ss and ff in the CI run. The supply, loop and model benches were not run.
+For ss and ff before the change we did not run the vco bench again. The CI run of 6881460, on the same circuits as d15059d, gives the worst of tt, ss and ff as 3.791 GHz, 4.414 GHz, 95.48%, 0.9417, 1.196, 27.49 MHz/V, 0.799 MHz/V and 3.121 (doc/datasheet.md as committed in d7c1746). The margins that shrink are startup_margin at ss, from 3.121 to 3.070, and push_vreg at ss, from 27.49 to 27.74 MHz/V. The amplitude bench after the change gives amp_top_margin 259.9 and 258.4 mV, amp_top_margin_bypass 275.3 and 286.3 mV and bypass_stress 1.265 and 1.348 V at ss and ff (runs amp_fin_ss before the .nodeset in vco_bias and amp_fin2_ff, 112 and 104 s), against 261.8 to 270 mV, 278.9 to 289.9 mV and 1.215 to 1.348 V over tt, ss and ff in the CI run. The supply, loop and model benches were not run.

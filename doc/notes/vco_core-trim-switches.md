@@ -42,7 +42,7 @@ The vco bench on the drawn and extracted core agrees with the scratch copies:
 | ff | 4.412 | 0.080 |
 | slow_cold | 55.32 | 28.78 |
 
-"Before" is the CI run of be8cc2e (doc/datasheet.md) at tt, ss and ff and the crossings pass of doc/notes/crossings.md at slow_cold. "After" is runs vco_lvt_tt, vco_lvt_ss, vco_lvt_ff and vco_lvt_slow_cold. Every other figure of the benches run after the change is in doc/attempts/push_vreg_slow_cold-1.md.
+"Before" is the CI run of be8cc2e (doc/datasheet.md as committed in 1a082b8) at tt, ss and ff and the crossings pass of doc/notes/crossings.md at slow_cold. "After" is runs vco_lvt_tt, vco_lvt_ss, vco_lvt_ff and vco_lvt_slow_cold. Every other figure of the benches run after the change is in doc/attempts/push_vreg_slow_cold-1.md.
 
 ## What is left at slow_cold
 
