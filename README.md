@@ -120,8 +120,8 @@ functional cell models (`make logic-gates`, outside CI): all pass, with no unkno
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit 7290acc with an empty HOME
-(36.5 minutes on 8 cores, 149.7 CPU-minutes in all, beside one whole-loop run), which ran the unit
+All figures below come from one `.ci/run` on a clean clone of commit 84702f8 with an empty HOME
+(31.5 minutes on 8 cores, 135.0 CPU-minutes in all, nothing else running), which ran the unit
 tests, `signoff run signoff/vco_core.toml` and `signoff run signoff/pll.toml`. Every bench that
 holds the VCO core simulates its extracted netlist (`build/extracted_merged/vco_core.spice`);
 every other block is its schematic. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
@@ -274,21 +274,20 @@ three faults are caught.
 
 | Bench | Runs in CI | Time here | Note |
 |---|---|---|---|
-| loop (two-run method) | 7 | 36.4 min | 4.2 to 6.4 min a run |
-| model | 3 | 19.3 min | up to 6.9 min a run |
-| pump | 90 | 15.3 min | 10 mismatch samples at 3 control voltages and 3 corners |
-| vco and amplitude | 3 and 3 | 16.3 min | |
-| supply | 1 | 11.7 min | tt only; the longest single run |
-| flow | 1 | 9.8 min | CPU time printed by the bench; 6.2 minutes of wall time |
-| detect, divider, ldo, lockwin, startup, push, logic, bypass | | 19.0 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V |
+| loop (two-run method) | 7 | 35.4 min | 4.1 to 6.1 min a run (247 to 336 CPU-s printed) |
+| model | 3 | 18.6 min | up to 6.6 min a run |
+| pump | 90 | 15.0 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco and amplitude | 3 and 3 | 15.7 min | |
+| supply | 1 | 11.5 min | tt only; the longest single run |
+| flow | 1 | 9.2 min | CPU time printed by the bench; 5.9 minutes of wall time |
+| detect, divider, ldo, lockwin, startup, push, logic, bypass | | 19.6 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V |
 | core (vco_core.toml) | 3 | 0.7 min | |
-| faults | 4 | 10.6 min | the vco and model benches at tt, the logic bench, and lvs of the core |
+| faults | 4 | 10.5 min | the vco and model benches at tt, the logic bench, and lvs of the core |
 
-The CI run of be8cc2e took 138.0 CPU-minutes and 32.2 minutes on 8 cores, alone on the machine;
-that of 7290acc took 149.7 CPU-minutes and 36.5 minutes beside one whole-loop run, at the edge
-of the 150 CPU-minutes that it aims at (`doc/notes/cpu-time-ci.md`). The time of a run is read from its
-run folder (first file to last); every ngspice run has one thread, so on a machine with no other
-load it is close to the run's CPU time.
+The whole CI run of 84702f8 took 135.0 CPU-minutes and 31.5 minutes on 8 cores, alone on the
+machine, inside the 150 CPU-minutes and 40 minutes that it aims at (`doc/notes/cpu-time-ci.md`).
+The time of a run is read from its run folder (first file to last); every ngspice run has one
+thread, so on a machine with no other load it is close to the run's CPU time.
 
 ## Getting started
 
