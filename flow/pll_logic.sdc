@@ -29,10 +29,10 @@ set_max_delay 7.0 -ignore_clock_latency -from [get_clocks fb] -to $gray_capture
 # The first flop may go metastable, so the word has no hold relation to clk.
 set_false_path -hold -from [get_clocks fb] -to $gray_capture
 
-# The reset and the two comparator outputs change at any time and enter through their own
+# The reset and the four comparator outputs change at any time and enter through their own
 # synchronisers. The input delay only gives them an arrival, and the max delay below replaces
 # every setup and recovery check from them with a bound of one feedback period.
-set async_inputs [get_ports {reset_n amp_low phase_wide}]
+set async_inputs [get_ports {reset_n amp_low phase_wide vctrl_high vctrl_low}]
 set_input_delay 0 -clock clk $async_inputs
 set_max_delay 7.0 -ignore_clock_latency -from $async_inputs
 # Asynchronous, so no hold or removal relation to either clock

@@ -8,6 +8,7 @@ import numpy as np
 
 from model import characterise, loop_model, supply_paths, tank
 from model.characterise import SimulationError
+from model.cold_start import cpu_seconds as cold_start_cpu
 from model.decks import Corner, Oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -286,17 +287,92 @@ class Bench:
         self.cold_trace = times[worst]["trace"]
         figure("lock_time_us", times[worst]["lock_time_us"], 2)
 
+    # TEMPERATURE AFTER CALIBRATION
+    def temperature(self):
+        from model import temperature
+        corner = self.corner
+        band = self.lock[corner.fref]
+        trim = self.vco.trim_ref
+        cpu_before = self.osc.cpu
+        table, reference = temperature.drift_table(self.osc, band, trim, self.settings.temp)
+        self.runner.cpu["temperature"] = self.osc.cpu - cpu_before
+        for degrees in temperature.TEMPERATURES:
+            print(f"model: band {band} at trim {trim}, {degrees:+.0f} C: "
+                  + ", ".join(f"{f / 1e9:.4f} GHz at {v} V" for f, v in zip(table[degrees], temperature.DRIFT_VCTRL)))
+        middle = temperature.DRIFT_VCTRL.index(0.9)
+        drift_hz = table[temperature.TEMPERATURES[-1]][middle] - table[temperature.TEMPERATURES[0]][middle]
+        drift_v = drift_hz / self.vco.kvco(band, trim, 0.9)
+        shares = {fref: temperature.budget_share(drift_v, self.lock_vctrl(fref)) for fref in FREFS}
+        print(f"model: drift from {temperature.TEMPERATURES[0]:.0f} to {temperature.TEMPERATURES[-1]:.0f} C at "
+              f"0.9 V {drift_hz / 1e6:.2f} MHz, {drift_v:.3f} V of vctrl; against the room beside each lock "
+              + ", ".join(f"{share:.2f} at {fref / 1e6:.0f} MHz" for fref, share in shares.items())
+              + f" (budget {temperature.BUDGET_SHARE})")
+        figure("drift_mhz", drift_hz / 1e6, 2)
+        figure("drift_vctrl_v", drift_v)
+        figure("drift_budget_share", max(shares.values()))
+
+        drift = temperature.drift_model(table, reference)
+        slew = self.bank_slew()
+        window = self.vctrl_window()
+        params = {fref: self.params(fref, self.lock_vctrl(fref)) for fref in FREFS}
+        started = cold_start_cpu()
+        records = temperature.ramps(params, drift, slew, window, corner.dir / "temperature")
+        self.runner.cpu["temperature_logic"] = cold_start_cpu() - started
+        steps, errors = 0, []
+        for record in records:
+            figures = record["figures"]
+            print(f"model: {record['name']}: {'pass' if not record['failures'] else 'FAIL ' + '; '.join(record['failures'])} "
+                  + " ".join(f"{key}={value}" for key, value in figures.items() if not key.startswith("t_")))
+            if "unlocked_cycles" not in figures:
+                raise SimulationError(f"temperature ramp {record['name']} did not lock: {'; '.join(record['failures'])}")
+            steps += figures["steps"]
+            if figures["steps"]:
+                errors.append(figures["step_error_ps"])
+        self.temperature_samples = corner.dir / "temperature" / f"ramp_{corner.fref / 1e6:.0f}_-40.csv"
+        figure("temperature_hold_cycles", sum(r["figures"]["unlocked_cycles"] for r in records), 0)
+        figure("vctrl_track_v", min(r["figures"]["vctrl_min"] for r in records), 4)
+        figure("vctrl_track_v", max(r["figures"]["vctrl_max"] for r in records), 4)
+        figure("track_steps", steps, 0)
+        if errors:
+            figure("track_step_error_ps", max(errors), 2)
+        else:
+            print("model: no band step in any ramp, so track_step_error_ps has no value")
+
+    def bank_slew(self):
+        from model import temperature
+        slew, f = temperature.bank_slew(self.corner, self.runner, self.vco.trim_ref)
+        shares = np.interp(temperature.DRIVE_LEVELS, slew.levels, slew.off_share)
+        print("model: share of bit 3's capacitance change by its drive, from the running tank: "
+              + ", ".join(f"{share:.3f} at {level:.2f} of the rail" for level, share in zip(temperature.DRIVE_LEVELS, shares))
+              + f" ({f[0] / 1e9:.4f} to {f[-1] / 1e9:.4f} GHz)")
+        for old, new in ((7, 8), (8, 7)):
+            codes = [slew.band(old, new, tau) for tau in slew.times]
+            beyond = max(max(codes) - max(old, new), min(old, new) - min(codes), 0.0)
+            print(f"model: slowed step {old} to {new}: effective code past either end by at most {beyond:.3f} "
+                  "units of bit 0")
+        return slew
+
+    def vctrl_window(self):
+        from model import temperature
+        window = temperature.vctrl_window(self.corner, self.runner)
+        print("model: vctrl window with the real bandgap: high above {:.4f} V, released below {:.4f} V; "
+              "low below {:.4f} V, released above {:.4f} V".format(*window))
+        return window
+
     # PLOTS
     def write_plots(self):
-        from model import cold_start, plots
+        from model import cold_start, plots, temperature
         name = self.corner.name
         plots.phase_noise(self.noise_result, self.noise_grid, self.free_running, ROOT / f"doc/phase_noise_{name}.png",
                           f"{name}, {self.corner.fref / 1e6:g} MHz", self.corner.source)
         cold_start.plot(self.cold_trace, ROOT / f"doc/cold_start_{name}.png")
-        print(f"model: wrote doc/phase_noise_{name}.png and doc/cold_start_{name}.png")
+        temperature.plot(self.temperature_samples, ROOT / f"doc/temperature_{name}.png",
+                         f"Ramp from -40 to 125 C after calibration at -40 C, {name}, "
+                         f"{self.corner.fref / 1e6:g} MHz (model, {self.corner.source})")
+        print(f"model: wrote doc/phase_noise_{name}.png, doc/cold_start_{name}.png and doc/temperature_{name}.png")
 
 
-PARTS = ["blocks", "oscillator", "load", "bandwidth", "spur", "supply", "noise", "cold_start"]
+PARTS = ["blocks", "oscillator", "load", "bandwidth", "spur", "supply", "noise", "cold_start", "temperature"]
 
 
 def main(argv=None):

@@ -181,18 +181,20 @@ def run_ngspice(deck_path, log_path, simulated):
 # amplitude stays above the detector's trip, read from vpeak and vthresh, because the comparator
 # needs far longer than one short run to decide near the trip.
 class Oscillator:
-    def __init__(self, corner, names, vreg_bypass):
+    def __init__(self, corner, names, vreg_bypass, drops=OSCILLATOR_DROPS, extra=()):
         if names:
             raise SystemExit(f"no behavioural stand-ins exist for {sorted(names)}")
         self.corner = corner
         self.bypass = vreg_bypass
+        self.drops = set(drops)
+        self.extra = list(extra)
         self.runs = 0
         self.cpu = 0.0
         self.known = {}
 
     def deck_body(self):
         corner = self.corner
-        top = top_level(OSCILLATOR_DROPS)
+        top = top_level(self.drops)
         body = [preamble(corner, "* oscillator with its loads at fixed band, trim and vctrl", top)]
         body += [
             "vsupply vdd18 0 dc {vdd}",
@@ -216,22 +218,29 @@ class Oscillator:
             "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
         ]
         body += codes(0, 0, corner.vdd)
+        body += self.extra
         body += [".save v(xpll.vco_p) v(xpll.vco_n) v(xpll.vpeak) v(xpll.vthresh)", ".options method=trap"]
         return body
 
-    def run(self, points):
-        """Frequency and detector margin (vpeak - vthresh) at each (band, trim, vctrl)."""
-        points = [(int(band), int(trim), float(vctrl)) for band, trim, vctrl in points]
-        todo = [point for point in dict.fromkeys(points) if point not in self.known]
-        if todo:
-            self._simulate(todo)
-        return [self.known[point] for point in points]
+    def run(self, points, temperature=None):
+        """Frequency and detector margin (vpeak - vthresh) at each (band, trim, vctrl).
 
-    def _simulate(self, points):
+        A temperature in C replaces the corner's for these runs, set with the simulator's option.
+        """
+        points = [(int(band), int(trim), float(vctrl)) for band, trim, vctrl in points]
+        keys = [point + (temperature,) for point in points]
+        todo = [key[:3] for key in dict.fromkeys(keys) if key not in self.known]
+        if todo:
+            self._simulate(todo, temperature)
+        return [self.known[key] for key in keys]
+
+    def _simulate(self, points, temperature=None):
         vdd = self.corner.vdd
         tag = f"osc{self.runs}"
         self.runs += 1
         control = [".control", "set filetype=binary"]
+        if temperature is not None:
+            control.append(f"option temp={temperature}")
         for index, (band, trim, vctrl) in enumerate(points):
             control += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
             control += [f"alter vtrim{bit} dc = {vdd if (trim >> bit) & 1 else 0}" for bit in range(5)]
@@ -246,7 +255,7 @@ class Oscillator:
             data = raw.read(self.corner.dir / f"{tag}_{index}.raw")
             keep = data["time"] >= T_READ
             margin = float(np.mean(data["v(xpll.vpeak)"][keep] - data["v(xpll.vthresh)"][keep]))
-            self.known[point] = (oscillator_frequency(data, T_READ), margin)
+            self.known[point + (temperature,)] = (oscillator_frequency(data, T_READ), margin)
 
     def operating_point(self, band, trim, vctrl):
         """Every node voltage of the deck's operating point at one band, trim and vctrl."""

@@ -10,6 +10,7 @@ import numpy as np
 
 from model import cold_start
 from model.loop_model import VcoTable, design_params
+from tests.logic.tracking import BankSlew
 from tests.logic.variants import BandAmplitudeVco, SaturatingVco
 
 ROOT = cold_start.ROOT
@@ -19,6 +20,20 @@ SWEEP = np.arange(122e6, 128e6 + 1, 0.25e6)
 OUTSIDE_FREF = 110e6          # 3.52 GHz, below the lowest band
 AMPLITUDE_SLOPE = 0.04        # share of the amplitude lost a band code in the trim-shift case
 SHIFT_STEPS = 2
+
+# BAND TRACKING
+# A drift of 40 MHz moves vctrl by about 0.36 V at the design gain, past a window edge from a
+# lock near 0.9 V. The top and bottom bands lock at 3.676 and 4.400 GHz, and the bottom band
+# needs more drift because its lock lies lower in the window.
+TRACK_WINDOW = (1.20, 1.18, 0.60, 0.62)
+TRACK_RAMP = 60e-6
+TRACK_CASES = [
+    ("track_band_up", 125e6, 40e6, 1, {}),
+    ("track_band_down", 125e6, -40e6, -1, {}),
+    ("track_top_band", 3.676e9 / 32, 40e6, 0, {"limit": True}),
+    ("track_bottom_band", 4.400e9 / 32, -70e6, 0, {"limit": True}),
+    ("track_disabled", 125e6, -40e6, 0, {"disabled": True}),
+]
 
 
 def saturating_params(fref):
@@ -92,6 +107,10 @@ def cases():
                   "band": 8, "trim": 14, "new_band": 3, "new_trim": 30, "write_at_s": 1e-6})
     specs.append({"name": "amp_low_while_locked", "kind": "amp_low_locked", "params": design_params(125e6),
                   "high_s": 2e-6})
+    for name, fref, drift, change, options in TRACK_CASES:
+        specs.append({"name": name, "kind": "track", "params": design_params(fref), "slew": BankSlew.design(),
+                      "window": TRACK_WINDOW, "drift_hz": drift, "ramp_s": TRACK_RAMP, "band_change": change,
+                      **options})
     for fref in SWEEP:
         specs.append({"name": f"sweep_{fref / 1e6:.2f}mhz", "kind": "lock", "params": design_params(fref)})
     return specs

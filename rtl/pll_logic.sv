@@ -7,6 +7,8 @@ module pll_logic (
   input  logic        fb,
   input  logic        amp_low,
   input  logic        phase_wide,
+  input  logic        vctrl_high,
+  input  logic        vctrl_low,
 
   // TO THE ANALOG
   output logic [3:0]  band,
@@ -37,6 +39,7 @@ module pll_logic (
   logic [9:0] fb_count;
   logic       amp_low_sync;
   logic       phase_wide_sync;
+  logic [1:0] window_sync;
 
   logic       enable;
   logic       manual_band;
@@ -47,6 +50,9 @@ module pll_logic (
   logic [9:0] last_count;
   logic       amp_clear;
   logic       amp_low_flag;
+  logic       track_off;
+  logic       track_clear;
+  logic       track_limit;
 
   function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
     gray_to_binary[9] = gray[9];
@@ -105,6 +111,14 @@ module pll_logic (
     .q       (phase_wide_sync)
   );
 
+  // CONTROL VOLTAGE WINDOW
+  sync2 #(.WIDTH(2)) window_sync_flops (
+    .clk     (clk),
+    .reset_n (logic_reset_n),
+    .d       ({vctrl_high, vctrl_low}),
+    .q       (window_sync)
+  );
+
   // SEQUENCER
   pll_sequencer sequencer (
     .clk           (clk),
@@ -118,6 +132,10 @@ module pll_logic (
     .amp_low       (amp_low_sync),
     .fb_count      (fb_count),
     .phase_wide    (phase_wide_sync),
+    .vctrl_high    (window_sync[1]),
+    .vctrl_low     (window_sync[0]),
+    .track_off     (track_off),
+    .track_clear   (track_clear),
     .band          (band),
     .trim          (trim),
     .en            (en),
@@ -129,6 +147,7 @@ module pll_logic (
     .locked        (locked),
     .cal_fail      (cal_fail),
     .amp_low_flag  (amp_low_flag),
+    .track_limit   (track_limit),
     .state_code    (state_code),
     .last_count    (last_count)
   );
@@ -148,10 +167,13 @@ module pll_logic (
     .override_band    (override_band),
     .override_trim    (override_trim),
     .amp_clear        (amp_clear),
+    .track_off        (track_off),
+    .track_clear      (track_clear),
     .state_code       (state_code),
     .locked           (locked),
     .cal_fail         (cal_fail),
     .amp_low_flag     (amp_low_flag),
+    .track_limit      (track_limit),
     .result_band      (band),
     .result_trim      (trim),
     .result_count     (last_count)

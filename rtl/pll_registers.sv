@@ -17,12 +17,15 @@ module pll_registers (
   output logic [3:0]  override_band,
   output logic [4:0]  override_trim,
   output logic        amp_clear,
+  output logic        track_off,
+  output logic        track_clear,
 
   // STATUS AND RESULTS
   input  logic [3:0]  state_code,
   input  logic        locked,
   input  logic        cal_fail,
   input  logic        amp_low_flag,
+  input  logic        track_limit,
   input  logic [3:0]  result_band,
   input  logic [4:0]  result_trim,
   input  logic [9:0]  result_count
@@ -40,6 +43,7 @@ module pll_registers (
       bypass        <= 1'b0;
       manual_band   <= 1'b0;
       manual_trim   <= 1'b0;
+      track_off     <= 1'b0;
       override_band <= 4'd8;
       override_trim <= 5'd31;
     end else if (bus_write_enable) begin
@@ -48,6 +52,7 @@ module pll_registers (
         bypass      <= bus_write_data[1];
         manual_band <= bus_write_data[2];
         manual_trim <= bus_write_data[3];
+        track_off   <= bus_write_data[4];
       end
       if (bus_address == OVERRIDE) begin
         override_band <= bus_write_data[3:0];
@@ -56,8 +61,9 @@ module pll_registers (
     end
   end
 
-  // The amp_low flag lives in the sequencer and clears on the edge that writes a 1 to it.
-  assign amp_clear = bus_write_enable && bus_address == STATUS && bus_write_data[10];
+  // The amp_low and band-limit flags live in the sequencer and clear on the edge that writes a 1 to them.
+  assign amp_clear   = bus_write_enable && bus_address == STATUS && bus_write_data[10];
+  assign track_clear = bus_write_enable && bus_address == STATUS && bus_write_data[11];
 
   // READS
   always_ff @(posedge clk or negedge reset_n) begin
@@ -65,9 +71,9 @@ module pll_registers (
       bus_read_data <= '0;
     end else begin
       case (bus_address)
-        CONTROL:  bus_read_data <= {28'd0, manual_trim, manual_band, bypass, enable};
+        CONTROL:  bus_read_data <= {27'd0, track_off, manual_trim, manual_band, bypass, enable};
         OVERRIDE: bus_read_data <= {19'd0, override_trim, 4'd0, override_band};
-        STATUS:   bus_read_data <= {21'd0, amp_low_flag, cal_fail, locked, 4'd0, state_code};
+        STATUS:   bus_read_data <= {20'd0, track_limit, amp_low_flag, cal_fail, locked, 4'd0, state_code};
         RESULT:   bus_read_data <= {6'd0, result_count, 3'd0, result_trim, 4'd0, result_band};
         default:  bus_read_data <= '0;
       endcase

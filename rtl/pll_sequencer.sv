@@ -5,7 +5,9 @@ module pll_sequencer #(
   parameter int BAND_WAIT      = 16,
   parameter int COUNT_CYCLES   = 128,
   parameter int LOCK_CYCLES    = 256,
-  parameter int SETTLE_WINDOWS = 8
+  parameter int SETTLE_WINDOWS = 8,
+  parameter int TRACK_FILTER   = 64,
+  parameter int TRACK_HOLD     = 4096
 ) (
   input  logic       clk,
   input  logic       reset_n,
@@ -17,11 +19,15 @@ module pll_sequencer #(
   input  logic [3:0] override_band,
   input  logic [4:0] override_trim,
   input  logic       amp_clear,
+  input  logic       track_off,
+  input  logic       track_clear,
 
   // SYNCHRONISED INPUTS
   input  logic       amp_low,
   input  logic [9:0] fb_count,
   input  logic       phase_wide,
+  input  logic       vctrl_high,
+  input  logic       vctrl_low,
 
   // ANALOG CONTROLS
   output logic [3:0] band,
@@ -37,6 +43,7 @@ module pll_sequencer #(
   output logic       locked,
   output logic       cal_fail,
   output logic       amp_low_flag,
+  output logic       track_limit,
   output logic [3:0] state_code,
   output logic [9:0] last_count
 );
@@ -74,6 +81,8 @@ module pll_sequencer #(
   localparam logic [8:0] COUNT_LOAD  = 9'(COUNT_CYCLES - 1);
   localparam logic [8:0] LOCK_LOAD   = 9'(LOCK_CYCLES - 1);
   localparam logic [10:0] SETTLE_LAST = 11'(SETTLE_WINDOWS * LOCK_CYCLES - 1);
+  localparam logic [6:0]  TRACK_LAST  = 7'(TRACK_FILTER - 1);
+  localparam logic [12:0] TRACK_LOAD  = 13'(TRACK_HOLD - 1);
 
   // The clear register and the two synchroniser flops put three cycles between a window's clear
   // and the first phase_wide that it can have reset.
@@ -124,6 +133,11 @@ module pll_sequencer #(
   logic [9:0] fb_previous;
   logic [9:0] reference_difference;
 
+  // band tracking
+  logic        track_up;
+  logic [6:0]  track_count;
+  logic [12:0] track_hold;
+
   // DERIVED VALUES
   function automatic logic [9:0] distance(input logic [9:0] count);
     distance = (count >= TARGET) ? count - TARGET : TARGET - count;
@@ -148,6 +162,9 @@ module pll_sequencer #(
   logic [4:0] state_trim;
   logic       fb_dead;
   logic       restart;
+  logic       window_out;
+  logic       track_step;
+  logic       track_end;
 
   assign measured   = fb_count - fb_start;
   assign too_fast   = measured >= TARGET;
@@ -178,6 +195,12 @@ module pll_sequencer #(
   assign fb_dead = fb_idle == DEAD_CYCLES;
   assign restart = lost && fb_dead && state != START && state != FAIL;
 
+  // A control voltage above the window asks for a higher frequency, which is a lower band code.
+  assign window_out = vctrl_high ^ vctrl_low;
+  assign track_step = state == LOCKED && locked && !track_off && !state_manual_band && track_hold == '0
+                      && window_out && track_count == TRACK_LAST && track_up == vctrl_low;
+  assign track_end  = track_up ? band_code == 4'd15 : band_code == 4'd0;
+
   // SEQUENCER
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -197,6 +220,10 @@ module pll_sequencer #(
       lost                 <= 1'b0;
       fb_idle              <= '0;
       amp_low_flag         <= 1'b0;
+      track_limit          <= 1'b0;
+      track_up             <= 1'b0;
+      track_count          <= '0;
+      track_hold           <= '0;
       trial                <= 4'b1000;
       kept_valid           <= 1'b0;
       rejected_valid       <= 1'b0;
@@ -239,6 +266,29 @@ module pll_sequencer #(
       if (!enable)                          amp_low_flag <= 1'b0;
       else if (state == LOCKED && amp_low)  amp_low_flag <= 1'b1;
       else if (amp_clear)                   amp_low_flag <= 1'b0;
+
+      // band tracking, one step towards the middle once the window has held TRACK_FILTER cycles
+      // The hold after a step outlasts the bank's slewed transition, which moves the frequency
+      // only once its drives pass mid-rail.
+      if (state != LOCKED || track_off) begin
+        track_count <= '0;
+        track_hold  <= '0;
+      end else if (track_hold != '0) begin
+        track_count <= '0;
+        track_hold  <= track_hold - 1'b1;
+      end else if (!window_out || track_up != vctrl_low) begin
+        track_count <= '0;
+        track_up    <= vctrl_low;
+      end else if (track_step) begin
+        track_count <= '0;
+        track_hold  <= TRACK_LOAD;
+      end else begin
+        track_count <= track_count + 1'b1;
+      end
+
+      if (!enable)                      track_limit <= 1'b0;
+      else if (track_step && track_end) track_limit <= 1'b1;
+      else if (track_clear)             track_limit <= 1'b0;
 
       // window count of feedback edges
       if (state == SEARCH || state == RECOUNT) begin
@@ -453,14 +503,18 @@ module pll_sequencer #(
               zero_pending   <= 1'b0;
               step           <= WAIT;
               timer          <= BAND_LOAD;
-            end else if (timer_done) begin
-              locked     <= !wide_seen && !wide_now;
-              wide_seen  <= 1'b0;
-              lock_clear <= 1'b1;
-              timer      <= LOCK_LOAD;
-            end else if (wide_now) begin
-              locked    <= 1'b0;
-              wide_seen <= 1'b1;
+            end else begin
+              if (track_step && !track_end)
+                band_code <= track_up ? band_code + 1'b1 : band_code - 1'b1;
+              if (timer_done) begin
+                locked     <= !wide_seen && !wide_now;
+                wide_seen  <= 1'b0;
+                lock_clear <= 1'b1;
+                timer      <= LOCK_LOAD;
+              end else if (wide_now) begin
+                locked    <= 1'b0;
+                wide_seen <= 1'b1;
+              end
             end
           end
 

@@ -1,8 +1,11 @@
+import math
+
 import numpy as np
 
 from tests.logic.closed_loop import (CONTROL, ENABLE, BYPASS, MANUAL_BAND, MANUAL_TRIM, OVERRIDE, RESULT,
                                      STATES, STATUS, WINDOW_THRESHOLD, ClosedLoop, state_name)
-from tests.logic.waveforms import Ramp, Step
+from tests.logic.tracking import STEP_WINDOW, TemperatureDrift, TrackingLoop, TrackingOffset
+from tests.logic.waveforms import Constant, Ramp, Step
 
 COLD_START_LIMIT = 80e-6      # calibration plus eight SETTLE windows at 122 MHz, with margin
 LOCK_HOLD = 3e-6              # run kept going after lock to judge the phase error
@@ -436,6 +439,96 @@ async def case_amp_low_locked(dut, spec):
     return result, loop
 
 
+# BAND TRACKING
+TRACK_OFF = 16
+VCTRL_LOW = 0.5
+VCTRL_HIGH = 1.3
+
+
+def band_frequencies(params):
+    vco = params.vco
+    return [vco.frequency(band, vco.trim_ref, 0.9) for band in range(16)]
+
+
+async def begin_tracking(dut, spec, drift, control=ENABLE):
+    params = spec["params"]
+    offset = TrackingOffset(drift, spec["slew"], band_frequencies(params))
+    loop = TrackingLoop(dut, params, offset, spec["window"])
+    await loop.start()
+    loop.write(CONTROL, control)
+    return loop
+
+
+def tracking_figures(loop, result):
+    errors = loop.step_errors()
+    worst = max(errors) if errors else math.nan
+    result.figures.update(unlocked_cycles=loop.unlocked_edges, steps=len(errors),
+                          vctrl_min=round(loop.vctrl_range[0], 4), vctrl_max=round(loop.vctrl_range[1], 4),
+                          step_error_ps=round(worst * 1e12, 2), band=loop.outputs["band"],
+                          bands="-".join(str(band) for band in dict.fromkeys(s[1] for s in loop.samples)))
+    return errors
+
+
+def write_samples(loop, path, temperature):
+    """One row a sample, with the phase error of largest magnitude since the sample before."""
+    t_fb, error = loop.model.phase_errors()
+    t_fb, error = np.asarray(t_fb), np.asarray(error)
+    previous = -math.inf
+    with open(path, "w") as handle:
+        handle.write("time_us,temperature_c,band,vctrl_v,locked,phase_error_ps\n")
+        for t, band, vctrl, locked_flag in loop.samples:
+            inside = error[(t_fb > previous) & (t_fb <= t)]
+            worst = float(inside[np.argmax(np.abs(inside))]) if inside.size else math.nan
+            previous = t
+            handle.write(f"{t * 1e6:.3f},{temperature(t):.2f},{band},{vctrl:.4f},{locked_flag},{worst * 1e12:.2f}\n")
+
+
+async def case_temperature_ramp(dut, spec):
+    """Calibration at one end of the temperature range, then a ramp to the other with lock held."""
+    result = Result()
+    drift = TemperatureDrift(spec["drift"], Constant(spec["t_from"]))
+    loop = await begin_tracking(dut, spec, drift)
+    if not await cold_start(loop, result):
+        return result, loop
+    t_ramp = loop.model.time + 1e-6
+    drift.temperature = Ramp(t_ramp, t_ramp + spec["ramp_s"], spec["t_to"], before=spec["t_from"])
+    await loop.run_for(t_ramp + spec["ramp_s"] + spec["hold_s"] - loop.model.time)
+    errors = tracking_figures(loop, result)
+    if spec.get("samples"):
+        write_samples(loop, spec["samples"], drift.temperature)
+    result.check(loop.unlocked_edges == 0, f"locked clear for {loop.unlocked_edges} reference cycles")
+    result.check(VCTRL_LOW <= loop.vctrl_range[0] and loop.vctrl_range[1] <= VCTRL_HIGH,
+                 f"vctrl from {loop.vctrl_range[0]:.3f} to {loop.vctrl_range[1]:.3f} V")
+    result.check(all(error <= LOCK_ERROR for error in errors), f"phase error {max(errors, default=0) * 1e12:.1f} ps "
+                 "in a band step")
+    return result, loop
+
+
+async def case_track(dut, spec):
+    """A frequency drift while locked: one band step the expected way, or none at an end or when disabled."""
+    result = Result()
+    drift = Ramp(0.0, 0.0, 0.0)
+    control = ENABLE | (TRACK_OFF if spec.get("disabled") else 0)
+    loop = await begin_tracking(dut, spec, drift, control=control)
+    if not await cold_start(loop, result):
+        return result, loop
+    band = loop.outputs["band"]
+    t_ramp = loop.model.time + 1e-6
+    drift.t_start, drift.t_end, drift.value = t_ramp, t_ramp + spec["ramp_s"], spec["drift_hz"]
+    await loop.run_for(spec["ramp_s"] + STEP_WINDOW)
+    errors = tracking_figures(loop, result)
+    expected = band + spec["band_change"]
+    result.check(loop.outputs["band"] == expected, f"band {loop.outputs['band']} after the drift, expected {expected}")
+    result.check(len(errors) == abs(spec["band_change"]), f"{len(errors)} band steps")
+    result.check(loop.unlocked_edges == 0, f"locked clear for {loop.unlocked_edges} reference cycles")
+    result.check(all(error <= LOCK_ERROR for error in errors), f"phase error {max(errors, default=0) * 1e12:.1f} ps "
+                 "in a band step")
+    word = await read_word(loop, STATUS)
+    limit = None if word is None else word >> 11 & 1
+    result.check(limit == int(spec.get("limit", False)), f"track_limit {limit}")
+    return result, loop
+
+
 CASES = {
     "lock": case_lock,
     "cold_start": case_cold_start,
@@ -448,4 +541,6 @@ CASES = {
     "oscillator_stop": case_oscillator_stop,
     "override_mid_search": case_override_mid_search,
     "amp_low_locked": case_amp_low_locked,
+    "temperature_ramp": case_temperature_ramp,
+    "track": case_track,
 }

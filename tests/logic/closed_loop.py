@@ -178,6 +178,8 @@ class ClosedLoop:
         dut.fb.value = 0
         dut.amp_low.value = 0
         dut.phase_wide.value = 0
+        dut.vctrl_high.value = 0
+        dut.vctrl_low.value = 0
         self.bus_address = STATUS if self.status_state else CONTROL
         dut.bus_address.value = self.bus_address
         dut.bus_write_data.value = 0

@@ -8,6 +8,8 @@ module reset_tb;
   logic        fb = 1'b0;
   logic        amp_low = 1'b0;
   logic        phase_wide = 1'b0;
+  logic        vctrl_high = 1'b0;
+  logic        vctrl_low = 1'b0;
   logic [1:0]  bus_address = '0;
   logic [31:0] bus_write_data = '0;
   logic        bus_write_enable = 1'b0;
