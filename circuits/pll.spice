@@ -1,11 +1,11 @@
 * PLL TOP LEVEL
 * Included by the loop decks; not a signoff cell. The calibration logic in rtl/ drives band, trim,
-* en, start, bypass, preset, pump_en, rst_b and lock_clear, and reads amp_low and phase_wide; the
-* loop decks drive them as bench stimuli.
+* en, start, bypass, preset, pump_en, rst_b and lock_clear, and reads amp_low, phase_wide, vctrl_high
+* and vctrl_low; the loop decks drive them as bench stimuli.
 
 .subckt pll ref clk_out_p clk_out_n amp_low vctrl fb
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
-+ en start bypass preset pump_en rst_b vdd18 vss lock_clear phase_wide
++ en start bypass preset pump_en rst_b vdd18 vss lock_clear phase_wide vctrl_high vctrl_low
 
 * REFERENCES AND REGULATOR
 xbandgap vbg en vdd18 vss bandgap
@@ -17,6 +17,7 @@ xpfd ref fb up up_b dn dn_b vdd18 vss pfd
 xpump up up_b dn dn_b vctrl vbg preset pump_en vdd18 vss charge_pump
 xfilter vctrl vss loop_filter
 xwindow up dn lock_clear phase_wide vdd18 vss lock_window
+xvctrl_window vctrl vbg en vctrl_high vctrl_low vdd18 vss vctrl_window
 
 * OSCILLATOR
 xcoil vco_p vco_n vreg coil
@@ -52,4 +53,6 @@ cw_q_n q_n vss 3f          $ 30 um
 cw_clk2g clk2g vss 3f      $ 30 um
 cw_phase_wide phase_wide vss 10f  $ 100 um lock window to the logic
 cw_lock_clear lock_clear vss 10f  $ 100 um logic to the lock window
+cw_vctrl_high vctrl_high vss 10f  $ 100 um vctrl window to the logic
+cw_vctrl_low vctrl_low vss 10f    $ 100 um
 .ends pll

@@ -492,7 +492,7 @@ JOINED = {
     "amp_low": ("amp_low", None), "fb": ("fb", None), "phase_wide": ("phase_wide", None),
     "en": ("en", None), "start": ("start", None), "bypass": ("ldo_bypass", None),
     "preset": ("preset", None), "pump_en": ("pump_en", None), "rst_b": ("rst_b", None),
-    "lock_clear": ("lock_clear", None),
+    "lock_clear": ("lock_clear", None), "vctrl_high": ("vctrl_high", None), "vctrl_low": ("vctrl_low", None),
     "band0": ("band", 0), "band1": ("band", 1), "band2": ("band", 2), "band3": ("band", 3),
     "trim0": ("trim", 0), "trim1": ("trim", 1), "trim2": ("trim", 2), "trim3": ("trim", 3), "trim4": ("trim", 4),
 }

@@ -214,7 +214,7 @@ def filter_model(corner, runner, load_vctrl=0.9):
     alone too, because running_load gives the oscillator's share while it runs.
     """
     vdd = corner.vdd
-    top = top_variant("pll_load", drops=("pfd", "lock_window", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"),
+    top = top_variant("pll_load", drops=("pfd", "lock_window", "vctrl_window", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"),
                       ports=("up", "up_b", "dn", "dn_b"))
     deck = [
         preamble(corner, "* loop filter admittance, alone and with its loads"),
@@ -233,7 +233,7 @@ def filter_model(corner, runner, load_vctrl=0.9):
         f"vhold_b hold_b 0 dc {load_vctrl}",
         "vref_tie ref 0 dc 0",
         "xpll ref out_p out_n amp_low vctrl_b fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        "vdd18 0 0 0 vdd18 0 vdd18 0 0 0 0 vdd18 0 vdd18 pll_load",
+        "vdd18 0 0 0 vdd18 0 vdd18 0 0 0 win_high win_low 0 vdd18 0 vdd18 pll_load",
         "xretimer out_p out_n vdd18 0 retimer_load",
         "rfb fb 0 1meg",
         *codes(8, 16, vdd),

@@ -13,7 +13,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 
 # The oscillator decks leave out the phase detector, pump and CMOS dividers, which cost two thirds
 # of their CPU time and do not load the tank.
-OSCILLATOR_DROPS = {"pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"}
+OSCILLATOR_DROPS = {"pfd", "lock_window", "vctrl_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime"}
 
 # One thread a run, and the kit's model cards need HSPICE compatibility.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -135,7 +135,7 @@ def codes(band, trim, vdd):
 
 
 PLL_LINE = ("xpll ref clk_out_p clk_out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4"
-            " en start bypass preset pump_en rst_b vdd18 0 lock_clear phase_wide pll")
+            " en start bypass preset pump_en rst_b vdd18 0 lock_clear phase_wide vctrl_high vctrl_low pll")
 
 
 class Cpu:

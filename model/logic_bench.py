@@ -10,7 +10,7 @@ import numpy as np
 
 from model import cold_start
 from model.loop_model import VcoTable, design_params
-from tests.logic.tracking import BankSlew
+from tests.logic.tracking import BankSlew, Drift
 from tests.logic.variants import BandAmplitudeVco, SaturatingVco
 
 ROOT = cold_start.ROOT
@@ -27,6 +27,8 @@ SHIFT_STEPS = 2
 # needs more drift because its lock lies lower in the window.
 TRACK_WINDOW = (1.20, 1.18, 0.60, 0.62)
 TRACK_RAMP = 60e-6
+# The extracted tank at tt, band 7, trim 8 and 0.9 V: 4.1057, 4.0892 and 4.0592 GHz at -40, 27 and 125 C.
+DESIGN_DRIFT = Drift([-40, 27, 125], [16.5e6, 0.0, -30.0e6])
 TRACK_CASES = [
     ("track_band_up", 125e6, 40e6, 1, {}),
     ("track_band_down", 125e6, -40e6, -1, {}),
@@ -111,6 +113,10 @@ def cases():
         specs.append({"name": name, "kind": "track", "params": design_params(fref), "slew": BankSlew.design(),
                       "window": TRACK_WINDOW, "drift_hz": drift, "ramp_s": TRACK_RAMP, "band_change": change,
                       **options})
+    for start, end in ((-40, 125), (125, -40)):
+        specs.append({"name": f"temperature_ramp_{start:+d}", "kind": "temperature_ramp",
+                      "params": saturating_params(125e6), "drift": DESIGN_DRIFT, "slew": BankSlew.design(),
+                      "window": TRACK_WINDOW, "t_from": start, "t_to": end, "ramp_s": 100e-6, "hold_s": 10e-6})
     for fref in SWEEP:
         specs.append({"name": f"sweep_{fref / 1e6:.2f}mhz", "kind": "lock", "params": design_params(fref)})
     return specs
@@ -218,6 +224,10 @@ def main(argv=None):
     railed = [record for record in records if record["name"] == "railed_beyond_band"]
     if railed:
         print(f"railed_failures = {int(bool(railed[0]['failures']))}")
+    # The temperature ramps stand alone too, because a fault in band tracking shows as a loss of lock there.
+    ramps = [record for record in records if record["name"].startswith("temperature_ramp")]
+    if ramps and all("unlocked_cycles" in record["figures"] for record in ramps):
+        print(f"temperature_hold_cycles = {sum(record['figures']['unlocked_cycles'] for record in ramps)}")
     print(f"cases = {len(records)}")
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_s = {cold_start.cpu_seconds() - started:.1f}")

@@ -11,7 +11,7 @@ PUMP_PREFIX = "xpll.xpump."
 
 # The settling run keeps only what sets vctrl: the detector, the pump with its bandgap, and the filter.
 SETTLING_DROPS = {"ldo", "beta_bias", "vco_core", "vco_bias", "coil", "bank_driver", "peak_detector", "amp_comparator",
-                  "cml_div2", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime", "cml_buffer"}
+                  "cml_div2", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime", "cml_buffer", "vctrl_window"}
 
 
 # TIMING OF A RUN

@@ -14,7 +14,7 @@ PHASE_RAMP = 200e-12
 LEADS = (0.2, 0.45, 0.7, 0.95, 1.2)   # each phase step's lead on the fb edge it aims at, ns
 TANK_AMPLITUDE = 0.45
 DIVIDER_DROPS = ("bandgap", "ldo", "beta_bias", "charge_pump", "vco_core", "vco_bias", "coil", "bank_driver",
-                 "peak_detector", "amp_comparator", "cml_buffer")
+                 "peak_detector", "amp_comparator", "cml_buffer", "vctrl_window")
 
 
 def divider_deck(corner, title, t_stop, t_vdd=1.0, t_vreg=1.0, delay_points=((0.0, 0.0),)):
@@ -35,7 +35,7 @@ def divider_deck(corner, title, t_stop, t_vdd=1.0, t_vreg=1.0, delay_points=((0.
         "ron vco_n_src vco_n 200",
         top_variant("pll_divider", drops=DIVIDER_DROPS, ports=("vco_p", "vco_n", "vreg")),
         f"xpll ref out_p out_n amp_low vctrl fb {' '.join(f'band{bit}' for bit in range(4))} "
-        f"{' '.join(f'trim{bit}' for bit in range(5))} vdd18 0 0 0 0 rst_b vdd18 0 0 wide_nc vco_p vco_n vreg pll_divider",
+        f"{' '.join(f'trim{bit}' for bit in range(5))} vdd18 0 0 0 0 rst_b vdd18 0 0 wide_nc win_high win_low vco_p vco_n vreg pll_divider",
         "rwide wide_nc 0 1meg",
         "vhold vctrl 0 dc 0.9",
         "ramp_low amp_low 0 1meg",
@@ -161,11 +161,11 @@ PUSH_SUPPLIES = {        # path: instances of circuits/pll.spice whose vdd18 it 
 }
 # small currents forced into bias nodes of the core give the frequency per volt of each
 INJECTIONS = {"dac_gate": 20e-9, "bias_high": 100e-9, "bias_bank": 100e-9, "bias_low": 100e-9}
-PUSH_DROPS = ("ldo", "pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime")
+PUSH_DROPS = ("ldo", "pfd", "lock_window", "vctrl_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime")
 # Without a shunt the operating point with the phase detector, pump and CMOS dividers does not
 # converge at ff, because their flops have no unique state and the retimer's clock inputs float
 # once the dividers are gone. The oscillator's own decks leave the same blocks out.
-SPLIT_DROPS = ("pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime")
+SPLIT_DROPS = ("pfd", "lock_window", "vctrl_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime")
 BIAS_PROBES = ("i(vsense)", "v(xpll.bias_high)", "v(xpll.bias_low)", "v(xpll.bias_bank)")
 BUFFER_PROBE = "v(xpll.xbuffer.input_bias)"
 
@@ -219,7 +219,7 @@ def supply_transfers(corner, runner, ripple_hz, band, trim, vctrl):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         f"xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        f"vdd18 0 0 0 0 0 vdd18 0 0 wide_nc vbank vreg {ports} vreg_ldo pll_split",
+        f"vdd18 0 0 0 0 0 vdd18 0 0 wide_nc win_high win_low vbank vreg {ports} vreg_ldo pll_split",
         "rwide wide_nc 0 1meg",
         "vsense vreg_ldo vreg 0",
         "xretimer out_p out_n vddx 0 retimer_load",
@@ -278,7 +278,7 @@ def pushing(corner, runner, band, trim, vctrl):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         f"xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        f"vdd18 0 0 0 0 0 vdd18 0 0 0 vreg {ports} pll_push",
+        f"vdd18 0 0 0 0 0 vdd18 0 0 0 win_high win_low vreg {ports} pll_push",
         "xretimer out_p out_n vddx 0 retimer_load",
         "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
         *codes(band, trim, vdd),

@@ -17,7 +17,7 @@ LOAD_SETTLE = 30e-9      # three time constants of the varactor gates' 10.7 kohm
 LOAD_READ = 3e-9         # charge averaged over this window, 12 cycles
 # The charge needs no exact frequency, so these runs take 25 steps a cycle, half the calibration's.
 LOAD_MAX_STEP = 10e-12
-LOAD_DROPS = ("pfd", "lock_window", "charge_pump", "loop_filter", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime")
+LOAD_DROPS = ("pfd", "lock_window", "vctrl_window", "charge_pump", "loop_filter", "cml_to_cmos", "tspc_div2", "cmos_div4", "fb_retime")
 
 
 def step_capacitance(t, current_up, current_down, t_from, step):
@@ -61,7 +61,7 @@ def running_load(corner, runner, band, trim, vctrl_points):
         f"vcontrol vctrl 0 pwl(0 {{vbase}} {LOAD_AT} {{vbase}} {LOAD_AT + 100e-12} {{vbase+vstep}})",
         "rfb fb 0 1meg",
         "xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        "vdd18 0 0 0 0 0 vdd18 0 0 0 pll_run",
+        "vdd18 0 0 0 0 0 vdd18 0 0 0 win_high win_low pll_run",
         "xretimer out_p out_n vddx 0 retimer_load",
         "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
         *codes(band, trim, vdd),
@@ -273,7 +273,7 @@ def isf_run(corner, runner, band, trim, vctrl, period):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         f"xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        f"vdd18 0 0 0 0 0 vdd18 0 0 0 vreg {ports} pll_push",
+        f"vdd18 0 0 0 0 0 vdd18 0 0 0 win_high win_low vreg {ports} pll_push",
         "xretimer out_p out_n vddx 0 retimer_load",
         "istart 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
         "ikicks 0 xpll.vco_p pwl(" + " ".join(pulses) + ")",
@@ -362,7 +362,7 @@ def quiet_core(corner):
 def oscillator_op_deck(corner, title, band, trim, vctrl, quiet=False):
     """The oscillator blocks of circuits/pll.spice at their operating point, vreg from the regulator."""
     vdd = corner.vdd
-    top = top_variant("pll_op", drops=("pfd", "lock_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4",
+    top = top_variant("pll_op", drops=("pfd", "lock_window", "vctrl_window", "charge_pump", "cml_to_cmos", "tspc_div2", "cmos_div4",
                                        "fb_retime"),
                       ports=("vreg", "vco_p", "vco_n"), renames={"xldo": {"vreg": "vreg_ldo"}})
     if quiet:
@@ -382,7 +382,7 @@ def oscillator_op_deck(corner, title, band, trim, vctrl, quiet=False):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         "xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        "vdd18 0 0 0 0 0 vdd18 0 0 0 vreg vco_p vco_n vreg_ldo pll_op",
+        "vdd18 0 0 0 0 0 vdd18 0 0 0 win_high win_low vreg vco_p vco_n vreg_ldo pll_op",
         "vsense vreg_ldo vreg 0",
         "hcore core_current 0 vsense 1",
         "xretimer out_p out_n vddx 0 retimer_load",

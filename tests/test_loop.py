@@ -14,12 +14,12 @@ class FakeOscillator(decks.Oscillator):
         self.cpu = 0.0
         self.points = []
 
-    def _simulate(self, points):
+    def _simulate(self, points, temperature=None):
         self.runs += 1
         for band, trim, vctrl in points:
             self.points.append((band, trim, vctrl))
             f = self.f0 * (1 - 0.012 * band) + 110e6 * (vctrl - 0.9)
-            self.known[(band, trim, vctrl)] = (f, 0.01 * (trim - self.trip) + 0.005)
+            self.known[(band, trim, vctrl, temperature)] = (f, 0.01 * (trim - self.trip) + 0.005)
 
 
 # CALIBRATION SEARCHES

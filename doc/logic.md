@@ -28,6 +28,8 @@ The logic runs on `clk` at 62.5 MHz, the reference divided by 2. We keep the div
 | fb | in | 1 | feedback clock from the divider |
 | amp_low | in | 1 | amplitude comparator, high when the tank is below its trip |
 | phase_wide | in | 1 | lock_window latch, high once up and dn have differed by more than its threshold since the last clear |
+| vctrl_high | in | 1 | vctrl_window, high while vctrl is above 1.2 V |
+| vctrl_low | in | 1 | vctrl_window, high while vctrl is below 0.6 V |
 | band | out | 4 | bank code, a higher code gives a lower frequency |
 | trim | out | 5 | tail current code |
 | en | out | 1 | bandgap, bias and ldo enable |
@@ -57,12 +59,18 @@ All outputs are registered. Counts are taken over 128 logic cycles (256 referenc
 | TRIM | 4 | chosen band | trim down from the TRIM0 code plus 4 (at most 31) as in TRIM0 | RECOUNT, or FAIL when amp_low is set at the first code |
 | RECOUNT | 5 | preset high | count the band at the new trim, then its neighbour towards the target; while the neighbour is nearer to 256 it is kept and the next one in the same direction is counted | SETTLE, or FAIL when the kept count is more than 2 off |
 | SETTLE | 6 | preset falls after a feedback edge | windows of 256 cycles (512 reference cycles) on the difference of the reference and feedback counts, each opened by lock_clear; a wide phase opens the next window at once | LOCKED when the difference stays within 1 of its value at the window start and no wide phase is seen; FAIL when no window has passed within 2048 cycles of release |
-| LOCKED | 7 | locked high while the phase is narrow, preset low | the difference at lock is stored and compared every cycle, with no restart; windows of 256 cycles go on, each opened by lock_clear; amp_low sets the amp_low status bit and does nothing else | SEARCH, with locked low, once the difference has moved by 2, and START 8 cycles later when the feedback is dead |
+| LOCKED | 7 | locked high while the phase is narrow, preset low | the difference at lock is stored and compared every cycle, with no restart; windows of 256 cycles go on, each opened by lock_clear; amp_low sets the amp_low status bit and does nothing else; band tracking (below) | SEARCH, with locked low, once the difference has moved by 2, and START 8 cycles later when the feedback is dead |
 | FAIL | 8 | cal_fail high, preset high | none | OFF when enable is cleared |
 
 In LOCKED a wide phase lowers locked at once, and locked rises again at the end of the first window without one. The state stays LOCKED meanwhile, and only the count rule starts a new search. A phase excursion that the loop rides out (a reference or supply transient) is then reported as a loss of lock without costing the 20 µs of a new calibration, while a loop that slips cycles is searched again as before.
 
-Clearing enable takes every state to OFF and clears locked, cal_fail and the amp_low status bit. The recount walks on past one neighbour because trim can move the band by up to two steps.
+Clearing enable takes every state to OFF and clears locked, cal_fail and the amp_low and band-limit status bits. The recount walks on past one neighbour because trim can move the band by up to two steps.
+
+### Band tracking in LOCKED
+
+The band is chosen once, at whatever temperature the chip starts, and the tank then drifts by about one band step from -40 to 125 C. The analog cell `vctrl_window` (`circuits/vctrl_window.spice`) compares vctrl with vbg (1.2 V) and vbg/2 (0.6 V), with about 20 mV of hysteresis, and its two outputs enter through a two-flop synchroniser. In LOCKED, with locked high, the manual band bit clear and tracking enabled, an output that stays high for 64 cycles (1 µs) steps the band by one towards the middle of the range: vctrl_high lowers the code (a higher frequency) and vctrl_low raises it. After a step the window is ignored for 4096 cycles (65.5 µs), which outlasts the bank's slowed transition. A step that would pass band 0 or band 15 is not made and sets the band-limit status bit instead.
+
+While preset is low the bank driver moves every drive through its own resistor, so a step changes the tank over about 25 µs with every bit on the same waveform, and the loop follows it with a phase error far below the 1 ns of the phase window. locked therefore stays set through a step, and the count rule sees no slip. Tracking never runs in calibration, where preset is high and the drivers switch within 100 ns.
 
 ### Restart after a supply event
 
@@ -99,9 +107,9 @@ The bench `benches/lock_window.sp` drives up and dn through kit inverters with t
 
 | Address | Name | Bits | Access | Reset |
 |---|---|---|---|---|
-| 0 | control | 0 enable, 1 ldo_bypass, 2 manual band, 3 manual trim | read, write | 0 |
+| 0 | control | 0 enable, 1 ldo_bypass, 2 manual band, 3 manual trim, 4 tracking off | read, write | 0 |
 | 1 | override | 3:0 band, 12:8 trim | read, write | band 8, trim 31 |
-| 2 | status | 3:0 state code, 8 locked, 9 cal_fail, 10 amp_low | read; a write of 1 to bit 10 clears amp_low | 0 |
+| 2 | status | 3:0 state code, 8 locked, 9 cal_fail, 10 amp_low, 11 band limit | read; a write of 1 to bit 10 or 11 clears that bit | 0 |
 | 3 | result | 3:0 band, 12:8 trim, 25:16 last count | read | band 8, trim 31, count 0 |
 
 Unused bits read as 0. A write lands on the rising edge of `clk` with `bus_write_enable` high, and a read returns the addressed word one cycle later.
@@ -135,7 +143,12 @@ The bench `python3 -m model.logic_bench` runs the reset test and then the cases 
 | manual_overrides | band 7, trim 14 and ldo_bypass through the bus | those codes driven, lock, override, status and result read back, then a calibrated lock on another band |
 | oscillator_stop_5us, oscillator_stop_30us | oscillator stopped for 5 or 30 µs, 0.5 µs after lock, and no bus write | locked falls, START before the oscillator comes back, no FAIL and no cal_fail, lock again on a band that reaches the target |
 | override_mid_search | manual trim with trim 14, then trim 30 written to the override 1 µs into SEARCH, inside its first count | the counts read from the result register equal those of the same search with no write, trim 14 alone is driven in SEARCH, trim 30 from the next state on, and lock |
+| track_band_up, track_band_down | frequency drift of +40 or −40 MHz over 60 µs after lock at 125 MHz, design bank slew | one step of the band up or down, locked held, phase error within 100 ps during the step, band-limit bit clear |
+| track_top_band, track_bottom_band | lock on band 15 (114.9 MHz) with +40 MHz drift, or on band 0 (137.5 MHz) with −70 MHz | no step past the end, locked held, band-limit bit set |
+| track_disabled | −40 MHz drift at 125 MHz with the tracking-off bit set | no step, locked held |
 | amp_low_while_locked | amp_low forced high for 2 µs in LOCKED | state LOCKED, locked, band and trim kept and the phase error within 100 ps; status bit 10 clear at lock, set while amp_low is high and after it falls, cleared by a write of 1, set again by amp_low, and cleared with enable |
+
+The tracking cases model the window from the model's vctrl at each reference edge with thresholds of 1.20 and 0.60 V and 20 mV of hysteresis. The model switches band at once, so a step made while preset is low adds the difference between the band frequencies at the effective code and at the new code, where the effective code sums each bit's share of its capacitance over the step. The design bank slew has every drive on a 8 µs RC and a C-V transition centred at mid-rail (`BankSlew.design` in `tests/logic/tracking.py`). The model bench replaces both with figures measured at its corner.
 
 The disturbance and railed cases hold each band's tuning curve flat outside the table's 0.3 to 1.5 V, because the design table extrapolates linearly and the design pump has no compliance limit, so the model loop would otherwise follow any offset (`doc/notes/logic-railed-loop-in-model.md`).
 
