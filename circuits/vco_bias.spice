@@ -10,7 +10,7 @@ xstart_inv_p start_b start vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 
 * TAIL REFERENCE
 * The diode that sets the tail DAC's gate sits here with its filter, beside the bias string.
-xtail_ref iref_tail iref_tail vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 18.7 uA
+xtail_ref iref_tail iref_tail vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 19.9 uA at 27 C
 xtail_bleed iref_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=512.8   $ 500k, DC path before the diode conducts
 cwire_gate iref_tail vss 5f   $ wire
 
