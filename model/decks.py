@@ -207,6 +207,8 @@ class Oscillator:
             PLL_LINE,
             level("lock_clear", 0, corner.vdd),
             "rwide phase_wide 0 1meg",
+            "rwindow_high vctrl_high 0 1meg",
+            "rwindow_low vctrl_low 0 1meg",
             "vload vdd_load 0 dc {vdd}",
             "xretimer clk_out_p clk_out_n vdd_load 0 retimer_load",
             level("en", 1, corner.vdd),

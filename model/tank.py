@@ -61,7 +61,7 @@ def running_load(corner, runner, band, trim, vctrl_points):
         f"vcontrol vctrl 0 pwl(0 {{vbase}} {LOAD_AT} {{vbase}} {LOAD_AT + 100e-12} {{vbase+vstep}})",
         "rfb fb 0 1meg",
         "xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        "vdd18 0 0 0 0 0 vdd18 0 0 0 win_high win_low pll_run",
+        "vdd18 0 0 0 0 0 vdd18 0 0 0 0 0 pll_run",
         "xretimer out_p out_n vddx 0 retimer_load",
         "ikick 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
         *codes(band, trim, vdd),
@@ -273,7 +273,7 @@ def isf_run(corner, runner, band, trim, vctrl, period):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         f"xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        f"vdd18 0 0 0 0 0 vdd18 0 0 0 win_high win_low vreg {ports} pll_push",
+        f"vdd18 0 0 0 0 0 vdd18 0 0 0 0 0 vreg {ports} pll_push",
         "xretimer out_p out_n vddx 0 retimer_load",
         "istart 0 xpll.vco_p pulse(0 1m 0 10p 10p 50p 1)",
         "ikicks 0 xpll.vco_p pwl(" + " ".join(pulses) + ")",
@@ -382,7 +382,7 @@ def oscillator_op_deck(corner, title, band, trim, vctrl, quiet=False):
         "rcontrol vctrl_source vctrl 1meg",
         "rfb fb 0 1meg",
         "xpll ref out_p out_n amp_low vctrl fb band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 "
-        "vdd18 0 0 0 0 0 vdd18 0 0 0 win_high win_low vreg vco_p vco_n vreg_ldo pll_op",
+        "vdd18 0 0 0 0 0 vdd18 0 0 0 0 0 vreg vco_p vco_n vreg_ldo pll_op",
         "vsense vreg_ldo vreg 0",
         "hcore core_current 0 vsense 1",
         "xretimer out_p out_n vddx 0 retimer_load",

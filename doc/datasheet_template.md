@@ -21,11 +21,14 @@ After reset every output of the logic is at its OFF value: en, start, pump_en an
 
 In LOCKED the logic compares the count difference of reference and feedback every cycle and watches the phase window. A wide phase lowers `locked` at once, and it rises again at the end of the first window without one. A count that moves by 2 starts a new band search. If the feedback stops for 8 cycles once lock is lost (a supply event), the sequence starts again from START with no write to enable, and START waits for the feedback to return. amp_low while locked sets a status bit and leaves the state LOCKED.
 
-Three bits of the control register change the normal mode:
+In LOCKED the logic also keeps vctrl inside its range as the die's temperature moves. The band is chosen once, at whatever temperature the chip starts, and the tank drifts by about one band step from -40 to 125 C. A window comparator on vctrl reports it above 1.2 V or below 0.6 V, and once either holds for 1 µs the logic steps the band by one towards the middle of the range. While preset is low the bank driver slews every bit over about 25 µs on matched waveforms, so the loop follows the step with `locked` set. A step is followed by 65.5 µs in which the window is ignored. A step past band 0 or band 15 is not made and sets the band-limit status bit. The rows temperature_hold, vctrl_excursion and track_step_error give the model's ramps from -40 to 125 C after calibration at -40 C and back after calibration at 125 C.
+
+Four bits of the control register change the normal mode:
 
 - ldo_bypass turns on a PMOS switch of about 8 ohm from vdd18 to vreg, so the VCO and the CML divider run from the rail. The loop is measured in this mode (row lock_bypassed), and the core's device voltages stay within the thin-oxide limit (row bypass_stress).
 - manual band makes SEARCH and RECOUNT pass at once and drives the band of the override register.
 - manual trim makes TRIM0 and TRIM pass at once and drives the trim of the override register.
+- tracking off stops the band steps in LOCKED, so the loop then holds lock only over the drift that its control range covers.
 
 The mode bits and the override register are taken when a state is entered, so a write never changes band or trim inside a count window.
 
