@@ -293,9 +293,8 @@ class Bench:
         corner = self.corner
         band = self.lock[corner.fref]
         trim = self.vco.trim_ref
-        cpu_before = self.osc.cpu
-        table, reference = temperature.drift_table(self.osc, band, trim, self.settings.temp)
-        self.runner.cpu["temperature"] = self.osc.cpu - cpu_before
+        table, reference, cpu = temperature.drift_table(corner, band, trim, self.settings.temp)
+        self.runner.cpu["temperature"] = cpu
         for degrees in temperature.TEMPERATURES:
             print(f"model: band {band} at trim {trim}, {degrees:+.0f} C: "
                   + ", ".join(f"{f / 1e9:.4f} GHz at {v} V" for f, v in zip(table[degrees], temperature.DRIFT_VCTRL)))
@@ -348,7 +347,7 @@ class Bench:
         for old, new in ((7, 8), (8, 7)):
             codes = [slew.band(old, new, tau) for tau in slew.times]
             beyond = max(max(codes) - max(old, new), min(old, new) - min(codes), 0.0)
-            print(f"model: slowed step {old} to {new}: effective code past either end by at most {beyond:.3f} "
+            print(f"model: bank step {old} to {new} in lock: effective code past either end by at most {beyond:.3f} "
                   "units of bit 0")
         return slew
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from model import cold_start, measure, raw
-from model.characterise import SimulationError, preamble
+from model.characterise import ROOT, SimulationError, preamble
 from model.decks import OSCILLATOR_DROPS, T_OSC, T_READ, MAX_STEP, Oscillator, oscillator_frequency, run_ngspice
 from tests.logic.tracking import BITS, BankSlew, Drift
 
@@ -16,21 +16,39 @@ BUDGET_SHARE = 0.6       # drift over the range against the analog range left be
 
 
 # DRIFT OF THE LOCK BAND
-def drift_table(oscillator, band, trim, corner_temperature):
+def drift_table(corner, band, trim, corner_temperature):
     """Frequency of the band at the trim at each control voltage and temperature, in Hz.
 
-    The corner's own temperature is run without the option, so its points are those of the
-    oscillator table, and they are the reference of the drift.
+    The runs use the vco bench's fixture (vreg held at 1.35 V, the real bandgap, bias, bank
+    driver, core and loads), whose operating point converges at every temperature, while the
+    oscillator table's deck stops at tt and -40 C on the regulator and the bandgap's bipolars.
+    The corner's own temperature runs first, in the same deck, as the reference of the drift.
+    Returns the table, the reference and the CPU seconds.
     """
-    points = [(band, trim, v) for v in DRIFT_VCTRL]
-    reference = np.array([f for f, _ in oscillator.run(points)])
+    fixture = (ROOT / "benches/vco_fixture.spice").read_text().replace("$ROOT", str(ROOT))
+    vdd = corner.vdd
+    order = [corner_temperature] + sorted((t for t in TEMPERATURES if abs(t - corner_temperature) > 1e-6),
+                                          key=lambda t: abs(t - corner_temperature))
+    control = [".control", "set filetype=binary", "option method=trap"]
+    control += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+    control += [f"alter vtrim{bit} dc = {vdd if (trim >> bit) & 1 else 0}" for bit in range(5)]
+    runs = [(temperature, vctrl) for temperature in order for vctrl in DRIFT_VCTRL]
+    for index, (temperature, vctrl) in enumerate(runs):
+        control += [f"option temp={temperature}", f"alter vctrl_set dc = {vctrl}", f"tran 5p {T_OSC} 0 {MAX_STEP}",
+                    f"write drift_{index}.raw v(vco_p) v(vco_n)", "destroy all"]
+    control += [".endc", ".end"]
+    deck = corner.dir / "drift.sp"
+    deck.write_text("\n".join([preamble(corner, "* lock band over temperature on the vco bench's fixture"),
+                               fixture] + control) + "\n")
+    cpu = run_ngspice(deck, corner.dir / "drift.log", len(runs) * T_OSC)
     table = {}
-    for temperature in TEMPERATURES:
-        if abs(temperature - corner_temperature) < 1e-6:
-            table[temperature] = reference
-        else:
-            table[temperature] = np.array([f for f, _ in oscillator.run(points, temperature)])
-    return table, reference
+    for index, (temperature, vctrl) in enumerate(runs):
+        data = raw.read(corner.dir / f"drift_{index}.raw")
+        keep = data["time"] >= T_READ
+        edges = measure.crossings(data["time"][keep], (data["v(vco_p)"] - data["v(vco_n)"])[keep], 0.0, "rise")
+        table.setdefault(temperature, []).append(measure.frequency(edges)[0])
+    table = {temperature: np.array(values) for temperature, values in table.items()}
+    return table, table[corner_temperature], cpu
 
 
 def drift_model(table, reference):
@@ -90,13 +108,13 @@ def vctrl_window(corner, runner):
 
 # SLOWED BAND STEP
 STEP_AT = (5e-6, 125e-6)         # band 7 to 8, then back
-STEP_SPAN = 120e-6               # over six time constants of the slow drives at every corner
-STEP_POINTS = 600
+STEP_SPAN = 120e-6               # the bank rail recovers from a step in about 20 us
+STEP_POINTS = 600                # on a logarithmic grid from 0.1 ns
 DRIVE_LEVELS = (0.0, 0.3, 0.42, 0.5, 0.58, 0.7, 1.0)    # share of the rail on bit 3's drive
 
 
 def bank_waveforms(corner, runner):
-    """Every drive over a step from band 7 to 8 and back with preset low, as shares of vbank.
+    """Every drive over a step from band 7 to 8 and back in lock, as shares of vbank.
 
     The tank's two sides are joined, so it cannot oscillate and the run is cheap, while each
     drive still sees its varactors, their gate resistors and the decoupling in the bias cell.
@@ -119,7 +137,6 @@ def bank_waveforms(corner, runner):
         "vcontrol vctrl 0 dc 0.9",
         "ven en 0 dc {vdd}",
         "vstart start 0 dc 0",
-        "vpreset preset 0 dc 0",
         *[source(bit) for bit in range(BITS)],
         *[f"vtrim{bit} trim{bit} 0 dc {{vdd}}" for bit in range(5)],
         "xbandgap vbg en vdd18 0 bandgap",
@@ -129,13 +146,13 @@ def bank_waveforms(corner, runner):
         "bias_low bias_bank 0 vco_core",
         "xvco_bias vreg iref_tail iref_string start dac_gate bias_high bias_low bias_bank drive0 drive1 drive2 "
         "drive3 vdd18 0 vco_bias",
-        "xbank band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank start preset vdd18 0 bank_driver",
+        "xbank band0 band1 band2 band3 drive0 drive1 drive2 drive3 vbank start vdd18 0 bank_driver",
         ".nodeset v(bias_high)=1.5 v(bias_bank)=1.15 v(bias_low)=0.75 v(dac_gate)=0.65 v(iref_string)=1.5",
         ".nodeset v(vbank)={vdd} v(drive0)=0 v(drive1)=0 v(drive2)=0 v(drive3)={vdd}",
         ".options method=trap",
         ".control",
         "set filetype=binary",
-        f"tran 20n {t_stop:.6g} 0 100n",
+        f"tran 1n {t_stop:.6g} 0 100n",
         "write bank_step.raw v(drive0) v(drive1) v(drive2) v(drive3) v(vbank)",
         ".endc",
         ".end",
@@ -143,7 +160,8 @@ def bank_waveforms(corner, runner):
     runner.run("bank_step", deck, "bank_step")
     data = raw.read(runner.folder / "bank_step.raw")
     t = data["time"]
-    grid = np.linspace(0.0, STEP_SPAN, STEP_POINTS)
+    # the drivers switch in tens of ns and the bank rail recovers over microseconds
+    grid = np.concatenate([[0.0], np.geomspace(1e-10, STEP_SPAN, STEP_POINTS)])
     rise = np.zeros((BITS, grid.size))
     fall = np.zeros((BITS, grid.size))
     for start, going_up in ((first, [0, 0, 0, 1]), (second, [1, 1, 1, 0])):

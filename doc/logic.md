@@ -70,7 +70,7 @@ Clearing enable takes every state to OFF and clears locked, cal_fail and the amp
 
 The band is chosen once, at whatever temperature the chip starts, and the tank then drifts by about one band step from -40 to 125 C. The analog cell `vctrl_window` (`circuits/vctrl_window.spice`) compares vctrl with vbg (1.2 V) and vbg/2 (0.6 V), with about 20 mV of hysteresis, and its two outputs enter through a two-flop synchroniser. In LOCKED, with locked high, the manual band bit clear and tracking enabled, an output that stays high for 64 cycles (1 µs) steps the band by one towards the middle of the range: vctrl_high lowers the code (a higher frequency) and vctrl_low raises it. After a step the window is ignored for 4096 cycles (65.5 µs), which outlasts the bank's slowed transition. A step that would pass band 0 or band 15 is not made and sets the band-limit status bit instead.
 
-While preset is low the bank driver moves every drive through its own resistor, so a step changes the tank over about 25 µs with every bit on the same waveform, and the loop follows it with a phase error far below the 1 ns of the phase window. locked therefore stays set through a step, and the count rule sees no slip. Tracking never runs in calibration, where preset is high and the drivers switch within 100 ns.
+A step must be slow against the loop (10 µs or more for one band) for the phase error to stay under 100 ps, with no bit ahead of another. The slowed bank driver that this needs did not land (doc/notes/band-tracking.md), so the drivers switch a band in about 100 ns in lock as in calibration. The model bench then gives about 0.9 ns of phase error in a step at tt, under the phase window's 1 ns, so locked stays set and the count rule sees no slip, but the row track_step_error is not met.
 
 ### Restart after a supply event
 
@@ -148,7 +148,7 @@ The bench `python3 -m model.logic_bench` runs the reset test and then the cases 
 | track_disabled | −40 MHz drift at 125 MHz with the tracking-off bit set | no step, locked held |
 | amp_low_while_locked | amp_low forced high for 2 µs in LOCKED | state LOCKED, locked, band and trim kept and the phase error within 100 ps; status bit 10 clear at lock, set while amp_low is high and after it falls, cleared by a write of 1, set again by amp_low, and cleared with enable |
 
-The tracking cases model the window from the model's vctrl at each reference edge with thresholds of 1.20 and 0.60 V and 20 mV of hysteresis. The model switches band at once, so a step made while preset is low adds the difference between the band frequencies at the effective code and at the new code, where the effective code sums each bit's share of its capacitance over the step. The design bank slew has every drive on a 8 µs RC and a C-V transition centred at mid-rail (`BankSlew.design` in `tests/logic/tracking.py`). The model bench replaces both with figures measured at its corner.
+The tracking cases model the window from the model's vctrl at each reference edge with thresholds of 1.20 and 0.60 V and 20 mV of hysteresis. The model switches band at once, so a step made while preset is low adds the difference between the band frequencies at the effective code and at the new code, where the effective code sums each bit's share of its capacitance over the step. These cases use a design bank slew, with every drive on an 8 µs RC and a C-V transition centred at mid-rail (`BankSlew.design` in `tests/logic/tracking.py`), which judges the logic and not the bank driver. The bank driver has no such slow mode, and the model bench replaces the slew and the window with figures measured at its corner.
 
 The disturbance and railed cases hold each band's tuning curve flat outside the table's 0.3 to 1.5 V, because the design table extrapolates linearly and the design pump has no compliance limit, so the model loop would otherwise follow any offset (`doc/notes/logic-railed-loop-in-model.md`).
 
