@@ -765,7 +765,7 @@ def device_area(model, nodes, params, where):
         group = "MIM"
     elif kind.startswith("cap_var"):
         group = "varactor"
-    elif re.fullmatch(r"res_(x)?high_po\w*", kind):
+    elif re.fullmatch(r"res_(x)?high_po\w*|res_generic_nd", kind):
         group = "resistor"
     else:
         raise DatasheetError(f"{where}: no area is known for {model}")

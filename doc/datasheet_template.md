@@ -66,7 +66,7 @@ Power at tt is taken from the vdd18 rail, as the current of each block bench tim
 
 ## Area
 
-Area is reported and not bound by the specification. The drawn VCO core and the logic after the flow are measured. Every other block is an estimate: the summed drawn area of its devices in `circuits/` (MOS W·L, MIM W·L, res_high_po W·L and varactor W·L, each times m) times a layout factor of {{layout_factor}}. The factor is the drawn core's area over the summed area of its own devices. MIM capacitors are counted as placed over the MOS capacitors of the same block. Note that the regulator's 2 nF decoupling is a plain capacitor array, which packs much closer than the factor assumes, so its estimate is high (its netlist puts it near 0.22 mm2). The coil's area is not included.
+Area is reported and not bound by the specification. The drawn VCO core and the logic after the flow are measured. Every other block is an estimate: the summed drawn area of its devices in `circuits/` (MOS W·L, MIM W·L, poly and diffusion resistor W·L and varactor W·L, each times m) times a layout factor of {{layout_factor}}. The factor is the drawn core's area over the summed area of its own devices. MIM capacitors are counted as placed over the MOS capacitors of the same block. Note that the regulator's 2 nF decoupling is a plain capacitor array, which packs much closer than the factor assumes, so its estimate is high (its netlist puts it near 0.22 mm2). The coil's area is not included.
 
 {{area}}
 
