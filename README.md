@@ -38,16 +38,20 @@ ref +-----+ up/dn +-------------+ vctrl     +-------------------+---------------
        |                           |                                 --> tspc_div2 --> cmos_div4 --> fb_retime (vreg)
        +--------------------------------------------------------------------------------------+ fb
 
-   rtl/pll_logic (62.5 MHz): band, trim, en, start, preset, pump_en, rst_b, lock_clear <-> amp_low, fb, phase_wide
+   vctrl --> vctrl_window --> vctrl_high, vctrl_low (band tracking in lock)
+
+   rtl/pll_logic (62.5 MHz): band, trim, en, start, preset, pump_en, rst_b, lock_clear <-> amp_low, fb, phase_wide,
+                             vctrl_high, vctrl_low
 ```
 
 | Block | File | Supply | Role |
 |---|---|---|---|
 | bandgap | circuits/bandgap.spice | vdd18 | 1.2 V reference |
-| beta_bias | circuits/beta_bias.spice | vdd18 | 20 uA PTAT reference of the tail DAC and 40 uA for the varactor string, cascoded against the rail |
+| beta_bias | circuits/beta_bias.spice | vdd18 | 20 uA reference of the tail DAC that rises with the tank loss (poly and n+ diffusion resistor), and 40 uA for the varactor string, cascoded against the rail |
 | ldo | circuits/ldo.spice | vdd18 | 1.35 V for the VCO and CML divider, with bypass and a start input |
 | pfd | circuits/pfd.spice | vdd18 | tristate phase-frequency detector with matched input buffers |
 | lock_window | circuits/lock_window.spice | vdd18 | latches when up and dn differ by more than about 1 ns, for the lock detector |
+| vctrl_window | circuits/vctrl_window.spice | vdd18 | vctrl above 1.2 V or below 0.6 V, for band tracking in lock |
 | charge_pump | circuits/charge_pump.spice | vdd18 | current steering, Icp = vbg/R (100 uA at tt), replica-biased dump buffer, preset to 0.9 V |
 | loop_filter | circuits/loop_filter.spice | | R of 34 kohm and C1 of 24 pF; the varactor wells, the pump and the core's vctrl wiring (about 1 pF) serve as C2 |
 | vco_core | circuits/vco_core.spice, layout/vco_core.tcl | vreg | drawn: cross pair, tail DAC, analog pairs and 4-bit bank with their coupling caps and gate-bias resistors |

@@ -28,3 +28,20 @@ The slowed bank driver did not land. Attempts 1 to 3 (doc/attempts/bank_slew-1.m
 The model bench measures, at its corner, the lock band at the calibrated trim over 0.5, 0.9 and 1.3 V at -40, 27 and 125 C (nine short oscillator runs on the vco bench's fixture, with the temperature set by the simulator's option), and prints the drift in MHz and in volts of vctrl. It also measures the window's thresholds with the real bandgap, the four drives over a step from band 7 to 8 and back with the core's varactors as load, and the share of a bit's capacitance against its drive level from the running tank.
 
 The edge-by-edge model then adds, to every band, the drift at 0.9 V as a quadratic in temperature, and while preset is low it replaces a band change by the difference of the band frequencies at the effective code and at the new code, where the effective code sums each bit's share of its capacitance over the step. Six ramps run with the logic in Icarus under cocotb: calibration at -40 C and a ramp to 125 C, and calibration at 125 C and a ramp to -40 C, at 122, 125 and 128 MHz. A ramp takes 100 µs, far faster than a die heats and far slower than the loop, and runs on for 10 µs.
+
+## Results
+
+The model bench at each corner (`signoff sim signoff/pll.toml model`, model with the extracted core, on the circuits of the commit that adds this note) gives:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| drift of the lock band from -40 to 125 C at 0.9 V | -38.3 MHz | see the CI run | -49.8 MHz |
+| the same in vctrl | -0.40 V | | -0.49 V |
+| reference cycles with locked clear over six ramps | 0 | 0 | 990 |
+| vctrl over the ramps | 0.597 to 1.238 V | 0.594 to 1.196 V | 0.593 to 1.469 V |
+| band steps over six ramps | 5 | | 5 |
+| largest phase error in a step | 975 ps | 951 ps | 1080 ps |
+
+The tt column is from a run of the model bench's parts at tt, and ss and ff from `signoff sim` at those corners. The drift is 1.0 to 2.5 times the room beside the lock, against the 0.6 that the plan allows without tracking, so tracking is needed at every corner. Tracking keeps vctrl inside 0.5 to 1.3 V except for the moment of a step at ff. Every step costs about 1 ns of phase error, because the bank driver switches in about 100 ns and the bits race, and at ff that passes the phase window, so locked falls for about 8 µs. The rows track_step_error, temperature_hold and vctrl_excursion stand in signoff/pending until a slowed bank driver lands.
+
+The model's phase window sets at 1 ns, as in the cold start, while the lock_window cell sets at 0.69 ns at ff and 1.5 ns at ss (bench lockwin), so the ff figure of temperature_hold is, if anything, low.
