@@ -60,6 +60,12 @@ cw_q_p q_p 0 3f          $ wire, to the retimer
 cw_q_n q_n 0 3f          $ wire
 cw_clk2g clk2g 0 3f      $ wire
 
+* OPERATING POINT
+* As in the vco bench's fixture, the first Newton iterate can lift the varactor bias nets far
+* enough for the kit varactor's cosh to overflow, so the op starts them near their settled
+* values. The settled op is the same with or without them (tt, a scratch op of this deck).
+.nodeset v(bias_high)=1.5 v(bias_bank)=1.15 v(bias_low)=0.75 v(dac_gate)=0.65 v(iref_string)=1.5
+
 * START
 * A short current pulse into one side starts the tank.
 ikick vco_p 0 pulse(0 {kick_amp} 0.1n 20p 20p 0.1n 1)

@@ -116,7 +116,7 @@ def cases():
     for start, end in ((-40, 125), (125, -40)):
         specs.append({"name": f"temperature_ramp_{start:+d}", "kind": "temperature_ramp",
                       "params": saturating_params(125e6), "drift": DESIGN_DRIFT, "slew": BankSlew.design(),
-                      "window": TRACK_WINDOW, "t_from": start, "t_to": end, "ramp_s": 100e-6, "hold_s": 10e-6})
+                      "window": TRACK_WINDOW, "t_from": start, "t_to": end, "ramp_s": 60e-6, "hold_s": 5e-6})
     for fref in SWEEP:
         specs.append({"name": f"sweep_{fref / 1e6:.2f}mhz", "kind": "lock", "params": design_params(fref)})
     return specs

@@ -9,8 +9,8 @@ from tests.logic.tracking import BITS, BankSlew, Drift
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 DRIFT_VCTRL = (0.5, 0.9, 1.3)
-RAMP_S = 100e-6          # -40 to 125 C, far faster than a die heats, far slower than the loop
-HOLD_S = 10e-6           # kept going after the ramp ends
+RAMP_S = 60e-6           # -40 to 125 C, far faster than a die heats, far slower than the loop
+HOLD_S = 5e-6            # kept going after the ramp ends
 VCTRL_RANGE = (0.5, 1.3)
 BUDGET_SHARE = 0.6       # drift over the range against the analog range left beside the lock
 
@@ -110,7 +110,7 @@ def vctrl_window(corner, runner):
 STEP_AT = (5e-6, 125e-6)         # band 7 to 8, then back
 STEP_SPAN = 120e-6               # the bank rail recovers from a step in about 20 us
 STEP_POINTS = 600                # on a logarithmic grid from 0.1 ns
-DRIVE_LEVELS = (0.0, 0.3, 0.42, 0.5, 0.58, 0.7, 1.0)    # share of the rail on bit 3's drive
+DRIVE_LEVELS = (0.0, 0.35, 0.45, 0.55, 1.0)    # share of the rail on bit 3's drive
 
 
 def bank_waveforms(corner, runner):

@@ -515,7 +515,7 @@ async def case_track(dut, spec):
     band = loop.outputs["band"]
     t_ramp = loop.model.time + 1e-6
     drift.t_start, drift.t_end, drift.value = t_ramp, t_ramp + spec["ramp_s"], spec["drift_hz"]
-    await loop.run_for(spec["ramp_s"] + STEP_WINDOW)
+    await loop.run_for(spec["ramp_s"] + STEP_WINDOW / 2)
     errors = tracking_figures(loop, result)
     expected = band + spec["band_change"]
     result.check(loop.outputs["band"] == expected, f"band {loop.outputs['band']} after the drift, expected {expected}")

@@ -27,7 +27,7 @@ The slowed bank driver did not land. Attempts 1 to 3 (doc/attempts/bank_slew-1.m
 
 The model bench measures, at its corner, the lock band at the calibrated trim over 0.5, 0.9 and 1.3 V at -40, 27 and 125 C (nine short oscillator runs on the vco bench's fixture, with the temperature set by the simulator's option), and prints the drift in MHz and in volts of vctrl. It also measures the window's thresholds with the real bandgap, the four drives over a step from band 7 to 8 and back with the core's varactors as load, and the share of a bit's capacitance against its drive level from the running tank.
 
-The edge-by-edge model then adds, to every band, the drift at 0.9 V as a quadratic in temperature, and while preset is low it replaces a band change by the difference of the band frequencies at the effective code and at the new code, where the effective code sums each bit's share of its capacitance over the step. Six ramps run with the logic in Icarus under cocotb: calibration at -40 C and a ramp to 125 C, and calibration at 125 C and a ramp to -40 C, at 122, 125 and 128 MHz. A ramp takes 100 µs, far faster than a die heats and far slower than the loop, and runs on for 10 µs.
+The edge-by-edge model then adds, to every band, the drift at 0.9 V as a quadratic in temperature, and while preset is low it replaces a band change by the difference of the band frequencies at the effective code and at the new code, where the effective code sums each bit's share of its capacitance over the step. Six ramps run with the logic in Icarus under cocotb: calibration at -40 C and a ramp to 125 C, and calibration at 125 C and a ramp to -40 C, at 122, 125 and 128 MHz. A ramp takes 60 µs, far faster than a die heats and far slower than the loop (its drift of 50 MHz at most costs about 7 ps of tracking error), and runs on for 5 µs.
 
 ## Results
 
