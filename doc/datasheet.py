@@ -1097,8 +1097,9 @@ PLOTS = [
     ("cold_start_tt.png", "Cold start at tt and 125 MHz, the logic's states and the model's frequency "
                           "(model bench, make plots)"),
     ("phase_noise_tt.png", "Phase noise by source at tt, estimates of the model bench (make plots)"),
-    ("temperature_tt.png", "Temperature ramp from -40 to 125 C after calibration at -40 C at tt and 125 MHz: "
-     "temperature, band, vctrl and phase error of the model bench with the logic under cocotb (make plots)"),
+    ("temperature_tt.png", "Temperature ramp from -40 to 125 C after calibration at -40 C at tt and 122 MHz: "
+     "temperature, band, vctrl and phase error of the model bench with the logic under cocotb, with one band "
+     "step by the unslowed bank driver (make plots)"),
     ("vco_core_layout.png", "Drawn VCO core (make layout-plot)"),
     ("logic_layout.png", "Calibration logic after the OpenROAD flow"),
 ]

@@ -327,7 +327,7 @@ class Bench:
             steps += figures["steps"]
             if figures["steps"]:
                 errors.append(figures["step_error_ps"])
-        self.temperature_samples = corner.dir / "temperature" / f"ramp_{corner.fref / 1e6:.0f}_-40.csv"
+        self.temperature_samples = corner.dir / "temperature" / f"ramp_{FREFS[0] / 1e6:.0f}_-40.csv"
         figure("temperature_hold_cycles", sum(r["figures"]["unlocked_cycles"] for r in records), 0)
         figure("vctrl_track_v", min(r["figures"]["vctrl_min"] for r in records), 4)
         figure("vctrl_track_v", max(r["figures"]["vctrl_max"] for r in records), 4)
@@ -367,7 +367,7 @@ class Bench:
         cold_start.plot(self.cold_trace, ROOT / f"doc/cold_start_{name}.png")
         temperature.plot(self.temperature_samples, ROOT / f"doc/temperature_{name}.png",
                          f"Ramp from -40 to 125 C after calibration at -40 C, {name}, "
-                         f"{self.corner.fref / 1e6:g} MHz (model, {self.corner.source})")
+                         f"{FREFS[0] / 1e6:g} MHz (model, {self.corner.source})")
         print(f"model: wrote doc/phase_noise_{name}.png, doc/cold_start_{name}.png and doc/temperature_{name}.png")
 
 

@@ -124,16 +124,21 @@ functional cell models (`make logic-gates`, outside CI): all pass, with no unkno
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit 84702f8 with an empty HOME
-(31.5 minutes on 8 cores, 135.0 CPU-minutes in all, nothing else running), which ran the unit
+The verdicts and counts below come from one `.ci/run` on a clean clone of commit 7f54a34 with an
+empty HOME (38.4 minutes on 8 cores, 172.4 CPU-minutes in all, nothing else running), which ran the unit
 tests, `signoff run signoff/vco_core.toml` and `signoff run signoff/pll.toml`. Every bench that
 holds the VCO core simulates its extracted netlist (`build/extracted_merged/vco_core.spice`);
 every other block is its schematic. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
 and capacitors high) and ff (1.89 V, -40 C, low); the crossing rows add ss at -40 C (slow and
 cold) and ff at 125 C and 1.71 V (fast, hot and low). The verdict of both runs is SIGNOFF OPEN:
-every failure stands in `signoff/pending`. In the PLL run 58 of 60 spec items pass, the two open
-are offset_supply and start_settle_slow_cold, and the three faults are caught. The datasheet
-(`doc/datasheet.md`) is generated from the same two run folders.
+every failure stands in `signoff/pending`. In the PLL run 66 of 71 spec items pass, the five open
+are offset_supply, start_settle_slow_cold, temperature_hold, vctrl_excursion and track_step_error,
+and the four faults are caught. The datasheet
+(`doc/datasheet.md`) is generated from the same two run folders and holds every row of that run.
+In the table below the rows of band tracking, the temperature and vctrlwin benches and cold_start
+were read from that run; every other row still gives the CI run of 84702f8, from before the tail
+reference changed, and differs from the datasheet by a few percent (for example supply_jitter 0.745
+against 0.76 ps, bandwidth 1.358 against 1.314 MHz at ss).
 
 The closed loop is judged by the two-run method of the specification in CI. The settling run
 keeps the phase detector, pump, filter and bandgap on transistors with a behavioural oscillator and
@@ -196,7 +201,14 @@ reference taken as noiseless.
 | phase_margin | at least 55 deg | 57.8 deg | tt | 57.8 to 58.3 | model | model, extracted core |
 | jitter | at most 1.5 ps | 0.74 ps | tt | 0.60 (ff) to 0.94 (ss) printed | model | model, extracted core |
 | supply_jitter | at most 4 ps | 0.76 ps | ss | 0.27 to 0.76 | model | model, extracted core |
-| cold_start | at most 40 us | 30.1 us | ff | 29.3 to 30.1 | model | model with the RTL, extracted core |
+| cold_start | at most 40 us | 30.4 us | tt | 28.5 to 30.4 | model | model with the RTL, extracted core |
+| temperature_hold | 0 cycles | **1358** | ff | 0 (ss) to 1358 | model | model with the RTL, extracted core, pending |
+| vctrl_excursion | 0.5 to 1.3 V | **1.53 V** | ff | 0.590 to 1.530 | model | model with the RTL, extracted core, pending |
+| track_step_error | at most 100 ps | **1401 ps** | ff | 946 to 1401 | model | model with the RTL, extracted core, pending |
+| amp_temperature_drift | at most 3% | 1.16% | ff | 0.46 to 1.16 | temperature | extracted core |
+| amp_top_margin_temperature | at least 0 mV | 244.8 mV | ss | 244.8 to 290.4 | temperature | extracted core |
+| startup_margin_temperature | at least 3 | 3.14 | ss | 3.14 to 3.69 | temperature | extracted core |
+| vctrl_window_high, vctrl_window_low | 1.15 to 1.25 V, 0.55 to 0.65 V | 1.20 V, 0.60 V | | | vctrlwin | schematic |
 | phase_noise (stretch) | at most -110 dBc/Hz | -112.3 dBc/Hz | tt | -109.9 (ss) to -114.3 (ff) printed | model | model, extracted core |
 | osc_calibration_offset | within 1 MHz | -0.88 MHz | ss, 128 MHz | -0.88 to -0.05 (6 runs) | loop | open run, transistors, extracted core |
 | lock_typical | at most 100 ps | 22.1 ps | tt, 125 MHz | | loop | settling run |
@@ -230,7 +242,8 @@ transistor loop, tt, 125 MHz, extracted core, `make loop` on a clean clone of co
 `doc/vco_core_layout.png` (`make layout-plot`), `doc/logic_layout.png` (`make flow-plot`, the
 routed logic of `make flow` on the same commit as the CI run), `doc/phase_noise_tt.png` (phase noise by source,
 model bench, tt), `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold
-start, tt) and `doc/design_space.png` (the valid region of varactor capacitance against cross-pair
+start, tt), `doc/temperature_tt.png` (a ramp from -40 to 125 C after calibration at -40 C, tt,
+122 MHz, model bench of the CI run) and `doc/design_space.png` (the valid region of varactor capacitance against cross-pair
 width, by `model/design_space.py`).
 
 Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
@@ -242,8 +255,10 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   start_settle_slow_cold has no value (`startup-slow-cold.md`, `doc/attempts/start_settle_slow_cold-*.md`).
   At the same crossing the feedback edge moves 1658.9 fs per mV of vreg against the 1300 that
   holds at tt, ss and ff (`fb_retime-slow-cold-sensitivity.md`, `doc/attempts/fb_sensitivity_slow_cold-*.md`).
-- The tank drifts about one band step from -40 to 125 C after calibration, and band tracking in
-  LOCKED is not built yet (key temperature_tracking in `signoff/pending`).
+- The tank drifts 28 to 50 MHz from -40 to 125 C after calibration (model bench), and band tracking
+  in LOCKED steps the band, but the bank driver switches a band in about 100 ns, so a step costs
+  0.7 to 1.4 ns of phase error and can lower locked for a few microseconds; the slowed driver did
+  not land in three attempts (`band-tracking.md`, `doc/attempts/bank_slew-*.md`).
 - The logic's timing uses the flow's single SPEF at both corners, not max RC at slow and min RC at
   fast (`flow.md`).
 - The retimed feedback edge moves about 1 ps per mV of vreg, so the feedback path's supply share
@@ -272,24 +287,26 @@ three faults are caught.
 | Configuration | Verdict | Open item | Reason |
 |---|---|---|---|
 | vco_core.toml | SIGNOFF FAIL | drc, licon.16 on the 660 varactor fingers | a tool row: Magic's full rules mark every finger of the kit's own cap_var_lvt generator, and a lone generator finger gets the same mark; the kit's KLayout deck passes the cell, and `tests/test_layout_drc.py` stands in |
-| pll.toml | SIGNOFF FAIL | spec, offset_supply (-47.8 fs/mV against 25) and start_settle_slow_cold (no value) | see `signoff/pending` and `doc/attempts/` |
+| pll.toml | SIGNOFF FAIL | spec, offset_supply (-47.8 fs/mV against 25) and start_settle_slow_cold (no value); not rerun since, so temperature_hold, vctrl_excursion and track_step_error would add to it | see `signoff/pending` and `doc/attempts/` |
 
 ## CPU time
 
 | Bench | Runs in CI | Time here | Note |
 |---|---|---|---|
-| loop (two-run method) | 7 | 35.4 min | 4.1 to 6.1 min a run (247 to 336 CPU-s printed) |
-| model | 3 | 18.6 min | up to 6.6 min a run |
-| pump | 90 | 15.0 min | 10 mismatch samples at 3 control voltages and 3 corners |
-| vco and amplitude | 3 and 3 | 15.7 min | |
-| supply | 1 | 11.5 min | tt only; the longest single run |
-| flow | 1 | 9.2 min | CPU time printed by the bench; 5.9 minutes of wall time |
-| detect, divider, ldo, lockwin, startup, push, logic, bypass | | 19.6 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V |
+| loop (two-run method) | 7 | 43.1 min | up to 8.2 min a run |
+| model | 3 | 26.2 min | up to 9.4 min a run, with the temperature ramps |
+| pump | 90 | 15.6 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco, amplitude and temperature | 3, 3 and 3 | 23.5 min | |
+| supply | 1 | 13.4 min | tt only; the longest single run |
+| flow | 1 | 5.3 min | wall time of a run on two cores |
+| detect, divider, ldo, lockwin, vctrlwin, startup, push, logic, bypass | | 25.1 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V |
 | core (vco_core.toml) | 3 | 0.7 min | |
-| faults | 4 | 10.5 min | the vco and model benches at tt, the logic bench, and lvs of the core |
+| faults | 5 | 15.7 min | the vco and model benches at tt, the logic bench twice, and lvs of the core |
 
-The whole CI run of 84702f8 took 135.0 CPU-minutes and 31.5 minutes on 8 cores, alone on the
-machine, inside the 150 CPU-minutes and 40 minutes that it aims at (`doc/notes/cpu-time-ci.md`).
+The whole CI run of 7f54a34 took 172.4 CPU-minutes and 38.4 minutes on 8 cores, alone on the
+machine. That is inside the 40 minutes but above the 150 CPU-minutes that it aims at, partly
+because the machine ran 6 to 16% slower than an hour earlier and partly from the 17 CPU-minutes
+that band tracking added (`doc/notes/cpu-time-ci.md`).
 The time of a run is read from its run folder (first file to last); every ngspice run has one
 thread, so on a machine with no other load it is close to the run's CPU time.
 

@@ -21,7 +21,7 @@ After reset every output of the logic is at its OFF value: en, start, pump_en an
 
 In LOCKED the logic compares the count difference of reference and feedback every cycle and watches the phase window. A wide phase lowers `locked` at once, and it rises again at the end of the first window without one. A count that moves by 2 starts a new band search. If the feedback stops for 8 cycles once lock is lost (a supply event), the sequence starts again from START with no write to enable, and START waits for the feedback to return. amp_low while locked sets a status bit and leaves the state LOCKED.
 
-In LOCKED the logic also keeps vctrl inside its range as the die's temperature moves. The band is chosen once, at whatever temperature the chip starts, and the tank drifts by about one band step from -40 to 125 C. A window comparator on vctrl reports it above 1.2 V or below 0.6 V, and once either holds for 1 µs the logic steps the band by one towards the middle of the range. A step is followed by 65.5 µs in which the window is ignored. The bank driver switches a band in about 100 ns, so a step costs about 0.9 ns of phase error at the detector (row track_step_error, not met) while vctrl stays inside 0.5 to 1.3 V. A step past band 0 or band 15 is not made and sets the band-limit status bit. The rows temperature_hold, vctrl_excursion and track_step_error give the model's ramps from -40 to 125 C after calibration at -40 C and back after calibration at 125 C.
+In LOCKED the logic also keeps vctrl inside its range as the die's temperature moves. The band is chosen once, at whatever temperature the chip starts, and the tank drifts by about one band step from -40 to 125 C. A window comparator on vctrl reports it above 1.2 V or below 0.6 V, and once either holds for 1 µs the logic steps the band by one towards the middle of the range. A step is followed by 65.5 µs in which the window is ignored. The bank driver switches a band in about 100 ns, so a step costs 0.7 to 1.4 ns of phase error at the detector (row track_step_error, not met), which can pass the phase window and lower `locked` for a few microseconds (row temperature_hold, not met). A step past band 0 or band 15 is not made and sets the band-limit status bit. The rows temperature_hold, vctrl_excursion and track_step_error give the model's ramps from -40 to 125 C after calibration at -40 C and back after calibration at 125 C.
 
 Four bits of the control register change the normal mode:
 

@@ -70,7 +70,7 @@ Clearing enable takes every state to OFF and clears locked, cal_fail and the amp
 
 The band is chosen once, at whatever temperature the chip starts, and the tank then drifts by about one band step from -40 to 125 C. The analog cell `vctrl_window` (`circuits/vctrl_window.spice`) compares vctrl with vbg (1.2 V) and vbg/2 (0.6 V), with about 20 mV of hysteresis, and its two outputs enter through a two-flop synchroniser. In LOCKED, with locked high, the manual band bit clear and tracking enabled, an output that stays high for 64 cycles (1 µs) steps the band by one towards the middle of the range: vctrl_high lowers the code (a higher frequency) and vctrl_low raises it. After a step the window is ignored for 4096 cycles (65.5 µs), which outlasts the bank's slowed transition. A step that would pass band 0 or band 15 is not made and sets the band-limit status bit instead.
 
-A step must be slow against the loop (10 µs or more for one band) for the phase error to stay under 100 ps, with no bit ahead of another. The slowed bank driver that this needs did not land (doc/notes/band-tracking.md), so the drivers switch a band in about 100 ns in lock as in calibration. The model bench then gives about 0.9 ns of phase error in a step at tt, under the phase window's 1 ns, so locked stays set and the count rule sees no slip, but the row track_step_error is not met.
+A step must be slow against the loop (10 µs or more for one band) for the phase error to stay under 100 ps, with no bit ahead of another. The slowed bank driver that this needs did not land (doc/notes/band-tracking.md), so the drivers switch a band in about 100 ns in lock as in calibration. The model bench then gives 0.7 to 1.4 ns of phase error in a step, so the count rule sees no slip and the state stays LOCKED, but a step that passes the phase window's 1 ns lowers locked until the next clean window, and the rows track_step_error and temperature_hold are not met.
 
 ### Restart after a supply event
 

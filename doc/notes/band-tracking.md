@@ -31,17 +31,20 @@ The edge-by-edge model then adds, to every band, the drift at 0.9 V as a quadrat
 
 ## Results
 
-The model bench at each corner (`signoff sim signoff/pll.toml model`, model with the extracted core, on the circuits of the commit that adds this note) gives:
+The model bench at each corner in the CI run of 7f54a34 (model with the extracted core) gives:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| drift of the lock band from -40 to 125 C at 0.9 V | -38.3 MHz | see the CI run | -49.8 MHz |
-| the same in vctrl | -0.40 V | | -0.49 V |
-| reference cycles with locked clear over six ramps | 0 | 0 | 990 |
-| vctrl over the ramps | 0.597 to 1.238 V | 0.594 to 1.196 V | 0.593 to 1.469 V |
-| band steps over six ramps | 5 | | 5 |
-| largest phase error in a step | 975 ps | 951 ps | 1080 ps |
+| drift of the lock band from -40 to 125 C at 0.9 V | -38.3 MHz | -28.4 MHz | -49.8 MHz |
+| the same in vctrl | -0.40 V | -0.31 V | -0.49 V |
+| drift against the room beside the lock (plan 0.6) | 1.03 to 2.01 | 0.95 to 1.01 | 1.30 to 2.47 |
+| band steps over six ramps | 5 | 3 | 5 |
+| largest phase error in a step | 1085 ps | 946 ps | 1401 ps |
+| reference cycles with locked clear | 570 | 0 | 1358 |
+| vctrl over the ramps | 0.594 to 1.242 V | 0.592 to 1.198 V | 0.590 to 1.530 V |
 
-The tt column is from a run of the model bench's parts at tt, and ss and ff from `signoff sim` at those corners. The drift is 1.0 to 2.5 times the room beside the lock, against the 0.6 that the plan allows without tracking, so tracking is needed at every corner. Tracking keeps vctrl inside 0.5 to 1.3 V except for the moment of a step at ff. Every step costs about 1 ns of phase error, because the bank driver switches in about 100 ns and the bits race, and at ff that passes the phase window, so locked falls for about 8 µs. The rows track_step_error, temperature_hold and vctrl_excursion stand in signoff/pending until a slowed bank driver lands.
+The drift is about the whole room beside the lock or more at every corner, against the 0.6 that the plan allows without tracking, so tracking is needed. It keeps vctrl inside 0.5 to 1.3 V except for the moment of a step at ff. Every step costs 0.7 to 1.4 ns of phase error, because the bank driver switches in about 100 ns and its bits race (the effective code passes its end by up to 6.5 units of bit 0 for tens of ns). Where that passes the phase window, locked falls for a few microseconds while the state stays LOCKED. The rows track_step_error, temperature_hold and vctrl_excursion stand in signoff/pending until a slowed bank driver lands.
 
 The model's phase window sets at 1 ns, as in the cold start, while the lock_window cell sets at 0.69 ns at ff and 1.5 ns at ss (bench lockwin), so the ff figure of temperature_hold is, if anything, low.
+
+The logic bench runs the same two ramps at its design values with a design slew of 8 µs on every bit and gets one step in each, 40 ps of phase error and no cycle with locked clear (cases temperature_ramp_-40 and temperature_ramp_+125). That is the figure the slowed driver would have to reach.

@@ -1,6 +1,53 @@
 # CPU time of the CI sign-off run
 
-One `.ci/run` on a clean clone of commit 84702f8 (the whole loop on the drawn core, with the
+One `.ci/run` on a clean clone of commit 7f54a34 (band tracking, the flat-amplitude tail reference,
+the temperature and window benches and the temperature ramps of the model bench), with an empty
+HOME, on 8 cores, took 38.4 minutes of wall time and 172.4 CPU-minutes (user 10238 s and system
+108 s of every child, from /usr/bin/time). Both verdicts were SIGNOFF OPEN. The PLL's spec check
+took 1725 s and its four faults 520 s after it. Nothing else ran on the machine during it.
+
+That is above the 150 CPU-minutes that the CI aims at. Every bench that did not change ran 6 to 16%
+longer than in the CI run of commit 61b20b5 an hour earlier on the same machine (loop 43.1 against
+37.7 minutes, vco 11.6 against 10.9, pump 15.6 against 15.0), which took 155.3 CPU-minutes and 34.0
+minutes with the same benches and longer ramps (it ended SIGNOFF FAIL on the supply bench's operating
+point, mended in 7f54a34), so the machine itself was slower during this run.
+The additions of this step cost about 17 CPU-minutes: the temperature ramps, drift runs, window and
+bank-step decks in the model bench (about 2.5 minutes a corner, and again in the filter fault, which
+reruns the whole model bench at tt), the temperature bench (5.9 minutes), the vctrlwin bench (0.9),
+the tracking cases of the logic bench (1.3) and the new tracking fault (1.3). The cheapest way back
+under 150 is a model bench that the filter fault can run without its temperature part, which is
+not built.
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| loop (two-run method) | 7 | 43.1 | 489 s |
+| model | 3 | 26.2 | 563 s |
+| pump | 90 | 15.6 | 23 s |
+| supply | 1 | 13.4 | 803 s |
+| vco | 3 | 11.6 | 233 s |
+| bypass | 1 | 6.8 | 406 s |
+| detect | 3 | 6.4 | 133 s |
+| amplitude | 3 | 6.0 | 126 s |
+| temperature | 3 | 5.9 | 121 s |
+| flow (wall time, two cores) | 1 | 5.3 | 316 s |
+| divider | 4 | 3.8 | 66 s |
+| ldo | 4 | 3.0 | 52 s |
+| logic | 1 | 1.9 | 112 s |
+| lockwin | 3 | 1.1 | 23 s |
+| vctrlwin | 3 | 0.9 | 19 s |
+| push | 1 | 0.8 | 47 s |
+| startup | 5 | 0.4 | 6 s |
+| fault loop_filter_c1_width (model at tt) | 1 | 8.6 | |
+| fault bank_driver_bits_swapped (vco at tt) | 1 | 4.4 | |
+| fault lock_window_restart (logic) | 1 | 1.4 | |
+| fault track_window_swapped (logic) | 1 | 1.3 | |
+
+The time of a run is read from its run folder (first file to last). Every ngspice run has one
+thread, so on a machine with no other load it is close to the run's CPU time.
+
+## Earlier runs
+
+The CI run of commit 84702f8: one `.ci/run` on a clean clone (the whole loop on the drawn core, with the
 crossing changes to the trim switches, the regulator's replica and the retimer), with an empty
 HOME, on 8 cores, took 31.5 minutes of wall time and 135.0 CPU-minutes (user 8014 s and system
 86 s of every child, from /usr/bin/time). It runs the unit tests, `signoff run
