@@ -192,12 +192,22 @@ class TrackingLoop(ClosedLoop):
         return rising
 
     def step_errors(self):
-        """Largest |fb - ref| over each band step's window, in s."""
+        """Largest |fb - ref| over each band step's window, in s.
+
+        A feedback edge with no reference edge within half a period is a slip, which phase_errors
+        leaves out, so it counts here as an infinite error.
+        """
         t_fb, error = self.model.phase_errors()
-        t_fb = np.asarray(t_fb)
-        error = np.abs(np.asarray(error))
+        t_fb = np.asarray(t_fb, dtype=float)
+        error = np.abs(np.asarray(error, dtype=float))
+        paired = set(t_fb.tolist())
+        slips = np.array([t for t in self.model.fb_edges if t not in paired], dtype=float)
         worst = []
         for t_step in self.step_times:
-            inside = (t_fb >= t_step) & (t_fb < t_step + STEP_WINDOW)
-            worst.append(float(error[inside].max()) if inside.any() else math.inf)
+            end = t_step + STEP_WINDOW
+            inside = (t_fb >= t_step) & (t_fb < end)
+            if np.any((slips >= t_step) & (slips < end)) or not inside.any():
+                worst.append(math.inf)
+            else:
+                worst.append(float(error[inside].max()))
         return worst
