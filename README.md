@@ -328,7 +328,7 @@ Both create the Python environment in `.venv` from `requirements.txt` on first u
 
 | Target | What it runs |
 |---|---|
-| `make bench BENCH=vco CORNER=ss` | one bench at one corner (vco, amplitude, supply, startup, pump, divider, ldo, detect, lockwin, model, loop, bypass, and flow and logic, which have no corner) |
+| `make bench BENCH=vco CORNER=ss` | one bench at one corner (vco, amplitude, supply, startup, pump, divider, feedback, ldo, detect, lockwin, model, loop, bypass, and flow and logic, which have no corner) |
 | `make bypass` | the closed loop at tt with the regulator bypassed, two-run method |
 | `make logic` | the logic's cocotb bench and reset test |
 | `make rtl` | yosys reads the logic, and fails on a latch or a warning |
