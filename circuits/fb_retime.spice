@@ -14,14 +14,42 @@ xff2 q1 q2 c1g vdd18 vss fb_retime_dff
 * as much per mV of vreg. The pull-ups on the opening edge (xmp19, xmp1 of the flop) are lvt too.
 * At ss and -40 C a regular PMOS on vreg is near threshold, and the master then opened for too
 * short a time to settle.
-xcp ck_p ap sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 50 fF against 12 fF of gate and Miller
-xcn ck_n an sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* CLOCK PREAMPLIFIER
+* At ss and -40 C the lvt thresholds add up to about vreg, so an inverter biased at its own trip
+* point carries only a few uA there. The CML pair raises the divider's swing by about half before
+* the coupling caps, and its tail copies a reference taken from vreg, as in the divider.
+xpa_a pre_n ck_p ptail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt for headroom at 1.2 V
+xpa_b pre_p ck_n ptail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl_a vreg pre_n vss sky130_fd_pr__res_high_po w=0.35 l=5   $ 5 k, 0.7 V of swing at tt
+xpl_b vreg pre_p vss sky130_fd_pr__res_high_po w=0.35 l=5
+xpt ptail pbt vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 10:1, 0.27 mA at tt
+xpbd pbt pbt vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprr vreg pbt vss sky130_fd_pr__res_high_po w=0.35 l=20   $ 18 k reference
+cwpp pre_p vss 2f  $ wire
+cwpn pre_n vss 2f  $ wire
+
+* FIRST STAGE, SPLIT BIAS
+* Each gate has its own coupling cap. The PMOS gates sit a replica's diode voltage below vreg, so
+* the PMOS carries four times the replica's current whatever the NMOS threshold, and the NMOS
+* self-bias puts bp where the NMOS carries the same. Both devices then conduct at ss and -40 C, where a shared self-biased gate left both
+* near threshold.
+xcp pre_p ap sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 50 fF against 12 fF of gate and Miller
+xcn pre_n an sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcpp pre_p app sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5   $ 25 fF against 6 fF of gate
+xcnp pre_n anp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xrfp bp ap vss sky130_fd_pr__res_high_po w=0.35 l=40   $ 37 k self-bias
 xrfn bn an vss sky130_fd_pr__res_high_po w=0.35 l=40
-xmp2 bp ap vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, less of the edge on vreg
+xrbp pbias app vss sky130_fd_pr__res_high_po w=0.35 l=40   $ 37 k, corner near 170 MHz
+xrbn pbias anp vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmpb pbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1:4 replica of xmp2
+xrpb pbias vss vss sky130_fd_pr__res_high_po w=0.35 l=60   $ 55 k, 11 uA at tt
+xmp2 bp app vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, less of the edge on vreg
 xmn2 bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp3 bn an vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp3 bn anp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn3 bn an vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SECOND STAGE WITH KEEPERS
 xmp4 cp bp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ five times the keepers, shortens the vreg delay
 xmn4 cp bp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp5 cn bn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -72,6 +100,8 @@ xmn12 fb x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 
 cwap ap vss 1f   $ wire
 cwan an vss 1f   $ wire
+cwapp app vss 1f  $ wire
+cwanp anp vss 1f  $ wire
 cwck ck3 vss 2f  $ wire
 cwfb fb vss 5f   $ wire to the phase detector
 .ends fb_retime
@@ -126,7 +156,7 @@ xmn5 m1 ckd mf2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xmn6 mf2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SLAVE, OPEN WHILE THE CLOCK IS HIGH
-xmp7 m2 ckb s1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmp7 m2 ckb s1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ lvt, a regular pass left s1 near 0.7 V at ss, -40 C and 1.3 V
 xmn7 m2 ckd s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmp8 q s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, a regular q3 edge tracks vreg twice as hard at ss and -40 C
 xmn8 q s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

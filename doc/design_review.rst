@@ -395,3 +395,10 @@ Found while working on these cases:
        (``doc/notes/fb_retime-slow-cold-sensitivity.md``); 13.2 and 1658.9 fs/mV. The vreg
        figure stays open, and a faster converter that reached 1428.5 fs/mV was withdrawn.
      - Rows fb_sensitivity and fb_vreg_sensitivity at tt, ss and ff; ``make crossings``.
+   * - W6
+     - At slow and cold fb stopped below about 1.335 V of vreg, and the regulator gives 1.288 V
+       after START.
+     - High
+     - Retimer clock preamplifier, split-bias first stage, lvt slave pass
+       (``doc/notes/fb_retime-low-vreg.md``).
+     - Row ``feedback_count_slow_cold``.

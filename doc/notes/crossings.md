@@ -44,10 +44,10 @@ One `make crossings` pass on the merged circuits of the whole-loop step (the ldo
 ## What is open
 
 - Start-up at slow_cold: the regulator has not started when START ends (vreg 0.44 V then in the ldo bench), so vreg and the high, bank and low taps end outside their bands in the startup bench. Row start_settle_slow_cold stands in `signoff/pending` with its attempts.
-- The feedback edge moves 1658.9 fs/mV of vreg at slow_cold, against 1300 at tt, ss and ff (run a1_slow_cold, schematic, `fb_retime-slow-cold-sensitivity.md`, `doc/attempts/fb_sensitivity_slow_cold-1.md` to `-3.md`).
 
 ## What was mended
 
+- The retimer's vreg clock has a CML preamplifier and a split-bias first stage, and the vreg flop's slave pass is lvt (`fb_retime-low-vreg.md`). The chain divides at slow_cold down to 1.17 V of vreg, and the divider bench gives 14.4, 12.7, 17.6 and 2.9 fs/mV of vdd18 and 1230, 731.6, 1156 and 746.5 fs/mV of vreg at slow_cold, fast_hot_low, slow_passives_low and fast_passives_high (runs fin_div_slow_cold to fin_div_fast_passives_high, schematic).
 - The divider chain runs at slow_cold (`divider-slow-cold.md`), and the regulator meets its rejection and dropout there (`ldo-slow-cold.md`).
 - The regulator rejects 45.8 dB at 1 MHz at fast_hot_low, against 34.3 dB in the pass above, because its replica now shares the pass's bias and model bin and its cascode bias is quieter (`ldo-fast-hot-low.md`, ldo bench runs build/runs/a1_*, schematic). The same change gives 44.5, 43.8 and 45.7 dB at slow_cold, slow_passives_low and fast_passives_high, and the rows at tt, ss and ff stay met. Dropout at fast_hot_low rose to 0.124 V and settle_us to 1.41 us.
 - The bank rail settles and pushes within its rows at fast_hot_low (`bank_driver-fast-hot-low.md`), and the low tap's start switch and the references' start were mended for slow_cold (`startup-slow-cold.md`).

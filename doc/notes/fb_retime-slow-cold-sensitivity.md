@@ -63,7 +63,7 @@ The windows of stages 1 and 2 and the clk2g duty did not move by more than 0.5 p
 
 ## Open
 
-The vreg figure at slow_cold is 1658.9 fs/mV against 1300. The 1300 fs/mV of the row is paired with 42 dB of regulator rejection at 1 MHz. With the 44.5 dB that `crossings.md` gives for the regulator at slow_cold, the path would add 2 · 20 mV · 10^(-44.5/20) · 1.659 ps/mV · 1.2 = 0.47 ps peak to peak, just inside its 0.5 ps share, but no row holds this pair at slow_cold. Most of what is left comes from the converter's first stage (-613 fs/mV at slow_cold against -340 at ss) and cml_div2 (-187 against -57), whose slow edges follow vreg at cold. The faster converter of attempts 2 and 3 cut them, but it needs a start that the loop's locked run survives, and a further cut needs fewer CMOS stages on vreg between the CML divider and fb.
+Nothing is open here. The retimer's later change for low vreg (`fb_retime-low-vreg.md`) took the vreg figure at slow_cold to 1230 fs/mV, inside the 1300 that holds at tt, ss and ff.
 
 ## CPU
 
