@@ -253,8 +253,6 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
 - At slow and cold (ss, -40 C, 1.71 V) the regulator has not started when START ends, so row
   start_settle_slow_cold has no value (`startup-slow-cold.md`, `doc/attempts/start_settle_slow_cold-*.md`).
-  At the same crossing the feedback edge moves 1658.9 fs per mV of vreg against the 1300 that
-  holds at tt, ss and ff (`fb_retime-slow-cold-sensitivity.md`, `doc/attempts/fb_sensitivity_slow_cold-*.md`).
 - The tank drifts 28 to 50 MHz from -40 to 125 C after calibration (model bench), and band tracking
   in LOCKED steps the band, but the bank driver switches a band in about 100 ns, so a step costs
   0.7 to 1.4 ns of phase error and can lower locked for a few microseconds; the slowed driver did
