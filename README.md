@@ -124,35 +124,31 @@ functional cell models (`make logic-gates`, outside CI): all pass, with no unkno
 
 ## Results
 
-The verdicts and counts below come from one `.ci/run` on a clean clone of commit 7f54a34 with an
-empty HOME (38.4 minutes on 8 cores, 172.4 CPU-minutes in all, nothing else running), which ran the unit
-tests, `signoff run signoff/vco_core.toml` and `signoff run signoff/pll.toml`. Every bench that
-holds the VCO core simulates its extracted netlist (`build/extracted_merged/vco_core.spice`);
-every other block is its schematic. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
-and capacitors high) and ff (1.89 V, -40 C, low); the crossing rows add ss at -40 C (slow and
-cold) and ff at 125 C and 1.71 V (fast, hot and low). The verdict of both runs is SIGNOFF OPEN:
-every failure stands in `signoff/pending`. In the PLL run 66 of 71 spec items pass, the five open
-are offset_supply, start_settle_slow_cold, temperature_hold, vctrl_excursion and track_step_error,
-and the four faults are caught. The datasheet
+The verdicts, counts and every row below come from one `.ci/run` on a clean clone of commit
+8341420 with an empty HOME (38.1 minutes on 8 cores, 172.3 CPU-minutes in all, nothing else
+running), which ran the unit tests, `signoff run signoff/vco_core.toml` and `signoff run
+signoff/pll.toml`. Every bench that holds the VCO core simulates its extracted netlist
+(`build/extracted_merged/vco_core.spice`); every other block is its schematic. The corners are tt
+(1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low); the
+crossing rows add ss at -40 C (slow and cold) and ff at 125 C and 1.71 V (fast, hot and low). The
+verdict of both runs is SIGNOFF OPEN: every failure stands in `signoff/pending`. In the PLL run 67
+of 72 spec items pass, the five open are offset_supply, start_settle_slow_cold, temperature_hold,
+vctrl_excursion and track_step_error, and the four faults are caught. The datasheet
 (`doc/datasheet.md`) is generated from the same two run folders and holds every row of that run.
-In the table below the rows of band tracking, the temperature and vctrlwin benches and cold_start
-were read from that run; every other row still gives the CI run of 84702f8, from before the tail
-reference changed, and differs from the datasheet by a few percent (for example supply_jitter 0.745
-against 0.76 ps, bandwidth 1.358 against 1.314 MHz at ss).
 
 The closed loop is judged by the two-run method of the specification in CI. The settling run
 keeps the phase detector, pump, filter and bandgap on transistors with a behavioural oscillator and
 divider fitted to that run's own calibration at the corner, and ten reference cycles on transistors
 alone (with the extracted core), started in lock, give the count, the sign of the correction and
 the power. The open run before them gives the oscillator's frequency at the calibrated lock
-voltage, which must sit within 1 MHz of the calibration (row osc_calibration_offset: -0.88 to
--0.05 MHz over the six runs). Each figure names its run in the bench's log. The whole transistor
+voltage, which must sit within 1 MHz of the calibration (row osc_calibration_offset: -0.80 to
+-0.10 MHz over the six runs). Each figure names its run in the bench's log. The whole transistor
 loop is `make loop` (tt) and `make loop-corners` (every corner), outside CI because a run costs 18
 to 36 CPU-minutes here (`doc/notes/loop-corners.md`). On the extracted core without the node
-shunt the whole loop at tt and 125 MHz (`make loop` on a clean clone of commit 0bfb5c6, the circuits of the CI run) locks to 48.9 ps
-after 85 cycles, with a slope of 0.66 ps a cycle, 12.5 mW, and the model within 17.8% of it,
-in 1232 CPU-seconds; added to
-CI it would take the run past 150 CPU-minutes, so lock_typical stays on the two-run method. At the
+shunt the whole loop at tt and 125 MHz (`make loop` on a clean clone of commit 8341420, the circuits of the CI run) locks to 48.7 ps
+after 87 cycles, with a slope of 0.67 ps a cycle, 13.2 mW, and the model within 16.7% of it,
+in 1766 CPU-seconds (29.7 minutes); added to
+CI it would take the run far past its Sign-off cost, so lock_typical stays on the two-run method. At the
 other corners (`make loop-corners`, before the pump-charge deck's change) it locked to 32 to 61
 ps, but ss at 128 MHz stopped on a time step, tt at 122 MHz passed its bench time-out on a loaded
 machine, and ff at 128 MHz counted one cycle wrong once.
@@ -164,29 +160,30 @@ reference taken as noiseless.
 
 | Row | Limit | Worst | Where | Range | Bench | Source |
 |---|---|---|---|---|---|---|
-| core_band_high (vco_core.toml) | at least 4.10 GHz | 4.415 GHz | ff | 4.415 to 4.480 | core | extracted core |
-| band_low | at most 3.90 GHz | 3.792 GHz | ss | 3.702 to 3.792 | vco | extracted core |
-| band_high | at least 4.10 GHz | 4.415 GHz | ff | 4.415 to 4.480 | vco | extracted core |
-| band_overlap | at least 25% | 96.2% | ss | 96.2 to 108.3 | vco | extracted core |
-| band_overlap_typical | at least 25% | 102.3% | tt | | vco | extracted core |
-| band_reach | at least 0.8 step | 0.936 step | ss | 0.936 to 1.046 | vco | extracted core |
-| kvco_ratio | at most 1.4 | 1.184 | ss | 1.162 to 1.184 | vco | extracted core |
-| push_vreg | at most 30 MHz/V | 20.5 MHz/V | ss | 0.08 to 20.5 | vco | extracted core |
-| push_bank | at most 3 MHz/V | 0.40 MHz/V | ff | 0.16 to 0.40 | vco | extracted core |
-| push_bank_fast_hot_low | at most 3 MHz/V | 1.99 MHz/V | ff, 125 C, 1.71 V | | push | extracted core |
-| startup_margin | at least 3 | 3.07 | ss | 3.07 to 4.62 | vco | extracted core |
-| amp_top_margin (Q = 10) | at least 0 mV | 258 mV | tt | 258 to 261 | amplitude | extracted core |
-| amp_top_margin_bypass | at least 0 mV | 283 mV | ss | 283 to 299 | amplitude | extracted core |
-| bypass_stress | at most 1.98 V | 1.35 V | ff | 1.22 to 1.35 | amplitude | extracted core |
-| supply_pushing | at most 0.6 MHz/V | 0.198 MHz/V | tt | | supply | extracted core |
-| start_settle | at most 3.0 us | 2.54 us | ss | 1.71 to 2.54 | startup | extracted core |
+| core_band_high (vco_core.toml) | at least 4.10 GHz | 4.412 GHz | ff | | core | extracted core |
+| band_low | at most 3.90 GHz | 3.791 GHz | ss | 3.700 to 3.791 | vco | extracted core |
+| band_high | at least 4.10 GHz | 4.412 GHz | ff | 4.412 to 4.476 | vco | extracted core |
+| band_overlap | at least 25% | 94.8% | ss | 94.8 to 106.3 | vco | extracted core |
+| band_overlap_typical | at least 25% | 100.5% | tt | | vco | extracted core |
+| band_reach | at least 0.8 step | 0.934 step | ss | 0.934 to 1.038 | vco | extracted core |
+| kvco_ratio | at most 1.4 | 1.180 | tt | 1.158 to 1.180 | vco | extracted core |
+| push_vreg | at most 30 MHz/V | 20.1 MHz/V | ss | 0.11 to 20.1 | vco | extracted core |
+| push_bank | at most 3 MHz/V | 0.43 MHz/V | ff | 0.18 to 0.43 | vco | extracted core |
+| push_bank_fast_hot_low | at most 3 MHz/V | 1.80 MHz/V | ff, 125 C, 1.71 V | | push | extracted core |
+| startup_margin | at least 3 | 3.14 | ss | 3.14 to 4.73 | vco | extracted core |
+| amp_top_margin (Q = 10) | at least 0 mV | 290 mV | ff | 290 to 295 | amplitude | extracted core |
+| amp_top_margin_bypass | at least 0 mV | 321 mV | ss | 321 to 336 | amplitude | extracted core |
+| bypass_stress | at most 1.98 V | 1.35 V | ff | 1.21 to 1.35 | amplitude | extracted core |
+| supply_pushing | at most 0.6 MHz/V | 0.213 MHz/V | tt | | supply | extracted core |
+| start_settle | at most 3.0 us | 2.52 us | ss | 1.70 to 2.52 | startup | extracted core |
 | start_settle_fast_hot_low | at most 3.0 us | 1.41 us | ff, 125 C, 1.71 V | | startup | extracted core |
 | start_settle_slow_cold | at most 3.0 us | **no value** | ss, -40 C | | startup | extracted core, pending |
 | static_phase_error | at most 50 ps | 31.0 ps | ss, 0.5 V, sample 7 | 0.25 to 31.0 (90 runs) | pump | schematic |
 | offset_supply | within 25 fs/mV | **-47.8 fs/mV** | ss, 1.3 V, sample 4 | -47.8 to 8.8 (30 runs) | pump | schematic, pending |
-| fb_sensitivity | at most 20 fs/mV | 16.3 fs/mV | ss | 1.3 to 16.3 | divider | schematic |
-| fb_vreg_sensitivity | at most 1300 fs/mV | 1251 fs/mV | ss | 868 to 1251 | divider | schematic |
+| fb_sensitivity | at most 20 fs/mV | 16.9 fs/mV | ss | 0.95 to 16.9 | divider | schematic |
+| fb_vreg_sensitivity | at most 1300 fs/mV | 1169 fs/mV | ss | 740 to 1169 | divider | schematic |
 | divider_count_slow_cold | at least 1 edge | 1 | ss, -40 C | | divider | schematic |
+| feedback_count_slow_cold | 1 | 1 | ss, -40 C, vreg held at the regulator's lowest output after START (1.288 V) and 4% below | | feedback | schematic |
 | ldo_psrr | at least 30 dB | 44.9 dB | ff | 44.9 to 47.3 | ldo | schematic |
 | ldo_psrr_fb | at least 42 dB | 44.9 dB | ff | 44.9 to 47.3 | ldo | schematic |
 | ldo_psrr_fb_slow_cold | at least 42 dB | 44.5 dB | ss, -40 C | | ldo | schematic |
@@ -196,11 +193,11 @@ reference taken as noiseless.
 | buffer_current | at most 3 mA | 2.82 mA | ff | 1.65 to 2.82 | detect | schematic |
 | detect_settle | at most 100 ns | 8.6 ns | ss | 7.0 to 8.6 | detect | schematic |
 | lock_window thresholds | 500 to 2500 ps | 688 ps | ff | 688 to 1516 | lockwin | schematic |
-| reference_spur | at most -40 dBc | -79.9 dBc | ss | -84.0 to -79.9 | model | model, extracted core |
-| bandwidth | 1.2 to 3.0 MHz | 1.314 MHz | ss | 1.314 to 1.995 | model | model, extracted core |
-| phase_margin | at least 55 deg | 57.8 deg | tt | 57.8 to 58.3 | model | model, extracted core |
-| jitter | at most 1.5 ps | 0.74 ps | tt | 0.60 (ff) to 0.94 (ss) printed | model | model, extracted core |
-| supply_jitter | at most 4 ps | 0.76 ps | ss | 0.27 to 0.76 | model | model, extracted core |
+| reference_spur | at most -40 dBc | -80.1 dBc | ss | -84.2 to -80.1 | model | model, extracted core |
+| bandwidth | 1.2 to 3.0 MHz | 1.358 MHz | ss | 1.358 to 1.998 | model | model, extracted core |
+| phase_margin | at least 55 deg | 57.8 deg | ss | 57.8 to 58.1 | model | model, extracted core |
+| jitter | at most 1.5 ps | 0.73 ps | tt | 0.61 (ff) to 0.93 (ss) printed | model | model, extracted core |
+| supply_jitter | at most 4 ps | 0.65 ps | ss | 0.33 to 0.65 | model | model, extracted core |
 | cold_start | at most 40 us | 30.4 us | tt | 28.5 to 30.4 | model | model with the RTL, extracted core |
 | temperature_hold | 0 cycles | **1358** | ff | 0 (ss) to 1358 | model | model with the RTL, extracted core, pending |
 | vctrl_excursion | 0.5 to 1.3 V | **1.53 V** | ff | 0.590 to 1.530 | model | model with the RTL, extracted core, pending |
@@ -209,27 +206,27 @@ reference taken as noiseless.
 | amp_top_margin_temperature | at least 0 mV | 244.8 mV | ss | 244.8 to 290.4 | temperature | extracted core |
 | startup_margin_temperature | at least 3 | 3.14 | ss | 3.14 to 3.69 | temperature | extracted core |
 | vctrl_window_high, vctrl_window_low | 1.15 to 1.25 V, 0.55 to 0.65 V | 1.20 V, 0.60 V | | | vctrlwin | schematic |
-| phase_noise (stretch) | at most -110 dBc/Hz | -112.3 dBc/Hz | tt | -109.9 (ss) to -114.3 (ff) printed | model | model, extracted core |
-| osc_calibration_offset | within 1 MHz | -0.88 MHz | ss, 128 MHz | -0.88 to -0.05 (6 runs) | loop | open run, transistors, extracted core |
-| lock_typical | at most 100 ps | 22.1 ps | tt, 125 MHz | | loop | settling run |
-| start_typical | at least 500 ps | 690 ps | tt, 125 MHz | | loop | settling run |
+| phase_noise (stretch) | at most -110 dBc/Hz | -115.4 dBc/Hz | tt | -110.9 (ff) to -115.4 (tt) printed | model | model, extracted core |
+| osc_calibration_offset | within 1 MHz | -0.80 MHz | ss, 128 MHz | -0.80 to -0.10 (6 runs) | loop | open run, transistors, extracted core |
+| lock_typical | at most 100 ps | 25.5 ps | tt, 125 MHz | | loop | settling run |
+| start_typical | at least 500 ps | 678 ps | tt, 125 MHz | | loop | settling run |
 | count_typical | 0 | 0 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
 | sign_typical | 1 | 1 | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
-| lock | at most 100 ps | 66.4 ps | ss, 122 MHz | 5.7 to 66.4 (6 runs) | loop | settling run |
+| lock | at most 100 ps | 66.9 ps | ss, 122 MHz | 6.3 to 66.9 (6 runs) | loop | settling run |
 | start | at least 500 ps | 666 ps | ss, 128 MHz | 666 to 697 (6 runs) | loop | settling run |
 | count | 0 | 0 | every run | | loop | ten cycles on transistors, extracted core |
 | sign | 1 | 1 | every run | | loop | ten cycles on transistors, extracted core |
-| model_agreement | at most 20% | 10.23% | tt, 128 MHz | 7.16 to 10.23 (6 runs) | loop | model against the settling run |
-| lock_bypassed | at most 100 ps | 5.7 ps | tt, 125 MHz | | bypass | settling run |
-| power | at most 36 mW | 12.5 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
-| power_stretch | at most 20 mW | 12.5 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
-| logic_bench | 0 failures | 0 | 41 cases | | logic | RTL in Icarus around the model |
-| logic_cases | at least 5 | 41 | | | logic | RTL in Icarus |
+| model_agreement | at most 20% | 11.26% | tt, 128 MHz | 5.94 to 11.26 (6 runs) | loop | model against the settling run |
+| lock_bypassed | at most 100 ps | 10.5 ps | tt, 125 MHz | | bypass | settling run |
+| power | at most 36 mW | 13.2 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
+| power_stretch | at most 20 mW | 13.2 mW | tt, 125 MHz | | loop | ten cycles on transistors, extracted core |
+| logic_bench | 0 failures | 0 | 48 cases | | logic | RTL in Icarus around the model |
+| logic_cases | at least 5 | 48 | | | logic | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic | RTL in Icarus |
 | logic_railed | 0 failures | 0 | | | logic | RTL in Icarus around the model |
 | flow_violations | 0 | 0 | slow and fast | | flow | routed logic |
-| setup_slack | at least 0 ns | 0.615 ns | slow | | flow | routed logic, 5% derate |
-| hold_slack | at least 0 ns | 0.161 ns | fast | | flow | routed logic, 5% derate |
+| setup_slack | at least 0 ns | 0.756 ns | slow | | flow | routed logic, 5% derate |
+| hold_slack | at least 0 ns | 0.166 ns | fast | | flow | routed logic, 5% derate |
 
 The jitter at tt is mostly the pump's (0.69 ps of 0.74), and the supply jitter adds the buffer,
 bias, feedback-edge and regulator paths with their phases (`doc/supply-jitter-budget.md`). The lock
@@ -238,7 +235,7 @@ In bypass at ff the largest terminal voltage of the core is 1.35 V, well inside 
 the thin-oxide devices allow, so the bypass mode may be used at every corner of the specification.
 
 The plots are `doc/tuning_tt.png` (vco bench, tt, extracted core), `doc/lock_tt.png` (whole
-transistor loop, tt, 125 MHz, extracted core, `make loop` on a clean clone of commit 0bfb5c6),
+transistor loop, tt, 125 MHz, extracted core, `make loop` on a clean clone of commit 8341420),
 `doc/vco_core_layout.png` (`make layout-plot`), `doc/logic_layout.png` (`make flow-plot`, the
 routed logic of `make flow` on the same commit as the CI run), `doc/phase_noise_tt.png` (phase noise by source,
 model bench, tt), `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold
@@ -291,20 +288,20 @@ three faults are caught.
 
 | Bench | Runs in CI | Time here | Note |
 |---|---|---|---|
-| loop (two-run method) | 7 | 43.1 min | up to 8.2 min a run |
-| model | 3 | 26.2 min | up to 9.4 min a run, with the temperature ramps |
-| pump | 90 | 15.6 min | 10 mismatch samples at 3 control voltages and 3 corners |
-| vco, amplitude and temperature | 3, 3 and 3 | 23.5 min | |
-| supply | 1 | 13.4 min | tt only; the longest single run |
-| flow | 1 | 5.3 min | wall time of a run on two cores |
-| detect, divider, ldo, lockwin, vctrlwin, startup, push, logic, bypass | | 25.1 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V |
-| core (vco_core.toml) | 3 | 0.7 min | |
-| faults | 5 | 15.7 min | the vco and model benches at tt, the logic bench twice, and lvs of the core |
+| loop (two-run method) | 7 | 44.1 min | up to 7.4 min a run |
+| model | 3 | 25.6 min | up to 9.1 min a run, with the temperature ramps |
+| pump | 90 | 16.1 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco, amplitude and temperature | 3, 3 and 3 | 22.8 min | |
+| supply | 1 | 13.0 min | tt only; the longest single run |
+| flow | 1 | 4.9 min | wall time of a run on two cores |
+| detect, divider, feedback, ldo, lockwin, vctrlwin, startup, push, logic, bypass | | 25.9 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V; feedback 2.6 min |
+| core (vco_core.toml) | 3 | 0.3 min | |
+| faults | 5 | 15.4 min | the vco and model benches at tt, the logic bench twice, and lvs of the core |
 
-The whole CI run of 7f54a34 took 172.4 CPU-minutes and 38.4 minutes on 8 cores, alone on the
-machine. That is inside the 40 minutes but above the 150 CPU-minutes that it aims at, partly
-because the machine ran 6 to 16% slower than an hour earlier and partly from the 17 CPU-minutes
-that band tracking added (`doc/notes/cpu-time-ci.md`).
+The whole CI run of 8341420 took 172.3 CPU-minutes and 38.1 minutes on 8 cores, alone on the
+machine, where the kit's plain `.lib` call took 14.7 s of CPU. That is above the Sign-off cost of
+the plan (25 minutes and 120 CPU-minutes), as the run of 7f54a34 was (38.4 minutes, 172.4
+CPU-minutes), and the feedback bench added 2.6 minutes to it (`doc/notes/cpu-time-ci.md`).
 The time of a run is read from its run folder (first file to last); every ngspice run has one
 thread, so on a machine with no other load it is close to the run's CPU time.
 

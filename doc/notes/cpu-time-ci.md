@@ -1,5 +1,47 @@
 # CPU time of the CI sign-off run
 
+One `.ci/run` on a clean clone of commit 8341420 (the retimer's preamplifier and split-bias first
+stage, and the feedback bench), with an empty HOME, on 8 cores, took 38.1 minutes of wall time and
+172.3 CPU-minutes (user 10230 s and system 106 s of every child, from /usr/bin/time). Both verdicts
+were SIGNOFF OPEN. The PLL's spec check took 1708 s and its four faults 512 s after it. Nothing else
+ran on the machine during it. On the same machine, just after it, the kit's plain `.lib` call took
+14.7 s of CPU while one whole-loop run shared the machine.
+
+That is above the plan's Sign-off cost of 25 minutes and 120 CPU-minutes, as the run of 7f54a34
+was. The feedback bench adds one run of 2.6 minutes at ss and -40 C: about 10 s for the
+regulator's start and about 75 s for each of its two runs of the chain. Every other bench took
+about what it took in the run of 7f54a34. No bench was made cheaper in this step.
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| loop (two-run method) | 7 | 44.1 | 446 s |
+| model | 3 | 25.6 | 548 s |
+| pump | 90 | 16.1 | 25 s |
+| supply | 1 | 13.0 | 783 s |
+| vco | 3 | 11.8 | 237 s |
+| bypass | 1 | 6.1 | 368 s |
+| detect | 3 | 6.1 | 123 s |
+| amplitude | 3 | 5.7 | 128 s |
+| temperature | 3 | 5.3 | 108 s |
+| flow (wall time, two cores) | 1 | 4.9 | 291 s |
+| divider | 4 | 3.8 | 63 s |
+| ldo | 4 | 2.8 | 48 s |
+| feedback | 1 | 2.6 | 154 s |
+| logic | 1 | 1.5 | 92 s |
+| lockwin | 3 | 1.1 | 22 s |
+| vctrlwin | 3 | 0.8 | 18 s |
+| push | 1 | 0.7 | 43 s |
+| startup | 5 | 0.4 | 5 s |
+| fault loop_filter_c1_width (model at tt) | 1 | 8.5 | |
+| fault bank_driver_bits_swapped (vco at tt) | 1 | 4.1 | |
+| fault lock_window_restart (logic) | 1 | 1.4 | |
+| fault track_window_swapped (logic) | 1 | 1.3 | |
+
+The time of a run is read from its run folder (first file to last). Every ngspice run has one
+thread, so on a machine with no other load it is close to the run's CPU time.
+
+## Earlier runs
+
 One `.ci/run` on a clean clone of commit 7f54a34 (band tracking, the flat-amplitude tail reference,
 the temperature and window benches and the temperature ramps of the model bench), with an empty
 HOME, on 8 cores, took 38.4 minutes of wall time and 172.4 CPU-minutes (user 10238 s and system
@@ -44,8 +86,6 @@ not built.
 
 The time of a run is read from its run folder (first file to last). Every ngspice run has one
 thread, so on a machine with no other load it is close to the run's CPU time.
-
-## Earlier runs
 
 The CI run of commit 84702f8: one `.ci/run` on a clean clone (the whole loop on the drawn core, with the
 crossing changes to the trim switches, the regulator's replica and the retimer), with an empty

@@ -89,7 +89,8 @@ The lvt xmp4 raised the vreg figure at ss (v5, the flop change alone: 1336.9 fs/
 | divider bench at the crossings (fin_div_slow_cold to fin_div_fast_passives_high) | 60.5 to 67.1 |
 | loop bench at tt, ss and ff, three references each (fin_loop_tt, fin_loop_ss, fin_loop_ff) | 1183.5, 1058.3, 1302.4 |
 | bypass bench at tt (fin_bypass_tt) | 376.2 |
+| whole transistor loop at tt, 125 MHz (`make loop` on a clean clone of commit 8341420) | 1766.3 |
 | model bench at tt, ss and ff (fin_model_tt, fin_model_ss, fin_model_ff) | 473.3, 441.7, 494.9 |
 | scratch count decks, one each | 50 to 75 |
 
-The feedback bench spends about 10 s on the regulator's start and about 75 s on each run of the chain. These runs shared the machine with up to seven others.
+The feedback bench spends about 10 s on the regulator's start and about 75 s on each run of the chain. The runs named fin_ shared the machine with up to seven others; `make loop` ran with little else beside it, and locked to 48.66 ps after 87 cycles with the model within 16.72%.
