@@ -81,6 +81,8 @@ class Row:
     max: float = None
     stretch: bool = False
     config: str = "pll"
+    corners: list = field(default_factory=list)
+    at: dict = field(default_factory=dict)
 
     @property
     def bench(self):
@@ -118,7 +120,8 @@ def read_config(path):
             raise DatasheetError(f"{relative(path)}: a [[spec]] row has no name")
         rows.append(Row(name=entry["name"], figure=entry.get("figure", ""), about=entry.get("about", ""),
                         unit=entry.get("unit", ""), min=entry.get("min"), max=entry.get("max"),
-                        stretch=bool(entry.get("stretch", False))))
+                        stretch=bool(entry.get("stretch", False)), corners=list(entry.get("corners", [])),
+                        at=dict(entry.get("at", {}))))
     return rows
 
 
@@ -246,6 +249,16 @@ def read_figures(path):
         if match:
             figures.setdefault(match[1], []).append(float(match[2]))
     return figures
+
+
+def row_points(row, corners):
+    """The where of each run of a row, as signoff writes it: the corner, then each condition of at."""
+    lists = [[(name, value) for value in (values if isinstance(values, list) else [values])]
+             for name, values in row.at.items()]
+    points = [""]
+    for choices in lists:
+        points = [f"{point} {name}={value}" for point in points for name, value in choices]
+    return [corner + point for corner in (row.corners or corners) for point in points]
 
 
 def point_folder(where):
@@ -397,10 +410,30 @@ class Result:
     status: str = "not run"
     limit: str = ""
     pending: str = ""
+    voided: list = field(default_factory=list)
 
     @property
     def met(self):
         return self.status.startswith("met")
+
+
+def judged_failed(run, row):
+    """Whether the whole run's report fails the row in its spec check."""
+    if run.report is None:
+        return False
+    items = run.report["checks"].get("spec", {}).get("items", [])
+    return any(item.get("name") == row.name and item.get("status") == "fail" for item in items)
+
+
+def voided_points(run, row):
+    """The points of a row that the report fails, where its bench ran and left a log but no value:
+    the deck voids the figure, as the startup bench does for a node still outside its band at the
+    end of its run. A row with none of these is not measured."""
+    if not judged_failed(run, row):
+        return []
+    corners = sorted({point.name.split("_")[0] for point in (run.folder / "spec" / row.bench).glob("*")
+                      if point.is_dir()})
+    return [where for where in row_points(row, corners) if run.logs(row.bench, where)]
 
 
 def collect_results(runs, pending, inputs, configs=None):
@@ -424,7 +457,11 @@ def collect_results(runs, pending, inputs, configs=None):
                 result.limit = line.limit
                 result.status = line.status.replace(" (stretch)", "").replace(" on the schematic", "")
                 if not result.values:
-                    unmeasured.append(row.name)
+                    result.voided = voided_points(run, row)
+                    if result.voided:
+                        result.status = "missed"
+                    else:
+                        unmeasured.append(row.name)
             else:
                 absent.append(row.name)
             results.append(result)
@@ -826,6 +863,22 @@ def top_blocks(library, top):
 
 # DOCUMENT PARTS
 
+# Rows whose bench drives the block from ideal sources in place of the blocks that feed it in the
+# IP; the words go after the row's point in the Where column.
+HELD_BY_SOURCES = {
+    "divider_count_slow_cold": "vreg held at 1.35 V by a source, 4.0 GHz sine from a source",
+    "feedback_count_slow_cold": ("vreg held by a source at the regulator's lowest output after START and 4% below, "
+                                 "sine from a source"),
+}
+
+
+def conditions(row, where):
+    words = pretty_where(where)
+    if row.name in HELD_BY_SOURCES:
+        words += ", " + HELD_BY_SOURCES[row.name]
+    return words
+
+
 def row_lines(results):
     lines = []
     for result in results:
@@ -834,6 +887,13 @@ def row_lines(results):
         limit = quantity_text(result.limit, row.unit)
         if result.run is None:
             lines.append([name, limit, "missing", "", "", "", "", "not in these runs"])
+            continue
+        if result.voided:
+            where = result.voided[0]
+            lines.append([name, limit, "no value", conditions(row, where), "",
+                          run_description(result.run, row.bench, row.quantity, where),
+                          netlist_of(result.run, row.bench, where, Value(row.name, where, math.nan, row.unit, "")),
+                          f"**{result.status}**"])
             continue
         if not result.values:
             lines.append([name, limit, "not measured", "", "", "", "", f"**{result.status}**"])
@@ -846,7 +906,7 @@ def row_lines(results):
             text, status = f"**{text}**", f"**{status}**"
         spread = f"{number(min(numbers))} to {number(max(numbers))} ({len(numbers)} values)" if len(numbers) > 1 else ""
         run = result.run
-        lines.append([name, limit, text, pretty_where(worst.where), spread,
+        lines.append([name, limit, text, conditions(row, worst.where), spread,
                       run_description(run, row.bench, row.quantity, worst.where),
                       netlist_of(run, row.bench, worst.where, worst), status])
     return markdown_table(["Row", "Limit", "Worst", "Where", "Range", "Run", "Netlist", "Status"], lines)
@@ -1156,6 +1216,8 @@ def build(pll_folders, core_folder, partial=False, template=TEMPLATE, run_name=N
 
     pending = read_pending(ROOT / "signoff" / "pending")
     results = collect_results(runs, pending, inputs)
+    if stale := sorted(set(HELD_BY_SOURCES) - {result.row.name for result in results}):
+        raise DatasheetError(f"HELD_BY_SOURCES names rows that no configuration has: {', '.join(stale)}")
     corners = read_corners(ROOT / CONFIGS["pll"])
     typical = next(corner for corner in corners if corner["name"] == TYPICAL)
 

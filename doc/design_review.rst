@@ -393,7 +393,7 @@ Found while working on these cases:
      - Medium
      - Low-threshold q3 pull-up and level shifter pull-down
        (``doc/notes/fb_retime-slow-cold-sensitivity.md``); 13.2 and 1658.9 fs/mV. The vreg
-       figure stays open, and a faster converter that reached 1428.5 fs/mV was withdrawn.
+       figure stayed open until W6, and a faster converter that reached 1428.5 fs/mV was withdrawn.
      - Rows fb_sensitivity and fb_vreg_sensitivity at tt, ss and ff; ``make crossings``.
    * - W6
      - At slow and cold fb stopped below about 1.335 V of vreg, and the regulator gives 1.288 V
@@ -402,3 +402,9 @@ Found while working on these cases:
      - Retimer clock preamplifier, split-bias first stage, lvt slave pass
        (``doc/notes/fb_retime-low-vreg.md``).
      - Row ``feedback_count_slow_cold``.
+   * - W7
+     - Documents claimed bypass safe at every corner, start_settle_slow_cold unmeasured and
+       divider_count_slow_cold met on the IP's own supply and oscillator.
+     - Low
+     - Narrowed to what those rows measure; a voided row reads missed.
+     - ``tests/test_datasheet.py``.

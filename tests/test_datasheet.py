@@ -214,6 +214,52 @@ def test_unmeasured_row_fails_unless_partial():
         datasheet.collect_results([run], {}, inputs, {"pll": rows()})
 
 
+def fail_row_in_report(folder, name):
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": name, "status": "fail", "text": "no value",
+                                              "pending": "the deck voids the figure"})
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def test_voided_row_is_missed(run_copy):
+    # setup_slack has a log at tt in the flow bench's folder and no value; once the report fails
+    # it, the row was run and missed, and the datasheet needs no --partial for it
+    fail_row_in_report(run_copy, "setup_slack")
+    run, inputs = open_run(run_copy)
+    results = datasheet.collect_results([run], {}, inputs, {"pll": rows()})
+    result = next(result for result in results if result.row.name == "setup_slack")
+    assert result.voided == ["tt"] and result.status == "missed" and not result.met
+    assert "| setup_slack | at least 0 ns | no value | tt |  | flow bench |" in datasheet.row_lines(results)
+    assert "- setup_slack: not on the pending list" in datasheet.unmet_lines(results)
+    assert inputs.missing == []
+
+
+def test_voided_row_without_a_log_is_not_measured(run_copy):
+    fail_row_in_report(run_copy, "setup_slack")
+    (run_copy / "spec" / "flow" / "tt" / "command.log").unlink()
+    run, inputs = open_run(run_copy)
+    with pytest.raises(DatasheetError, match="not measured: setup_slack"):
+        datasheet.collect_results([run], {}, inputs, {"pll": rows()})
+
+
+def test_points_of_a_row():
+    row = datasheet.Row("r", "startup.settle_us", corners=["ss"], at={"temp": [-40]})
+    assert datasheet.row_points(row, ["tt"]) == ["ss temp=-40"]
+    row = datasheet.Row("r", "push.bank", corners=["ff"], at={"temp": [125], "vdd": [1.71]})
+    assert datasheet.row_points(row, []) == ["ff temp=125 vdd=1.71"]
+    row = datasheet.Row("r", "loop.lock_error_ps", at={"fref": [122e6, 128e6]})
+    assert datasheet.row_points(row, ["ss", "tt"]) == ["ss fref=122000000.0", "ss fref=128000000.0",
+                                                       "tt fref=122000000.0", "tt fref=128000000.0"]
+    assert datasheet.point_folder(datasheet.row_points(row, ["ss"])[0]) == "ss_fref_122000000.0"
+
+
+def test_rows_held_by_sources_say_so():
+    held = datasheet.Row("divider_count_slow_cold", "divider.count_ok")
+    assert datasheet.conditions(held, "ss temp=-40") == ("ss, -40 C, vreg held at 1.35 V by a source, "
+                                                          "4.0 GHz sine from a source")
+    assert datasheet.conditions(datasheet.Row("lock", "loop.lock_error_ps"), "ss fref=122000000.0") == "ss, 122 MHz"
+
+
 def test_row_in_two_runs_fails():
     first, inputs = open_run(RUN)
     second, _ = open_run(RUN)

@@ -177,12 +177,12 @@ reference taken as noiseless.
 | supply_pushing | at most 0.6 MHz/V | 0.213 MHz/V | tt | | supply | extracted core |
 | start_settle | at most 3.0 us | 2.52 us | ss | 1.70 to 2.52 | startup | extracted core |
 | start_settle_fast_hot_low | at most 3.0 us | 1.41 us | ff, 125 C, 1.71 V | | startup | extracted core |
-| start_settle_slow_cold | at most 3.0 us | **no value** | ss, -40 C | | startup | extracted core, pending |
+| start_settle_slow_cold | at most 3.0 us | **missed**, no value | ss, -40 C | | startup | extracted core, pending |
 | static_phase_error | at most 50 ps | 31.0 ps | ss, 0.5 V, sample 7 | 0.25 to 31.0 (90 runs) | pump | schematic |
 | offset_supply | within 25 fs/mV | **-47.8 fs/mV** | ss, 1.3 V, sample 4 | -47.8 to 8.8 (30 runs) | pump | schematic, pending |
 | fb_sensitivity | at most 20 fs/mV | 16.9 fs/mV | ss | 0.95 to 16.9 | divider | schematic |
 | fb_vreg_sensitivity | at most 1300 fs/mV | 1169 fs/mV | ss | 740 to 1169 | divider | schematic |
-| divider_count_slow_cold | at least 1 edge | 1 | ss, -40 C | | divider | schematic |
+| divider_count_slow_cold | at least 1 edge | 1 | ss, -40 C, vreg held at 1.35 V by a source, 4.0 GHz sine from a source | | divider | schematic |
 | feedback_count_slow_cold | 1 | 1 | ss, -40 C, vreg held at the regulator's lowest output after START (1.288 V) and 4% below | | feedback | schematic |
 | ldo_psrr | at least 30 dB | 44.9 dB | ff | 44.9 to 47.3 | ldo | schematic |
 | ldo_psrr_fb | at least 42 dB | 44.9 dB | ff | 44.9 to 47.3 | ldo | schematic |
@@ -231,8 +231,9 @@ reference taken as noiseless.
 The jitter at tt is mostly the pump's (0.69 ps of 0.74), and the supply jitter adds the buffer,
 bias, feedback-edge and regulator paths with their phases (`doc/supply-jitter-budget.md`). The lock
 slope over the last 20 cycles of the settling runs is -0.16 to 0.40 ps a cycle (0.39 in bypass).
-In bypass at ff the largest terminal voltage of the core is 1.35 V, well inside the 1.98 V that
-the thin-oxide devices allow, so the bypass mode may be used at every corner of the specification.
+In bypass at ff and the trimmed amplitude the largest terminal voltage of the core is 1.35 V
+(row bypass_stress). At trim 31, which START and TRIM0 drive, the swing is larger, and no row
+bounds it.
 
 The plots are `doc/tuning_tt.png` (vco bench, tt, extracted core), `doc/lock_tt.png` (whole
 transistor loop, tt, 125 MHz, extracted core, `make loop` on a clean clone of commit 8341420),
@@ -249,7 +250,7 @@ Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
   samples, against 25 in the budget, because the up source has little headroom at ss and 1.3 V
   (`charge_pump-supply-offset.md`, `doc/attempts/offset_supply-*.md`).
 - At slow and cold (ss, -40 C, 1.71 V) the regulator has not started when START ends, so row
-  start_settle_slow_cold has no value (`startup-slow-cold.md`, `doc/attempts/start_settle_slow_cold-*.md`).
+  start_settle_slow_cold is not met (`startup-slow-cold.md`, `doc/attempts/start_settle_slow_cold-*.md`).
 - The tank drifts 28 to 50 MHz from -40 to 125 C after calibration (model bench), and band tracking
   in LOCKED steps the band, but the bank driver switches a band in about 100 ns, so a step costs
   0.7 to 1.4 ns of phase error and can lower locked for a few microseconds; the slowed driver did

@@ -25,7 +25,7 @@ In LOCKED the logic also keeps vctrl inside its range as the die's temperature m
 
 Four bits of the control register change the normal mode:
 
-- ldo_bypass turns on a PMOS switch of about 8 ohm from vdd18 to vreg, so the VCO and the CML divider run from the rail. The loop is measured in this mode (row lock_bypassed), and the core's device voltages stay within the thin-oxide limit (row bypass_stress).
+- ldo_bypass turns on a PMOS switch of about 8 ohm from vdd18 to vreg, so the VCO and the CML divider run from the rail. The loop is measured in this mode (row lock_bypassed). At the trimmed amplitude the core's device voltages stay within the thin-oxide limit (row bypass_stress); at trim 31, which START and TRIM0 drive, the swing is larger, and no row bounds it.
 - manual band makes SEARCH and RECOUNT pass at once and drives the band of the override register.
 - manual trim makes TRIM0 and TRIM pass at once and drives the trim of the override register.
 - tracking off stops the band steps in LOCKED, so the loop then holds lock only over the drift that its control range covers.
@@ -50,7 +50,7 @@ START must outlast the settling of the regulator and the bias nodes, and the who
 
 ## Results
 
-Rows come from the sign-off runs, the worst of every corner, condition and mismatch sample. Run names the bench and, for the closed loop, which run of the specification's two-run method made the figure: the settling run, with a behavioural oscillator and dividers fitted at the corner, or ten reference cycles on transistors alone. Model rows are estimates of the loop model fitted to block simulations at each corner, and random jitter and phase noise are estimates from device noise and simulated sensitivities, with the reference taken as noiseless. In the netlist column, extracted core means that the VCO core is simulated from its extracted layout and every other block from its schematic. Stretch rows gate nothing.
+Rows come from the sign-off runs, the worst of every corner, condition and mismatch sample. Run names the bench and, for the closed loop, which run of the specification's two-run method made the figure: the settling run, with a behavioural oscillator and dividers fitted at the corner, or ten reference cycles on transistors alone. Model rows are estimates of the loop model fitted to block simulations at each corner, and random jitter and phase noise are estimates from device noise and simulated sensitivities, with the reference taken as noiseless. A row that the sign-off run fails and whose bench ran at its point without printing the figure is missed with no value: the deck voids the figure, as the startup bench does for a node still outside its 1% band at the end of its run. For divider_count_slow_cold and feedback_count_slow_cold the Where column names what their benches drive from ideal sources; every row of the divider bench holds vreg and the oscillator that way. In the netlist column, extracted core means that the VCO core is simulated from its extracted layout and every other block from its schematic. Stretch rows gate nothing.
 
 {{rows}}
 
