@@ -1150,18 +1150,23 @@ def timing_part(results):
     return "\n".join(parts)
 
 
+# Each caption names the run that drew its plot; the plots are not redrawn by this script.
 PLOTS = [
-    ("tuning_tt.png", "Tuning curves of every band at tt (vco bench, extracted core, make plots)"),
+    ("tuning_tt.png", "Tuning curves of every band at tt (vco bench, extracted core, drawn by model.plots from "
+                      "the CI run of 36e65aa)"),
     ("lock_tt.png", "Lock transient of the whole transistor loop at tt and 125 MHz on the extracted core "
-                    "(make loop). The plotted run misses lock (doc/notes/loop-whole-extracted.md)"),
+                    "(make loop on a clean clone of commit 8341420, whose circuits are those of the CI run; "
+                    "48.7 ps after 87 cycles)"),
     ("cold_start_tt.png", "Cold start at tt and 125 MHz, the logic's states and the model's frequency "
-                          "(model bench, make plots)"),
-    ("phase_noise_tt.png", "Phase noise by source at tt, estimates of the model bench (make plots)"),
+                          "(model bench with MODEL_BENCH_PLOTS=1 at commit 834f1e0, before the later circuit changes)"),
+    ("phase_noise_tt.png", "Phase noise by source at tt, estimates of the model bench (MODEL_BENCH_PLOTS=1 at "
+                           "commit 834f1e0, before the later circuit changes)"),
     ("temperature_tt.png", "Temperature ramp from -40 to 125 C after calibration at -40 C at tt and 122 MHz: "
      "temperature, band, vctrl and phase error of the model bench with the logic under cocotb, with one band "
-     "step by the unslowed bank driver (make plots)"),
+     "step by the unslowed bank driver (model bench of the CI run of 36e65aa)"),
     ("vco_core_layout.png", "Drawn VCO core (make layout-plot)"),
-    ("logic_layout.png", "Calibration logic after the OpenROAD flow"),
+    ("logic_layout.png", "Calibration logic after the OpenROAD flow (make flow-plot on the flow of the CI run "
+                         "of 36e65aa)"),
 ]
 
 

@@ -125,7 +125,7 @@ functional cell models (`make logic-gates`, outside CI): all pass, with no unkno
 ## Results
 
 The verdicts, counts and every row below come from one `.ci/run` on a clean clone of commit
-8341420 with an empty HOME (38.1 minutes on 8 cores, 172.3 CPU-minutes in all, nothing else
+36e65aa with an empty HOME (41.6 minutes on 8 cores, 192.9 CPU-minutes in all, nothing else
 running), which ran the unit tests, `signoff run signoff/vco_core.toml` and `signoff run
 signoff/pll.toml`. Every bench that holds the VCO core simulates its extracted netlist
 (`build/extracted_merged/vco_core.spice`); every other block is its schematic. The corners are tt
@@ -235,13 +235,13 @@ In bypass at ff and the trimmed amplitude the largest terminal voltage of the co
 (row bypass_stress). At trim 31, which START and TRIM0 drive, the swing is larger, and no row
 bounds it.
 
-The plots are `doc/tuning_tt.png` (vco bench, tt, extracted core), `doc/lock_tt.png` (whole
+The plots are `doc/tuning_tt.png` (vco bench of the CI run, tt, extracted core), `doc/lock_tt.png` (whole
 transistor loop, tt, 125 MHz, extracted core, `make loop` on a clean clone of commit 8341420),
-`doc/vco_core_layout.png` (`make layout-plot`), `doc/logic_layout.png` (`make flow-plot`, the
-routed logic of `make flow` on the same commit as the CI run), `doc/phase_noise_tt.png` (phase noise by source,
-model bench, tt), `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold
-start, tt), `doc/temperature_tt.png` (a ramp from -40 to 125 C after calibration at -40 C, tt,
-122 MHz, model bench of the CI run) and `doc/design_space.png` (the valid region of varactor capacitance against cross-pair
+`doc/vco_core_layout.png` (`make layout-plot`), `doc/logic_layout.png` (`make flow-plot` on the
+routed logic of the CI run), `doc/phase_noise_tt.png` (phase noise by source, model bench, tt) and
+`doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold start, tt), both
+drawn by the model bench at commit 834f1e0, before the later circuit changes, `doc/temperature_tt.png`
+(a ramp from -40 to 125 C after calibration at -40 C, tt, 122 MHz, model bench of the CI run) and `doc/design_space.png` (the valid region of varactor capacitance against cross-pair
 width, by `model/design_space.py`).
 
 Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
@@ -289,20 +289,21 @@ three faults are caught.
 
 | Bench | Runs in CI | Time here | Note |
 |---|---|---|---|
-| loop (two-run method) | 7 | 44.1 min | up to 7.4 min a run |
-| model | 3 | 25.6 min | up to 9.1 min a run, with the temperature ramps |
-| pump | 90 | 16.1 min | 10 mismatch samples at 3 control voltages and 3 corners |
-| vco, amplitude and temperature | 3, 3 and 3 | 22.8 min | |
+| loop (two-run method) | 7 | 49.6 min | up to 485 s a run |
+| model | 3 | 28.6 min | up to 603 s a run, with the temperature ramps |
+| pump | 90 | 19.6 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco, amplitude and temperature | 3, 3 and 3 | 25.3 min | |
 | supply | 1 | 13.0 min | tt only; the longest single run |
-| flow | 1 | 4.9 min | wall time of a run on two cores |
-| detect, divider, feedback, ldo, lockwin, vctrlwin, startup, push, logic, bypass | | 25.9 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V; feedback 2.6 min |
+| flow | 1 | 5.3 min | wall time of a run on two cores |
+| detect, divider, feedback, ldo, lockwin, vctrlwin, startup, push, logic, bypass | | 27.9 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V; feedback 2.5 min |
 | core (vco_core.toml) | 3 | 0.3 min | |
-| faults | 5 | 15.4 min | the vco and model benches at tt, the logic bench twice, and lvs of the core |
+| faults | 5 | 18.0 min | the vco and model benches at tt, the logic bench twice, and lvs of the core |
 
-The whole CI run of 8341420 took 172.3 CPU-minutes and 38.1 minutes on 8 cores, alone on the
-machine, where the kit's plain `.lib` call took 14.7 s of CPU. That is above the Sign-off cost of
-the plan (25 minutes and 120 CPU-minutes), as the run of 7f54a34 was (38.4 minutes, 172.4
-CPU-minutes), and the feedback bench added 2.6 minutes to it (`doc/notes/cpu-time-ci.md`).
+The whole CI run of 36e65aa took 192.9 CPU-minutes and 41.6 minutes on 8 cores, alone on the
+machine, where the kit's plain `.lib` call took 16.0 s of CPU just after it (14.7 s, beside a whole-loop run, just
+after the CI run of 8341420, which took 172.3 CPU-minutes and 38.1 minutes on the same circuits).
+That is above the Sign-off cost of the plan (25 minutes and 120 CPU-minutes)
+(`doc/notes/cpu-time-ci.md`).
 The time of a run is read from its run folder (first file to last); every ngspice run has one
 thread, so on a machine with no other load it is close to the run's CPU time.
 

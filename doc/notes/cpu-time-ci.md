@@ -1,5 +1,44 @@
 # CPU time of the CI sign-off run
 
+One `.ci/run` on a clean clone of commit 36e65aa (documents and the datasheet generator only; the
+circuits, benches and configurations of the CI run of 8341420), with an empty HOME, on 8 cores,
+took 41.6 minutes of wall time and 192.9 CPU-minutes (user 11448 s and system 125 s of every child,
+from /usr/bin/time). Both verdicts were SIGNOFF OPEN, with the same 67 of 72 spec items and four
+faults as the run of 8341420, and the datasheet made from it has the same figures. The PLL's spec
+check took 1820 s and its four faults 593 s after it. Nothing else ran on the machine during it.
+Just after it the kit's plain `.lib` call took 16.0 s of CPU (15.6 s user, 0.4 s system), against
+14.7 s just after the run of 8341420 (with a whole-loop run beside it then), and the benches took
+0 to 22% longer than there (supply 13.0 against 13.0 minutes, loop 49.6 against 44.1, pump 19.6
+against 16.1) on the same decks, so the machine ran slower in this session. It is above the plan's Sign-off cost of 25 minutes and 120 CPU-minutes. No bench was made
+cheaper.
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| loop (two-run method) | 7 | 49.6 | 485 s |
+| model | 3 | 28.6 | 603 s |
+| pump | 90 | 19.6 | 33 s |
+| vco | 3 | 13.9 | 278 s |
+| supply | 1 | 13.0 | 778 s |
+| bypass | 1 | 6.8 | 405 s |
+| detect | 3 | 6.5 | 133 s |
+| amplitude | 3 | 5.9 | 131 s |
+| temperature | 3 | 5.5 | 113 s |
+| flow (wall time, two cores) | 1 | 5.3 | 316 s |
+| divider | 4 | 4.1 | 68 s |
+| ldo | 4 | 3.0 | 53 s |
+| feedback | 1 | 2.5 | 150 s |
+| logic | 1 | 1.9 | 112 s |
+| lockwin | 3 | 1.2 | 25 s |
+| vctrlwin | 3 | 0.8 | 17 s |
+| push | 1 | 0.7 | 42 s |
+| startup | 5 | 0.4 | 5 s |
+| fault loop_filter_c1_width (model at tt) | 1 | 9.8 | |
+| fault bank_driver_bits_swapped (vco at tt) | 1 | 4.7 | |
+| fault lock_window_restart (logic) | 1 | 1.7 | |
+| fault track_window_swapped (logic) | 1 | 1.7 | |
+
+## Earlier runs
+
 One `.ci/run` on a clean clone of commit 8341420 (the retimer's preamplifier and split-bias first
 stage, and the feedback bench), with an empty HOME, on 8 cores, took 38.1 minutes of wall time and
 172.3 CPU-minutes (user 10230 s and system 106 s of every child, from /usr/bin/time). Both verdicts
@@ -39,8 +78,6 @@ about what it took in the run of 7f54a34. No bench was made cheaper in this step
 
 The time of a run is read from its run folder (first file to last). Every ngspice run has one
 thread, so on a machine with no other load it is close to the run's CPU time.
-
-## Earlier runs
 
 One `.ci/run` on a clean clone of commit 7f54a34 (band tracking, the flat-amplitude tail reference,
 the temperature and window benches and the temperature ramps of the model bench), with an empty
