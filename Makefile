@@ -58,7 +58,7 @@ bench: build
 # The plot is drawn from every run that wrote its phase errors, and the target still ends with
 # signoff's status, so a missed row shows in the plot and fails the target.
 loop: build
-	LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt --at fref=125e6 --out build/signoff/pll.sim.loop; \
+	LOOP_WHOLE=1 signoff sim benches/loop_whole.toml loop --corner tt --at fref=125e6 --out build/signoff/pll.sim.loop; \
 	status=$$?; \
 	$(PYTHON) -m model.plots lock build/signoff/pll.sim.loop/spec/loop/tt_fref_125000000.0 doc/lock_tt.png && exit $$status
 

@@ -14,7 +14,7 @@ run() {
   local name=${bench}_${corner}_${fref}
   local at=()
   [ "$bench" = loop ] && at=(--at "fref=$fref")
-  LOOP_WHOLE=1 /usr/bin/time -f "cpu_s = %U" signoff sim signoff/pll.toml "$bench" --corner "$corner" "${at[@]}" \
+  LOOP_WHOLE=1 /usr/bin/time -f "cpu_s = %U" signoff sim benches/loop_whole.toml "$bench" --corner "$corner" "${at[@]}" \
     --out "$out/$name" > "$out/$name.log" 2>&1
   echo "$name exit $?"
 }

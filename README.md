@@ -148,7 +148,9 @@ to 36 CPU-minutes here (`doc/notes/loop-corners.md`). On the extracted core with
 shunt the whole loop at tt and 125 MHz (`make loop` on a clean clone of commit 8341420, the circuits of the CI run) locks to 48.7 ps
 after 87 cycles, with a slope of 0.67 ps a cycle, 13.2 mW, and the model within 16.7% of it,
 in 1766 CPU-seconds (29.7 minutes); added to
-CI it would take the run far past its Sign-off cost, so lock_typical stays on the two-run method. At the
+CI it would take the run far past its Sign-off cost, so lock_typical stays on the two-run method.
+Both make targets run the benches through `benches/loop_whole.toml` (patience = 4), so a whole-loop
+run may take 120 minutes, while the CI runs of the loop and bypass benches time out at 30. At the
 other corners (`make loop-corners`, before the pump-charge deck's change) it locked to 32 to 61
 ps, but ss at 128 MHz stopped on a time step, tt at 122 MHz passed its bench time-out on a loaded
 machine, and ff at 128 MHz counted one cycle wrong once.

@@ -9,10 +9,12 @@ model with it. The open run before it gives the oscillator's frequency at the lo
 the calibration (osc offset, row osc_calibration_offset in CI).
 
 ```
-LOOP_WHOLE=1 signoff sim signoff/pll.toml loop --corner tt --at fref=125e6 --out build/signoff/pll.sim.loop
+LOOP_WHOLE=1 signoff sim benches/loop_whole.toml loop --corner tt --at fref=125e6 --out build/signoff/pll.sim.loop
 ```
 
 `make loop` runs this line at tt and 125 MHz and draws doc/lock_tt.png from the folder it writes.
+benches/loop_whole.toml is signoff/pll.toml with patience = 4, so the whole loop has 120 minutes
+where the CI runs of the loop and bypass benches have 30.
 `make loop-corners` runs benches/loop_corners.sh: the loop at tt and 125 MHz, at tt, ss and ff at
 122 and 128 MHz, and the bypass at tt, JOBS at a time.
 
@@ -20,7 +22,7 @@ LOOP_WHOLE=1 signoff sim signoff/pll.toml loop --corner tt --at fref=125e6 --out
 
 Runs on the extracted core with every other block from its schematic, on the circuits of the
 whole-loop step (pump at 100 uA, filter of 34 kohm and 24 pF, no node shunt). The eight runs
-shared the machine with the crossing runs and a sign-off run, and each bench has a time-out of
+shared the machine with the crossing runs and a sign-off run, and each bench then had a time-out of
 60 minutes of wall time, which tt at 122 MHz passed (it ran 215 CPU-s before the time-out cut it).
 tt at 125 MHz was cut the same way and was run again alone afterwards.
 
