@@ -305,7 +305,9 @@ The whole CI run of 36e65aa took 192.9 CPU-minutes and 41.6 minutes on 8 cores, 
 machine, where the kit's plain `.lib` call took 16.0 s of CPU just after it (14.7 s, beside a whole-loop run, just
 after the CI run of 8341420, which took 172.3 CPU-minutes and 38.1 minutes on the same circuits).
 That is above the Sign-off cost of the plan (25 minutes and 120 CPU-minutes)
-(`doc/notes/cpu-time-ci.md`).
+(`doc/notes/cpu-time-ci.md`), and so are the supply run (778 s) and the model run at tt (603 s)
+against 10 minutes a run, and the faults that rerun the model bench (9.8 minutes) and the vco
+bench (4.7) against 3; the item stands in `signoff/pending` as signoff_cost.
 The time of a run is read from its run folder (first file to last); every ngspice run has one
 thread, so on a machine with no other load it is close to the run's CPU time.
 
