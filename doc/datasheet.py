@@ -1155,8 +1155,7 @@ PLOTS = [
     ("tuning_tt.png", "Tuning curves of every band at tt (vco bench, extracted core, drawn by model.plots from "
                       "the CI run of 36e65aa)"),
     ("lock_tt.png", "Lock transient of the whole transistor loop at tt and 125 MHz on the extracted core "
-                    "(make loop on a clean clone of commit 8341420, whose circuits are those of the CI run; "
-                    "48.7 ps after 87 cycles)"),
+                    "(make loop on a clean clone of commit cb82a28, after its CI run; 48.7 ps after 87 cycles)"),
     ("cold_start_tt.png", "Cold start at tt and 125 MHz, the logic's states and the model's frequency "
                           "(model bench with MODEL_BENCH_PLOTS=1 at commit 834f1e0, before the later circuit changes)"),
     ("phase_noise_tt.png", "Phase noise by source at tt, estimates of the model bench (MODEL_BENCH_PLOTS=1 at "

@@ -125,8 +125,8 @@ functional cell models (`make logic-gates`, outside CI): all pass, with no unkno
 ## Results
 
 The verdicts, counts and every row below come from one `.ci/run` on a clean clone of commit
-36e65aa with an empty HOME (41.6 minutes on 8 cores, 192.9 CPU-minutes in all, nothing else
-running), which ran the unit tests, `signoff run signoff/vco_core.toml` and `signoff run
+cb82a28 with an empty HOME (43.8 minutes on 8 cores, 204.0 CPU-minutes in all, nothing else
+running; the run of 36e65aa an hour earlier gave the same rows), which ran the unit tests, `signoff run signoff/vco_core.toml` and `signoff run
 signoff/pll.toml`. Every bench that holds the VCO core simulates its extracted netlist
 (`build/extracted_merged/vco_core.spice`); every other block is its schematic. The corners are tt
 (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low); the
@@ -145,9 +145,9 @@ voltage, which must sit within 1 MHz of the calibration (row osc_calibration_off
 -0.10 MHz over the six runs). Each figure names its run in the bench's log. The whole transistor
 loop is `make loop` (tt) and `make loop-corners` (every corner), outside CI because a run costs 18
 to 36 CPU-minutes here (`doc/notes/loop-corners.md`). On the extracted core without the node
-shunt the whole loop at tt and 125 MHz (`make loop` on a clean clone of commit 8341420, the circuits of the CI run) locks to 48.7 ps
+shunt the whole loop at tt and 125 MHz (`make loop` on the clean clone of commit cb82a28, after its CI run) locks to 48.7 ps
 after 87 cycles, with a slope of 0.67 ps a cycle, 13.2 mW, and the model within 16.7% of it,
-in 1766 CPU-seconds (29.7 minutes); added to
+in 1473 CPU-seconds (24.6 minutes, alone on the machine); added to
 CI it would take the run far past its Sign-off cost, so lock_typical stays on the two-run method.
 Both make targets run the benches through `benches/loop_whole.toml` (patience = 4), so a whole-loop
 run may take 120 minutes, while the CI runs of the loop and bypass benches time out at 30. At the
@@ -237,13 +237,13 @@ In bypass at ff and the trimmed amplitude the largest terminal voltage of the co
 (row bypass_stress). At trim 31, which START and TRIM0 drive, the swing is larger, and no row
 bounds it.
 
-The plots are `doc/tuning_tt.png` (vco bench of the CI run, tt, extracted core), `doc/lock_tt.png` (whole
-transistor loop, tt, 125 MHz, extracted core, `make loop` on a clean clone of commit 8341420),
+The plots are `doc/tuning_tt.png` (vco bench of the CI run of 36e65aa, tt, extracted core), `doc/lock_tt.png` (whole
+transistor loop, tt, 125 MHz, extracted core, `make loop` on the clean clone of commit cb82a28),
 `doc/vco_core_layout.png` (`make layout-plot`), `doc/logic_layout.png` (`make flow-plot` on the
-routed logic of the CI run), `doc/phase_noise_tt.png` (phase noise by source, model bench, tt) and
+routed logic of the CI run of 36e65aa), `doc/phase_noise_tt.png` (phase noise by source, model bench, tt) and
 `doc/cold_start_tt.png` (the logic's states and the model's frequency in a cold start, tt), both
 drawn by the model bench at commit 834f1e0, before the later circuit changes, `doc/temperature_tt.png`
-(a ramp from -40 to 125 C after calibration at -40 C, tt, 122 MHz, model bench of the CI run) and `doc/design_space.png` (the valid region of varactor capacitance against cross-pair
+(a ramp from -40 to 125 C after calibration at -40 C, tt, 122 MHz, model bench of the CI run of 36e65aa) and `doc/design_space.png` (the valid region of varactor capacitance against cross-pair
 width, by `model/design_space.py`).
 
 Known weaknesses, each with its note in `doc/notes/` or `doc/attempts/`:
@@ -291,23 +291,22 @@ three faults are caught.
 
 | Bench | Runs in CI | Time here | Note |
 |---|---|---|---|
-| loop (two-run method) | 7 | 49.6 min | up to 485 s a run |
-| model | 3 | 28.6 min | up to 603 s a run, with the temperature ramps |
-| pump | 90 | 19.6 min | 10 mismatch samples at 3 control voltages and 3 corners |
-| vco, amplitude and temperature | 3, 3 and 3 | 25.3 min | |
-| supply | 1 | 13.0 min | tt only; the longest single run |
-| flow | 1 | 5.3 min | wall time of a run on two cores |
-| detect, divider, feedback, ldo, lockwin, vctrlwin, startup, push, logic, bypass | | 27.9 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V; feedback 2.5 min |
+| loop (two-run method) | 7 | 53.2 min | up to 528 s a run |
+| model | 3 | 29.6 min | up to 619 s a run, with the temperature ramps |
+| pump | 90 | 21.4 min | 10 mismatch samples at 3 control voltages and 3 corners |
+| vco, amplitude and temperature | 3, 3 and 3 | 27.1 min | |
+| supply | 1 | 14.4 min | tt only; the longest single run |
+| flow | 1 | 5.4 min | wall time of a run on two cores |
+| detect, divider, feedback, ldo, lockwin, vctrlwin, startup, push, logic, bypass | | 29.7 min | with the crossing rows at ss, -40 C and ff, 125 C, 1.71 V; feedback 3.0 min |
 | core (vco_core.toml) | 3 | 0.3 min | |
-| faults | 5 | 18.0 min | the vco and model benches at tt, the logic bench twice, and lvs of the core |
+| faults | 5 | 17.6 min | the vco and model benches at tt, the logic bench twice, and lvs of the core |
 
-The whole CI run of 36e65aa took 192.9 CPU-minutes and 41.6 minutes on 8 cores, alone on the
-machine, where the kit's plain `.lib` call took 16.0 s of CPU just after it (14.7 s, beside a whole-loop run, just
-after the CI run of 8341420, which took 172.3 CPU-minutes and 38.1 minutes on the same circuits).
-That is above the Sign-off cost of the plan (25 minutes and 120 CPU-minutes)
-(`doc/notes/cpu-time-ci.md`), and so are the supply run (778 s) and the model run at tt (603 s)
-against 10 minutes a run, and the faults that rerun the model bench (9.8 minutes) and the vco
-bench (4.7) against 3; the item stands in `signoff/pending` as signoff_cost.
+The whole CI run of cb82a28 took 204.0 CPU-minutes and 43.8 minutes on 8 cores, alone on the
+machine, where the kit's plain `.lib` call took 17.5 s of CPU just after it. That is above
+the Sign-off cost of the plan (25 minutes and 120 CPU-minutes) (`doc/notes/cpu-time-ci.md`), and
+so are the supply run (863 s) and the model run at tt (619 s) against 10 minutes a run, and the
+faults that rerun the model bench (9.7 minutes) and the vco bench (4.4) against 3; the item
+stands in `signoff/pending` as signoff_cost.
 The time of a run is read from its run folder (first file to last); every ngspice run has one
 thread, so on a machine with no other load it is close to the run's CPU time.
 

@@ -1,5 +1,47 @@
 # CPU time of the CI sign-off run
 
+One `.ci/run` on a clean clone of commit cb82a28 (the loop and bypass benches' CI time-out at 30
+minutes, the whole loop through benches/loop_whole.toml, and the pending row signoff_cost), with an
+empty HOME, on 8 cores, took 43.8 minutes of wall time and 204.0 CPU-minutes (user 12113 s and
+system 126 s of every child, from /usr/bin/time). Both verdicts were SIGNOFF OPEN with the same 67
+of 72 spec items and four faults as the run of 36e65aa, and a datasheet made from its folders is
+the same, line for line, as the one made from 36e65aa's. The PLL's spec check took 1962 s and its
+four faults 584 s after it. Nothing else ran on the machine during it. Just after it the kit's
+plain `.lib` call took 17.5 s of CPU (17.1 s user, 0.4 s system), against 16.0 s after the run of
+36e65aa an hour before, so the machine was again slower. It is above the plan's Sign-off cost, and
+so are the supply run (863 s) and the model run at tt (619 s) against 10 minutes a run, and the
+faults that rerun the model bench (9.7 minutes) and the vco bench (4.4) against 3 minutes.
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| loop (two-run method) | 7 | 53.2 | 528 s |
+| model | 3 | 29.6 | 619 s |
+| pump | 90 | 21.4 | 40 s |
+| vco | 3 | 15.1 | 313 s |
+| supply | 1 | 14.4 | 863 s |
+| bypass | 1 | 7.3 | 441 s |
+| detect | 3 | 6.8 | 138 s |
+| amplitude | 3 | 6.1 | 132 s |
+| temperature | 3 | 5.9 | 120 s |
+| flow (wall time, two cores) | 1 | 5.4 | 326 s |
+| divider | 4 | 4.2 | 72 s |
+| ldo | 4 | 3.1 | 57 s |
+| feedback | 1 | 3.0 | 179 s |
+| logic | 1 | 1.8 | 111 s |
+| lockwin | 3 | 1.3 | 26 s |
+| vctrlwin | 3 | 0.9 | 21 s |
+| push | 1 | 0.8 | 49 s |
+| startup | 5 | 0.5 | 6 s |
+| fault loop_filter_c1_width (model at tt) | 1 | 9.7 | |
+| fault bank_driver_bits_swapped (vco at tt) | 1 | 4.4 | |
+| fault lock_window_restart (logic) | 1 | 1.7 | |
+| fault track_window_swapped (logic) | 1 | 1.7 | |
+
+The loop bench's longest run, 528 s, is the base of its CI time-out of 30 minutes (three times
+it is 26.4 minutes).
+
+## Earlier runs
+
 One `.ci/run` on a clean clone of commit 36e65aa (documents and the datasheet generator only; the
 circuits, benches and configurations of the CI run of 8341420), with an empty HOME, on 8 cores,
 took 41.6 minutes of wall time and 192.9 CPU-minutes (user 11448 s and system 125 s of every child,
@@ -36,8 +78,6 @@ cheaper.
 | fault bank_driver_bits_swapped (vco at tt) | 1 | 4.7 | |
 | fault lock_window_restart (logic) | 1 | 1.7 | |
 | fault track_window_swapped (logic) | 1 | 1.7 | |
-
-## Earlier runs
 
 One `.ci/run` on a clean clone of commit 8341420 (the retimer's preamplifier and split-bias first
 stage, and the feedback bench), with an empty HOME, on 8 cores, took 38.1 minutes of wall time and
